@@ -1,0 +1,17 @@
+* gibcanal AC response at the nominal codes
+.include ../spice/gibcanal.spice
+.include include/channel.sp
+
+xdut vdd 0 iin iout fc4 fc3 fc2 fc1 fc0 q2 q1 q0 gibcanal
+
+.control
+let idd_na = -i(vdd) * 1e9
+print idd_na
+
+* Write the response for the phase rule
+set wr_singlescale
+set wr_vecnames
+ac dec 100 1 100k
+wrdata ac.table i(vmeasure)
+.endc
+.end

@@ -1,0 +1,11 @@
+# Figures of an AC response table
+
+source [file join [file dirname [info script]] .. .. tcl response.tcl]
+
+set table [file join $env(SIGNOFF_DIR) [lindex $argv 0]]
+puts "reading $table"
+set rows [response::read_table $table]
+set corner [response::corner_frequency $rows 90.0]
+puts "fc_hz = [format %.6g $corner]"
+puts "q = [format %.6g [response::q_factor $rows $corner]]"
+puts "gain_db = [format %.6g [response::gain_db $rows 100.0]]"

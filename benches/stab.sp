@@ -1,0 +1,42 @@
+* gibcanal loop stability by Tian probes
+.include ../spice/gibcanal.spice
+.include ../build/stab/core_probed.spice
+.include include/channel.sp
+
+xdut vdd 0 iin iout fc4 fc3 fc2 fc1 fc0 q2 q1 q0 db db_cut df df_cut c2 c2_cut gibcanal_probed
+
+* One probe in each loop, a series source towards the loop's input and a shunt current into it
+Vprobe_db db_cut db dc 0 ac 0
+Iprobe_db 0 db_cut dc 0 ac 0
+Vprobe_df df_cut df dc 0 ac 0
+Iprobe_df 0 df_cut dc 0 ac 0
+Vprobe_c2 c2_cut c2 dc 0 ac 0
+Iprobe_c2 0 c2_cut dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Silence the signal source, so that each probe is the only AC source
+alter isignal acmag = 0
+
+* Take T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)) from a voltage run (1) and a current run (2)
+foreach loop db df c2
+  alter vprobe_$loop acmag = 1
+  alter iprobe_$loop acmag = 0
+  ac dec 20 1 100meg
+  set first = $curplot
+  alter vprobe_$loop acmag = 0
+  alter iprobe_$loop acmag = 1
+  ac dec 20 1 100meg
+  let v1 = {$first}.v({$loop}_cut)
+  let i1 = {$first}.i(vprobe_{$loop})
+  let v2 = v({$loop}_cut)
+  let i2 = i(vprobe_{$loop})
+  alter iprobe_$loop acmag = 0
+  let loop_gain = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+  set table = loop_{$loop}.table
+  wrdata $table loop_gain
+end
+.endc
+.end

@@ -1,0 +1,161 @@
+# Frequency-response measurements
+
+namespace eval response {
+    namespace export read_table corner_frequency q_factor gain_db phase_margin
+}
+
+# Read an ngspice wrdata table of one complex vector: frequency, real, imaginary.
+proc response::read_table {path} {
+    if {![file exists $path]} {
+        error "response table $path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set rows {}
+    set header_seen 0
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set words [regexp -all -inline {\S+} $line]
+        if {!$header_seen && [lindex $words 0] eq "frequency"} {
+            set header_seen 1
+            continue
+        }
+        if {[llength $words] != 3} {
+            error "$path line $line_number: expected frequency, real and imaginary, got '$line'"
+        }
+        foreach word $words {
+            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
+                error "$path line $line_number: '$word' is not a number"
+            }
+        }
+        lassign $words frequency real imaginary
+        if {[llength $rows] && $frequency <= [lindex $rows end 0]} {
+            error "$path line $line_number: frequencies must rise"
+        }
+        lappend rows [list $frequency $real $imaginary]
+    }
+    if {!$header_seen} {
+        error "$path has no header line"
+    }
+    if {[llength $rows] < 10} {
+        error "$path holds [llength $rows] points, too few for a response"
+    }
+    return $rows
+}
+
+# Unwrap the phase in degrees so that no step between points exceeds 180.
+proc response::phases {rows} {
+    set result {}
+    set previous {}
+    foreach row $rows {
+        lassign $row frequency real imaginary
+        set phase [expr {atan2($imaginary, $real) * 180.0 / acos(-1)}]
+        if {$previous ne ""} {
+            while {$phase - $previous > 180.0} { set phase [expr {$phase - 360.0}] }
+            while {$phase - $previous < -180.0} { set phase [expr {$phase + 360.0}] }
+        }
+        lappend result $phase
+        set previous $phase
+    }
+    return $result
+}
+
+proc response::magnitudes {rows} {
+    set result {}
+    foreach row $rows {
+        lassign $row frequency real imaginary
+        lappend result [expr {hypot($real, $imaginary)}]
+    }
+    return $result
+}
+
+# Interpolate a quantity at a frequency, linearly in log frequency.
+proc response::at {rows values frequency} {
+    set first [lindex $rows 0 0]
+    set last [lindex $rows end 0]
+    if {$frequency < $first * 0.999999 || $frequency > $last * 1.000001} {
+        error "$frequency Hz lies outside the table ($first to $last Hz)"
+    }
+    for {set i 1} {$i < [llength $rows]} {incr i} {
+        set upper [lindex $rows $i 0]
+        if {$upper >= $frequency || $i == [llength $rows] - 1} {
+            set lower [lindex $rows [expr {$i - 1}] 0]
+            set share [expr {log($frequency / $lower) / log($upper / $lower)}]
+            set below [lindex $values [expr {$i - 1}]]
+            set above [lindex $values $i]
+            return [expr {$below + $share * ($above - $below)}]
+        }
+    }
+}
+
+# Find where the phase has lagged its value at 1 Hz by the given angle (90 degrees for a biquad, 45 for one pole).
+proc response::corner_frequency {rows {lag 90.0}} {
+    set phases [phases $rows]
+    set reference [at $rows $phases 1.0]
+    set previous_frequency {}
+    foreach row $rows phase $phases {
+        set frequency [lindex $row 0]
+        set behind [expr {$reference - $phase}]
+        if {$frequency > 1.0 && $previous_frequency ne "" && $previous_behind < $lag && $behind >= $lag} {
+            set share [expr {($lag - $previous_behind) / ($behind - $previous_behind)}]
+            return [expr {$previous_frequency * pow($frequency / $previous_frequency, $share)}]
+        }
+        set previous_frequency $frequency
+        set previous_behind $behind
+    }
+    error "the phase never lags its 1 Hz value by $lag degrees"
+}
+
+proc response::q_factor {rows corner} {
+    set magnitudes [magnitudes $rows]
+    set low [at $rows $magnitudes 1.0]
+    if {$low <= 0.0} {
+        error "the response is zero at 1 Hz"
+    }
+    return [expr {[at $rows $magnitudes $corner] / $low}]
+}
+
+proc response::gain_db {rows {frequency 100.0}} {
+    set magnitude [at $rows [magnitudes $rows] $frequency]
+    if {$magnitude <= 0.0} {
+        error "the response is zero at $frequency Hz"
+    }
+    return [expr {20.0 * log10($magnitude)}]
+}
+
+# Read the phase margin of a loop gain T (closed loop 1/(1+T)) at its first unity-gain crossing.
+proc response::phase_margin {rows} {
+    set magnitudes [magnitudes $rows]
+    set phases [phases $rows]
+
+    # Bring the low-frequency phase of a negative-feedback loop to near zero.
+    set start [lindex $phases 0]
+    set turns [expr {round($start / 360.0)}]
+    set shift [expr {-360.0 * $turns}]
+    if {abs($start + $shift) > 90.0} {
+        error "the loop gain starts at [format %.1f $start] degrees, so the loop is not negative feedback"
+    }
+    if {[lindex $magnitudes 0] <= 1.0} {
+        error "the loop gain starts below 0 dB"
+    }
+    for {set i 1} {$i < [llength $rows]} {incr i} {
+        set above [lindex $magnitudes [expr {$i - 1}]]
+        set below [lindex $magnitudes $i]
+        if {$above > 1.0 && $below <= 1.0} {
+            set share [expr {log($above) / (log($above) - log($below))}]
+            set phase_above [lindex $phases [expr {$i - 1}]]
+            set phase_below [lindex $phases $i]
+            set phase [expr {$phase_above + $share * ($phase_below - $phase_above) + $shift}]
+            set lower [lindex $rows [expr {$i - 1}] 0]
+            set upper [lindex $rows $i 0]
+            set crossing [expr {$lower * pow($upper / $lower, $share)}]
+            return [list [expr {180.0 + $phase}] $crossing]
+        }
+    }
+    error "the loop gain never falls to 0 dB"
+}

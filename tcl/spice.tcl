@@ -1,0 +1,60 @@
+# ngspice runs and their printed figures
+
+namespace eval spice {
+    namespace export run values value
+    variable error_pattern {(?n)^\s*(Error|ERROR|Fatal|FATAL)\y(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|no such vector|is not available|Can't evaluate|Undefined parameter|Unable to open|could not find a valid modelname|Transient op finished}
+}
+
+# Run one deck in batch mode from its own folder, and return its log or fail on any sign that the run went wrong.
+proc spice::run {deck log} {
+    variable error_pattern
+    set here [pwd]
+    set log [file normalize $log]
+    cd [file dirname $deck]
+    set status [catch {exec ngspice -b [file tail $deck] >& $log} message]
+    cd $here
+    if {![file exists $log]} {
+        error "ngspice left no log for $deck: $message"
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    if {$status && [lindex $::errorCode 0] eq "CHILDSTATUS"} {
+        error "ngspice exited with code [lindex $::errorCode 2] on $deck; see $log"
+    } elseif {$status} {
+        error "ngspice could not run $deck: $message"
+    }
+    if {[regexp $error_pattern $text found]} {
+        set line [lindex [split [string range $text [string first $found $text] end] \n] 0]
+        error "ngspice failed on $deck: [string trim $line]; see $log"
+    }
+    if {[regexp -nocase {(?n)^\s*(\w+)\s*=\s*failed} $text -> name] || [regexp -nocase {(?n)meas\w*\s+\w+\s+(\w+).*failed} $text -> name]} {
+        error "the measure $name failed in $deck; see $log"
+    }
+    return $text
+}
+
+# Collect every 'name = number' line of a log, in order.
+proc spice::values {text} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(?:[a-z]+[0-9]*\.)?([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name number]} {
+            dict lappend found [string tolower $name] $number
+        }
+    }
+    return $found
+}
+
+# Return the one value printed under a name, which must be a finite number.
+proc spice::value {text name} {
+    set found [values $text]
+    set key [string tolower $name]
+    if {![dict exists $found $key]} {
+        error "the log prints no value for $name"
+    }
+    set number [lindex [dict get $found $key] end]
+    if {![string is double -strict $number] || [string match -nocase *nan* $number] || [string match -nocase *inf* $number]} {
+        error "$name = $number is not a number"
+    }
+    return $number
+}

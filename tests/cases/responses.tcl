@@ -1,0 +1,48 @@
+# Responses with known answers
+
+# Write a table of an ideal lowpass biquad, gain * w0^2 / (s^2 + s w0/Q + w0^2), in ngspice's wrdata form.
+proc write_biquad {path corner quality {gain 1.0}} {
+    set w0 [expr {2.0 * acos(-1) * $corner}]
+    set handle [open $path w]
+    puts $handle "# ideal biquad, fc $corner Hz, Q $quality, gain $gain"
+    puts $handle " frequency       i(vmeasure)     i(vmeasure)"
+    for {set step 0} {$step <= 500} {incr step} {
+        set frequency [expr {pow(10.0, $step / 100.0)}]
+        set w [expr {2.0 * acos(-1) * $frequency}]
+        # H = gain w0^2 / ((w0^2 - w^2) + j w w0 / Q)
+        set real_part [expr {$w0 * $w0 - $w * $w}]
+        set imaginary_part [expr {$w * $w0 / $quality}]
+        set scale [expr {$gain * $w0 * $w0 / ($real_part * $real_part + $imaginary_part * $imaginary_part)}]
+        puts $handle [format " %.8e %.8e %.8e" $frequency [expr {$scale * $real_part}] [expr {-$scale * $imaginary_part}]]
+    }
+    close $handle
+}
+
+# Write a loop gain a0 / ((1 + s/p1)(1 + s/p2)), whose phase margin follows from its poles.
+proc write_loop {path a0 p1 p2} {
+    set handle [open $path w]
+    puts $handle " frequency       loop_gain       loop_gain"
+    for {set step 0} {$step <= 800} {incr step} {
+        set frequency [expr {pow(10.0, $step / 100.0)}]
+        # Multiply the two pole factors as complex numbers and invert.
+        set a [expr {$frequency / $p1}]
+        set b [expr {$frequency / $p2}]
+        set real_part [expr {1.0 - $a * $b}]
+        set imaginary_part [expr {$a + $b}]
+        set scale [expr {$a0 / ($real_part * $real_part + $imaginary_part * $imaginary_part)}]
+        puts $handle [format " %.8e %.8e %.8e" $frequency [expr {$scale * $real_part}] [expr {-$scale * $imaginary_part}]]
+    }
+    close $handle
+}
+
+# Phase margin of write_loop's loop, found by bisection on |T| = 1.
+proc loop_margin {a0 p1 p2} {
+    set low 1.0
+    set high 1e9
+    for {set i 0} {$i < 200} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        set magnitude [expr {$a0 / sqrt((1 + pow($middle / $p1, 2)) * (1 + pow($middle / $p2, 2)))}]
+        if {$magnitude > 1.0} { set low $middle } else { set high $middle }
+    }
+    return [expr {180.0 - (atan($low / $p1) + atan($low / $p2)) * 180.0 / acos(-1)}]
+}

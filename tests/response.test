@@ -1,0 +1,94 @@
+# Response measurements
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl response.tcl]
+source [file join $root tcl spice.tcl]
+source [file join $root tcl search.tcl]
+source [file join $root tests cases responses.tcl]
+set work [makeDirectory response_work]
+
+proc within {value expected fraction} {
+    return [expr {abs($value - $expected) <= $fraction * abs($expected)}]
+}
+
+test biquad_corner {the phase rule finds an ideal biquad's 4 kHz within 0.2%} -body {
+    write_biquad $work/biquad.table 4000.0 0.70711
+    within [response::corner_frequency [response::read_table $work/biquad.table] 90.0] 4000.0 0.002
+} -result 1
+
+test biquad_q {Q of an ideal biquad is 0.707 within 0.5%} -body {
+    set rows [response::read_table $work/biquad.table]
+    within [response::q_factor $rows [response::corner_frequency $rows 90.0]] 0.70711 0.005
+} -result 1
+
+test biquad_peaking {a biquad of Q 1.2 reads 1.2, not 0.707} -body {
+    write_biquad $work/peaking.table 4000.0 1.2
+    set rows [response::read_table $work/peaking.table]
+    within [response::q_factor $rows [response::corner_frequency $rows 90.0]] 1.2 0.005
+} -result 1
+
+test biquad_inverted {an inverting biquad gives the same fc, counted from its phase at 1 Hz} -body {
+    write_biquad $work/inverted.table 4000.0 0.70711 -1.0
+    within [response::corner_frequency [response::read_table $work/inverted.table] 90.0] 4000.0 0.002
+} -result 1
+
+test biquad_other_corner {a biquad at 2 kHz is not read as 4 kHz} -body {
+    write_biquad $work/low.table 2000.0 0.70711
+    within [response::corner_frequency [response::read_table $work/low.table] 90.0] 2000.0 0.002
+} -result 1
+
+test biquad_one_pole_rule {the 45 degree rule does not find a biquad's fc} -body {
+    within [response::corner_frequency [response::read_table $work/biquad.table] 45.0] 4000.0 0.05
+} -result 0
+
+test gain_half {a passband gain of 0.5 reads -6.02 dB} -body {
+    write_biquad $work/half.table 4000.0 0.70711 0.5
+    format %.2f [response::gain_db [response::read_table $work/half.table] 100.0]
+} -result -6.02
+
+test rc_trim_search {the trim search and the 45 degree rule find the RC code of 4 kHz} -body {
+    file copy -force [file join $root tests cases rc.sp] $work/rc_template.sp
+    proc rc_corner {code} {
+        global work
+        set handle [open $work/rc_template.sp r]
+        set text [read $handle]
+        close $handle
+        regsub {\.param code=\d+} $text ".param code=$code" text
+        set handle [open $work/rc.sp w]
+        puts -nonewline $handle $text
+        close $handle
+        spice::run $work/rc.sp $work/rc.log
+        return [response::corner_frequency [response::read_table $work/rc.table] 45.0]
+    }
+    proc rc_keeps {code} {
+        return [expr {[rc_corner $code] <= 4000.0}]
+    }
+    set code [search::successive 5 rc_keeps]
+    set code [search::nearer 4000.0 [list [list $code [rc_corner $code]] [list [expr {$code + 1}] [rc_corner [expr {$code + 1}]]]]]
+    list $code [within [rc_corner $code] 4000.0 0.002]
+} -result {13 1}
+
+test rc_no_quarter_turn {an RC never lags 90 degrees, so the biquad rule fails on it} -body {
+    rc_corner 13
+    response::corner_frequency [response::read_table $work/rc.table] 90.0
+} -returnCodes error -match glob -result {the phase never lags*}
+
+test table_missing {a missing table fails} -body {
+    response::read_table $work/no_such.table
+} -returnCodes error -match glob -result {*is missing}
+
+test table_garbled {a garbled table fails} -body {
+    response::read_table [file join $root tests cases garbled.table]
+} -returnCodes error -match glob -result {*is not a number}
+
+test table_short {a table cut short fails} -body {
+    set handle [open $work/short.table w]
+    puts $handle " frequency v v"
+    puts $handle " 1.0 1.0 0.0"
+    close $handle
+    response::read_table $work/short.table
+} -returnCodes error -match glob -result {*too few*}
+
+cleanupTests

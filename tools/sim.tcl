@@ -1,0 +1,53 @@
+# One bench at one corner
+#
+# Usage: tclsh tools/sim.tcl CONFIG BENCH CORNER TEMP
+# CORNER is a corner of the configuration, or tt, ss or ff for the corner of that process.
+
+lassign $argv config bench corner temperature
+if {$temperature eq ""} {
+    puts stderr "usage: tclsh tools/sim.tcl CONFIG BENCH CORNER TEMP"
+    exit 2
+}
+set corner [dict get [dict create tt tt ss ss_cold ff ff_hot ss_cold ss_cold ff_hot ff_hot] $corner]
+
+# Run the bench through signoff's designing command
+puts "running $bench at $corner, $temperature C"
+set status [catch {exec signoff sim $config $bench --corner $corner --at temp=$temperature 2>@1} output]
+set lines [split $output \n]
+
+# Tag each figure with the netlist that made it
+set source unknown
+foreach line $lines {
+    if {[regexp {^Not a sign-off\. Schematic of} $line]} {
+        set source schematic
+    } elseif {[regexp {^Not a sign-off\. (Configured|Extracted) netlists} $line]} {
+        set source extracted
+    }
+}
+set folder ""
+foreach line $lines {
+    regexp {runs in (\S+)$} $line -> folder
+}
+if {$bench eq "trim" && $folder ne ""} {
+    foreach log [glob -nocomplain [file join $folder trim * command.log]] {
+        puts [string trimright [exec cat $log]]
+    }
+}
+foreach line $lines {
+    if {[regexp "^$bench \[^:\]*: (.*)$" $line -> figures]} {
+        if {[string match "*failed*" $figures] || [string match "*none*" $figures]} {
+            puts $line
+            set status 1
+            continue
+        }
+        foreach figure [regexp -all -inline {[A-Za-z_]\w*=[^,\s]+} $figures] {
+            lassign [split $figure =] name value
+            puts [format "%-18s %-24s (%s)" $name $value $source]
+        }
+    }
+}
+if {$status} {
+    puts "the run failed:"
+    puts $output
+}
+exit $status

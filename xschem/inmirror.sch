@@ -1,0 +1,133 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Input mirror} 0 -1400 0 0 0.5 0.5 {}
+T {iin is a pfet diode, the low-impedance input of the channel.
+MNS sinks I_B from iin, and MOUT sources I_B + i_in into the core.
+MKS holds the drain of MNS near the VDS of MNB, so the sink copies I_B.} 0 -1340 0 0 0.25 0.25 {}
+C {iopin.sym} 40 -1140 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 40 -1100 0 0 {name=p2 lab=vss}
+C {ipin.sym} 40 -1060 0 0 {name=p3 lab=iin}
+C {ipin.sym} 40 -1020 0 0 {name=p4 lab=ib}
+C {opin.sym} 40 -980 0 0 {name=p5 lab=out}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=MPI
+L=0.75
+W=24
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -730 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 -700 0 0 {name=l2 sig_type=std_logic lab=iin}
+C {lab_pin.sym} 20 -670 0 1 {name=l3 sig_type=std_logic lab=iin}
+C {lab_pin.sym} 20 -700 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {MPI W=24 L=0.75
+input diode, short and wide for a low n,
+keeps the iin pole with 0.5 pF above 40 kHz} 90 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -700 0 0 {name=MOUT
+L=0.75
+W=24
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -730 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 -700 0 0 {name=l6 sig_type=std_logic lab=iin}
+C {lab_pin.sym} 620 -670 0 1 {name=l7 sig_type=std_logic lab=out}
+C {lab_pin.sym} 620 -700 0 1 {name=l8 sig_type=std_logic lab=vdd}
+T {MOUT W=24 L=0.75
+copy into the core, matches MPI} 690 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MNB
+L=8
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -430 0 1 {name=l9 sig_type=std_logic lab=ib}
+C {lab_pin.sym} -20 -400 0 0 {name=l10 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 20 -370 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -400 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {MNB W=2 L=8
+I_B diode, long for matching} 90 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=MNS
+L=8
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -430 0 1 {name=l13 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 580 -400 0 0 {name=l14 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 620 -370 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 -400 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {MNS W=2 L=8
+sinks I_B from iin, matches MNB} 690 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -400 0 0 {name=MKS
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -430 0 1 {name=l17 sig_type=std_logic lab=iin}
+C {lab_pin.sym} 1180 -400 0 0 {name=l18 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1220 -370 0 1 {name=l19 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 1220 -400 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {MKS W=1 L=1
+cascode of MNS, gate on the core input two lvt
+diodes up, so sink sits near the VDS of MNB} 1290 -420 0 0 0.2 0.2 {}
+C {capa.sym} 0 -100 0 0 {name=Cwiin m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 -130 0 1 {name=l21 sig_type=std_logic lab=iin}
+C {lab_pin.sym} 0 -70 0 1 {name=l22 sig_type=std_logic lab=vss}
+T {wire load, 20 um} 50 -120 0 0 0.2 0.2 {}
+C {capa.sym} 300 -100 0 0 {name=Cwib m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 300 -130 0 1 {name=l23 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 300 -70 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {wire load, 10 um} 350 -120 0 0 0.2 0.2 {}
+C {capa.sym} 600 -100 0 0 {name=Cwout m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 600 -130 0 1 {name=l25 sig_type=std_logic lab=out}
+C {lab_pin.sym} 600 -70 0 1 {name=l26 sig_type=std_logic lab=vss}
+T {wire load, 20 um} 650 -120 0 0 0.2 0.2 {}
+C {capa.sym} 900 -100 0 0 {name=Cwsink m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 -130 0 1 {name=l27 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 900 -70 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {wire load, 5 um} 950 -120 0 0 0.2 0.2 {}

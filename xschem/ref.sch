@@ -1,0 +1,443 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Channel current reference} 0 -1260 0 0 0.5 0.5 {}
+T {Weak-inversion beta multiplier, K = 8, Iref = UT ln(K) / R.
+Outputs source about 8 nA each at tt, 1.8 V, 27 C.} 0 -1200 0 0 0.25 0.25 {}
+C {iopin.sym} 40 -1080 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 40 -1040 0 0 {name=p2 lab=vss}
+C {opin.sym} 40 -1000 0 0 {name=p3 lab=iref}
+C {opin.sym} 40 -960 0 0 {name=p4 lab=ibin}
+C {opin.sym} 40 -920 0 0 {name=p5 lab=ibout}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -800 0 0 {name=MP1
+L=20
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -770 0 1 {name=l1 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 180 -800 0 0 {name=l2 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 220 -830 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -800 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {Mirror unit, 4 nA. W = 4 shares the model bin
+of the outputs, and twice their length sets
+the 2x ratio, 2.00 to 2.01 from 0 to 70 C.} 260 -850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -800 0 0 {name=MP2
+L=20
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 640 -770 0 1 {name=l5 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 600 -800 0 0 {name=l6 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 640 -830 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 640 -800 0 1 {name=l8 sig_type=std_logic lab=vdd}
+T {Diode of the pfet mirror, same unit as MP1.} 680 -850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -800 0 0 {name=MIREF
+L=10
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 -770 0 1 {name=l9 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1020 -800 0 0 {name=l10 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1060 -830 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 -800 0 1 {name=l12 sig_type=std_logic lab=vdd}
+T {Output to trim, 8 nA. Half the unit length gives 2x.
+A wider device would fall in another model bin.} 1100 -850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -800 0 0 {name=MIBIN
+L=10
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 -770 0 1 {name=l13 sig_type=std_logic lab=ibin}
+C {lab_pin.sym} 1440 -800 0 0 {name=l14 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1480 -830 0 1 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1480 -800 0 1 {name=l16 sig_type=std_logic lab=vdd}
+T {Output to inmirror, 8 nA. Same device as MIBOUT,
+sigma of their difference about 2 %.} 1520 -850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 -800 0 0 {name=MIBOUT
+L=10
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1900 -770 0 1 {name=l17 sig_type=std_logic lab=ibout}
+C {lab_pin.sym} 1860 -800 0 0 {name=l18 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1900 -830 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 -800 0 1 {name=l20 sig_type=std_logic lab=vdd}
+T {Output to outmirror, 8 nA. Same device as MIBIN.} 1940 -850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -500 0 0 {name=MN1
+L=8
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -530 0 1 {name=l21 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 180 -500 0 0 {name=l22 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 220 -470 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 -500 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {Diode unit, 4 nA in deep weak inversion.
+L = 8 limits DIBL against MN2.} 260 -550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -500 0 0 {name=MN2A
+L=8
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 640 -530 0 1 {name=l25 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 600 -500 0 0 {name=l26 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 640 -470 0 1 {name=l27 sig_type=std_logic lab=nres}
+C {lab_pin.sym} 640 -500 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {One of eight units equal to MN1
+(K = 8). Separate instances keep
+the ratio and the mismatch draws true.} 680 -550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -500 0 0 {name=MN2B
+L=8
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 -530 0 1 {name=l29 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1020 -500 0 0 {name=l30 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 1060 -470 0 1 {name=l31 sig_type=std_logic lab=nres}
+C {lab_pin.sym} 1060 -500 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {One of eight units equal to MN1
+(K = 8). Separate instances keep
+the ratio and the mismatch draws true.} 1100 -550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -500 0 0 {name=MN2C
+L=8
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 -530 0 1 {name=l33 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1440 -500 0 0 {name=l34 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 1480 -470 0 1 {name=l35 sig_type=std_logic lab=nres}
+C {lab_pin.sym} 1480 -500 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {One of eight units equal to MN1
+(K = 8). Separate instances keep
+the ratio and the mismatch draws true.} 1520 -550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 -500 0 0 {name=MN2D
+L=8
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1900 -530 0 1 {name=l37 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1860 -500 0 0 {name=l38 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 1900 -470 0 1 {name=l39 sig_type=std_logic lab=nres}
+C {lab_pin.sym} 1900 -500 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {One of eight units equal to MN1
+(K = 8). Separate instances keep
+the ratio and the mismatch draws true.} 1940 -550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -240 0 0 {name=MN2E
+L=8
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 640 -270 0 1 {name=l41 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 600 -240 0 0 {name=l42 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 640 -210 0 1 {name=l43 sig_type=std_logic lab=nres}
+C {lab_pin.sym} 640 -240 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {One of eight units equal to MN1
+(K = 8). Separate instances keep
+the ratio and the mismatch draws true.} 680 -290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -240 0 0 {name=MN2F
+L=8
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 -270 0 1 {name=l45 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1020 -240 0 0 {name=l46 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 1060 -210 0 1 {name=l47 sig_type=std_logic lab=nres}
+C {lab_pin.sym} 1060 -240 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {One of eight units equal to MN1
+(K = 8). Separate instances keep
+the ratio and the mismatch draws true.} 1100 -290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -240 0 0 {name=MN2G
+L=8
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 -270 0 1 {name=l49 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1440 -240 0 0 {name=l50 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 1480 -210 0 1 {name=l51 sig_type=std_logic lab=nres}
+C {lab_pin.sym} 1480 -240 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {One of eight units equal to MN1
+(K = 8). Separate instances keep
+the ratio and the mismatch draws true.} 1520 -290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 -240 0 0 {name=MN2H
+L=8
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1900 -270 0 1 {name=l53 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1860 -240 0 0 {name=l54 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 1900 -210 0 1 {name=l55 sig_type=std_logic lab=nres}
+C {lab_pin.sym} 1900 -240 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {One of eight units equal to MN1
+(K = 8). Separate instances keep
+the ratio and the mismatch draws true.} 1940 -290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -100 0 0 {name=RX
+W=0.35
+L=916
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 200 -130 0 1 {name=l57 sig_type=std_logic lab=nres}
+C {lab_pin.sym} 200 -70 0 1 {name=l58 sig_type=std_logic lab=nmid}
+C {lab_pin.sym} 180 -100 0 0 {name=l59 sig_type=std_logic lab=vss}
+T {6.74 MOhm of xhigh poly, tc1 -2.47e-3/K.} 260 -150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 100 0 0 {name=RH
+W=0.35
+L=10150
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 200 70 0 1 {name=l60 sig_type=std_logic lab=nmid}
+C {lab_pin.sym} 200 130 0 1 {name=l61 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 100 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {10.1 MOhm of high poly, 1.5 times RX, tc1 +0.51e-3/K.
+The string reads 16.8 MOhm and -0.66e-3/K.
+67 mV across it sets 4 nA a branch.} 260 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MSENSE
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 30 0 1 {name=l63 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1020 0 0 0 {name=l64 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1060 -30 0 1 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 0 0 1 {name=l66 sig_type=std_logic lab=vdd}
+T {Lifts kick to vdd once the reference runs.
+Narrow and long, about 2.4 nA when saturated.} 1100 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 0 0 0 {name=MLEAK
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 -30 0 1 {name=l67 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1440 0 0 0 {name=l68 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 30 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 0 0 1 {name=l70 sig_type=std_logic lab=vss}
+T {Off nfet. Its leakage holds kick low while
+the reference is off, 25 pA at ff, 70 C.} 1520 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 0 0 0 {name=MSTART
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1900 30 0 1 {name=l71 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 1860 0 0 0 {name=l72 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1900 -30 0 1 {name=l73 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 0 0 1 {name=l74 sig_type=std_logic lab=vdd}
+T {Injects into ngate while kick is low.
+L = 0.5 keeps its off current under 20 fA.} 1940 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 260 0 0 {name=MHOLD
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 230 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1440 260 0 0 {name=l76 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1480 290 0 1 {name=l77 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 260 0 1 {name=l78 sig_type=std_logic lab=vss}
+T {Gate capacitor, about 35 fF. Holds kick low
+while the supply ramps.} 1520 210 0 0 0.15 0.15 {}
+C {capa.sym} 2400 -500 0 0 {name=Cwpgate
+m=1
+value=12f
+footprint=1206
+device="wire load"}
+C {lab_pin.sym} 2400 -530 0 1 {name=l79 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 2400 -470 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {wire load on pgate} 2420 -460 0 0 0.15 0.15 {}
+C {capa.sym} 2600 -500 0 0 {name=Cwngate
+m=1
+value=10f
+footprint=1206
+device="wire load"}
+C {lab_pin.sym} 2600 -530 0 1 {name=l81 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 2600 -470 0 1 {name=l82 sig_type=std_logic lab=vss}
+T {wire load on ngate} 2620 -460 0 0 0.15 0.15 {}
+C {capa.sym} 2800 -500 0 0 {name=Cwnres
+m=1
+value=6f
+footprint=1206
+device="wire load"}
+C {lab_pin.sym} 2800 -530 0 1 {name=l83 sig_type=std_logic lab=nres}
+C {lab_pin.sym} 2800 -470 0 1 {name=l84 sig_type=std_logic lab=vss}
+T {wire load on nres} 2820 -460 0 0 0.15 0.15 {}
+C {capa.sym} 3000 -500 0 0 {name=Cwnmid
+m=1
+value=4f
+footprint=1206
+device="wire load"}
+C {lab_pin.sym} 3000 -530 0 1 {name=l85 sig_type=std_logic lab=nmid}
+C {lab_pin.sym} 3000 -470 0 1 {name=l86 sig_type=std_logic lab=vss}
+T {wire load on nmid} 3020 -460 0 0 0.15 0.15 {}
+C {capa.sym} 3200 -500 0 0 {name=Cwkick
+m=1
+value=4f
+footprint=1206
+device="wire load"}
+C {lab_pin.sym} 3200 -530 0 1 {name=l87 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 3200 -470 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {wire load on kick} 3220 -460 0 0 0.15 0.15 {}
