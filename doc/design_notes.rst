@@ -1,0 +1,36 @@
+Design notes
+============
+
+Each note records a failure met while designing the channel, its cause and its fix. Figures come from the leaves' own benches or from ``signoff sim`` runs at tt unless a note says otherwise.
+
+lvt drain voltage moves the passband gain
+-----------------------------------------
+The first core gave a passband gain of +1.6 dB and a Q of 0.81 where 0 dB and 0.707 were expected. An nfet_01v8_lvt in weak inversion carries about 13% more current at a VDS of 0.9 V than at 0.35 V, whatever its length, and the first core compared the input diode, the output reader and the translinear groups at such different drain voltages. The input is now a stack of two lvt diodes whose top sets the gate of a cascode on the output reader, the R current returns through an nfet mirror, and cascodes on MA, MC and ME hold their drains at the level of MB and MF. The gain is now within 0.2 dB at every corner.
+
+cap_mim_m3_1 ignores its mult parameter
+---------------------------------------
+The first core ran 7 times too fast. The kit's cap_mim_m3_1 subcircuit uses mult only in its mismatch term, so a single instance with mult = 8 gave one unit. Each capacitor is now eight separate 24 um units.
+
+The trim array's gate line settled slowly
+-----------------------------------------
+With a plain iref diode, the 3600 um2 gate line of the fc array took 556 us to settle at tt and 735 us at ss, 0 C. A follower from iref onto the line, with a diode link that damps it, now charges the line at three times Iref and settles it in under 250 us at every corner checked.
+
+Wide single devices break the unit ratios
+-----------------------------------------
+The kit bins its models by width, so a single W = 56 um fixed block carried 10% more current per um than the 2 um units and drifted 3% against them over temperature. Every fixed block in the trim array is now a row of unit instances. In the reference, the 2x output mirror is set by halving the length at equal width for the same reason.
+
+The core's forcing loops had no phase margin
+--------------------------------------------
+Without compensation, both local loops that force a translinear device to Ifc had a phase margin near 0 degrees, because the source node of each group holds about 140 fF. An 8 um by 8 um cap_mim_m3_1 on each loop's high-impedance node (db, df) sets the unity-gain frequency near 200 kHz with 64 degrees of margin or more.
+
+Trapezoidal integration rang on the trim array
+----------------------------------------------
+Transients of the whole channel stopped with "Timestep too small" on cascode nodes of the trim array, and the trim bench's ammeter current swung by 1% from step to step. The benches now use Gear integration.
+
+The THD tone missed its modulation
+----------------------------------
+The THD bench first set the tone from the core's current at an operating point taken before the source's return was held at iin's voltage, so the 1 GOhm leak was counted, and it ignored the input mirror's gain of about 1.02. The tone is now set after the return is held, and scaled by the mirror's gain from a 1% DC step, which brings the modulation to 0.500 at every corner.
+
+The reference needs 67 mV across its resistor string
+----------------------------------------------------
+With K = 8 the plan expected UT ln 8 = 54 mV across the string. In this kit's models one unit's current falls 8 times only for 67 mV of source rise, of which the drain-voltage effect explains 4%, so the string is 16.8 MOhm and not 13.4. The drop still tracks absolute temperature within 0.3% from 0 to 70 C.

@@ -1,0 +1,76 @@
+# gibcanal
+
+gibcanal is one channel of the analog filter bank in a cochlear-implant sound processor. It is a current-mode, second-order log-domain lowpass on the SKY130 kit (sky130A), trimmed to a cut-off of 4 kHz and a Q of 0.707, and it draws about 310 nW from a 1.8 V supply. It works from 1.62 to 1.98 V over 0 to 70 C.
+
+The core is a gate-domain log-domain biquad. Its two 10 pF MIM capacitors sit on the gates of nfet_01v8_lvt devices in weak inversion, and two source-coupled translinear groups compute the capacitor currents, so that w0 = Ifc/(n UT C) and Q = Ifc/IQ. A beta-multiplier reference on res_xhigh_po with a res_high_po section gives Iref = UT ln(K)/R, which removes UT from w0. A 5-bit fc trim and a 3-bit Q trim on static pins take out what remains of R, C and n.
+
+```
+ fc4..fc0, q2..q0 (static)
+        |
+        v
+      trim ------------ ifc, iq --------------+
+        ^ iref                                |
+        |                                     v
+       ref --ibin--> inmirror --out--in--> core --out--in--> outmirror --out--> iout
+        |               ^                 C1, C2                ^          (next section's iin)
+        |              iin                                      |
+        +----------------------------- ibout ------------------+
+```
+
+## Quick start
+
+You need the sky130A kit under `$PDK_ROOT`, ngspice, xschem, tclsh with tcltest, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make sim BENCH=ac CORNER=tt TEMP=27` | Runs one bench at one corner (tt, ss or ff) and prints its figures, each tagged schematic or extracted. |
+| `make test` | Runs everything that CI runs: the netlists, the Tcl tests, `signoff run` on the whole configuration, and the list of open items. |
+
+`make trim CORNER=ff TEMP=27` runs the production trim at one corner and prints the codes it chose with fc and Q before and after trim. `make block CELL=core` runs a leaf's own bench at tt.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| iin | input | Signal current, zero mean. The node is a pfet diode of about 5 MOhm near vdd - 0.9 V. |
+| iout | output | Filtered signal current, to drive the next section's iin. |
+| fc4..fc0 | input | fc trim code, static CMOS levels. Ifc = Iu (28 + fcode). Nominal 13. |
+| q2..q0 | input | Q trim code, static CMOS levels. IQ = (18 + qcode)/14 Ifc. Nominal 3. |
+
+## Results
+
+Every figure below comes from the transistor schematics (no block is drawn yet), run with `signoff sim signoff/gibcanal.toml BENCH --corner CORNER` on 2026-12-24. The benches drive iin through 1 GOhm and 0.5 pF, feed the supply through 10 Ohm and the trim pins through 1 kOhm, and load iout with a second input mirror and reference on a supply of their own.
+
+| Row | Limit | tt | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C | Bench |
+|---|---|---|---|---|---|
+| fc at the nominal codes | 3.6 to 4.4 kHz at tt | 4012 Hz | 3015 Hz | 5511 Hz | ac |
+| Passband gain | -1 to +1 dB | -0.00 dB | -0.18 dB | +0.17 dB | ac |
+| fc after trim, 27 C | 3.8 to 4.2 kHz | 4001 Hz (13, 4) | 3971 Hz (26, 4) | 4023 Hz (2, 4) | trim |
+| Q after trim, 0/27/70 C | 0.6 to 0.85 | 0.696/0.693/0.691 | 0.695/0.693/0.690 | 0.697/0.695/0.692 | trim |
+| fc drift, 0 to 70 C | 12% (stretch 5%) | 5.2% | 5.9% | 4.7% | trim |
+| Largest fc step | 4% | 3.13% | | | trimsweep |
+| Smallest fc step | 0% or more | 1.43% | | | trimsweep |
+| THD, 200 Hz, half the core's DC current | 2% | 0.43% | 0.42% | 0.46% | thd |
+| Reference at 90% after a 100 us ramp | 2 ms | 0.082 ms | 0.145 ms | 0.066 ms | startup |
+| Worst loop phase margin | 45 deg | 66.5 deg | 67.5 deg | 64.2 deg | stab |
+| Supply power, idle | 400 nW at tt (stretch 250 nW) | 312 nW | | | power |
+| Output noise, 100 Hz to 8 kHz | reported | 24.7 pA rms | | | noise |
+
+The trim columns give the chosen fcode and qcode in parentheses. The mismatch rows (trim steps over 20 samples, fc spread) and the remaining corners are judged in `make test`; its log holds the figures of that run.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| xschem | The five leaves: ref, trim (typed out by `trim_generate.tcl`), inmirror, core, outmirror. |
+| spice | The channel top `gibcanal`, hand-written above the leaves, and ngspice's start-up file. |
+| benches | The sign-off benches, their shared fixture in `include/`, the Tcl figures in `post/`, the production trim `trim.tcl`, and each leaf's own bench in `blocks/`. |
+| tcl | Response measurements, the trim search and the ngspice runner. |
+| tests | Tcl tests, their cases, and the planted faults. |
+| signoff | The configuration, the copy of the locked limits, and `pending`, the list of open items. |
+| doc | The design review and the notes on design failures. |
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, xschem and tclsh with tcltest. `.ci/run` installs the Debian packages that are missing and then calls `make test`.
