@@ -31,6 +31,10 @@ The THD tone missed its modulation
 ----------------------------------
 The THD bench first set the tone from the core's current at an operating point taken before the source's return was held at iin's voltage, so the 1 GOhm leak was counted, and it ignored the input mirror's gain of about 1.02. The tone is now set after the return is held, and scaled by the mirror's gain from a 1% DC step, which brings the modulation to 0.500 at every corner.
 
+The input mirror could latch off
+--------------------------------
+At one mismatch sample of the trim sweep, fc at code 3 read 10.8 kHz with a passband gain of -55 dB. The next section's input mirror had settled with no current. Its cascode MKS took its gate from the mirror's own output, so with no current the output fell, the cascode shut off the I_B sink, and the input diode stayed off. MKS now takes its gate from the top of a two-diode ib input (MKB over MNB), which the reference drives whatever the mirror does. All 20 samples then stepped monotonically, with steps from 1.34 to 3.26%.
+
 The reference needs 67 mV across its resistor string
 ----------------------------------------------------
 With K = 8 the plan expected UT ln 8 = 54 mV across the string. In this kit's models one unit's current falls 8 times only for 67 mV of source rise, of which the drain-voltage effect explains 4%, so the string is 16.8 MOhm and not 13.4. The drop still tracks absolute temperature within 0.3% from 0 to 70 C.

@@ -7,7 +7,10 @@ E {}
 T {Input mirror} 0 -1400 0 0 0.5 0.5 {}
 T {iin is a pfet diode, the low-impedance input of the channel.
 MNS sinks I_B from iin, and MOUT sources I_B + i_in into the core.
-MKS holds the drain of MNS near the VDS of MNB, so the sink copies I_B.} 0 -1340 0 0 0.25 0.25 {}
+MKB lifts ib one lvt diode above MNB, and MKS, of the same size and
+current, holds the drain of MNS at the VDS of MNB, so the sink copies I_B.
+The cascode takes its gate from ib and not from out, so that the
+mirror has no state with zero current.} 0 -1340 0 0 0.25 0.25 {}
 C {iopin.sym} 40 -1140 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 40 -1100 0 0 {name=p2 lab=vss}
 C {ipin.sym} 40 -1060 0 0 {name=p3 lab=iin}
@@ -68,8 +71,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -430 0 1 {name=l9 sig_type=std_logic lab=ib}
-C {lab_pin.sym} -20 -400 0 0 {name=l10 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 20 -430 0 1 {name=l9 sig_type=std_logic lab=ib_low}
+C {lab_pin.sym} -20 -400 0 0 {name=l10 sig_type=std_logic lab=ib_low}
 C {lab_pin.sym} 20 -370 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -400 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {MNB W=2 L=8
@@ -89,7 +92,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 620 -430 0 1 {name=l13 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 580 -400 0 0 {name=l14 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 580 -400 0 0 {name=l14 sig_type=std_logic lab=ib_low}
 C {lab_pin.sym} 620 -370 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -400 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {MNS W=2 L=8
@@ -109,12 +112,33 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 -430 0 1 {name=l17 sig_type=std_logic lab=iin}
-C {lab_pin.sym} 1180 -400 0 0 {name=l18 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1180 -400 0 0 {name=l18 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1220 -370 0 1 {name=l19 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 1220 -400 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {MKS W=1 L=1
-cascode of MNS, gate on the core input two lvt
-diodes up, so sink sits near the VDS of MNB} 1290 -420 0 0 0.2 0.2 {}
+cascode of MNS, gate on ib, one MKB
+above MNB, so sink sits at the VDS of MNB} 1290 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -700 0 0 {name=MKB
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -730 0 1 {name=l29 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1180 -700 0 0 {name=l30 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1220 -670 0 1 {name=l31 sig_type=std_logic lab=ib_low}
+C {lab_pin.sym} 1220 -700 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {MKB W=1 L=1
+upper ib diode, sets the cascode gate,
+same size and current as MKS} 1290 -720 0 0 0.2 0.2 {}
 C {capa.sym} 0 -100 0 0 {name=Cwiin m=1 value=4f footprint=1206 device="wire load"}
 C {lab_pin.sym} 0 -130 0 1 {name=l21 sig_type=std_logic lab=iin}
 C {lab_pin.sym} 0 -70 0 1 {name=l22 sig_type=std_logic lab=vss}
@@ -131,3 +155,7 @@ C {capa.sym} 900 -100 0 0 {name=Cwsink m=1 value=2f footprint=1206 device="wire 
 C {lab_pin.sym} 900 -130 0 1 {name=l27 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 900 -70 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {wire load, 5 um} 950 -120 0 0 0.2 0.2 {}
+C {capa.sym} 1200 -100 0 0 {name=Cwiblow m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1200 -130 0 1 {name=l33 sig_type=std_logic lab=ib_low}
+C {lab_pin.sym} 1200 -70 0 1 {name=l34 sig_type=std_logic lab=vss}
+T {wire load, 5 um} 1250 -120 0 0 0.2 0.2 {}
