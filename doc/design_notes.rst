@@ -5,7 +5,7 @@ Each note records a failure met while designing the channel, its cause and its f
 
 lvt drain voltage moves the passband gain
 -----------------------------------------
-The first core gave a passband gain of +1.6 dB and a Q of 0.81 where 0 dB and 0.707 were expected. An nfet_01v8_lvt in weak inversion carries about 13% more current at a VDS of 0.9 V than at 0.35 V, whatever its length, and the first core compared the input diode, the output reader and the translinear groups at such different drain voltages. The input is now a stack of two lvt diodes whose top sets the gate of a cascode on the output reader, the R current returns through an nfet mirror, and cascodes on MA, MC and ME hold their drains at the level of MB and MF. The gain is now within 0.2 dB at every corner.
+The first core gave a passband gain of +1.6 dB and a Q of 0.81 where 0 dB and 0.707 were expected. An nfet_01v8_lvt in weak inversion carries about 13% more current at a VDS of 0.9 V than at 0.35 V, whatever its length, and the first core compared the input diode, the output reader and the translinear groups at such different drain voltages. The input is now a stack of two lvt diodes whose top sets the gate of a cascode on the output reader, the R current returns through an nfet mirror, and cascodes on MA, MC and ME hold their drains at the level of MB and MF. The gain is now within 0.25 dB at every corner.
 
 cap_mim_m3_1 ignores its mult parameter
 ---------------------------------------

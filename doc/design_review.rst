@@ -60,7 +60,7 @@ The plan of gibcanal was reviewed against the specification before any design wo
    * - R10
      - Halving the reference alone does not reach the 250 nW stretch.
      - Minor
-     - None yet. The channel draws about 312 nW at tt with a diode input. The stretch needs I_B at 4 nA and an active input.
+     - None yet. The channel draws about 313 nW at tt with a diode input. The stretch needs I_B at 4 nA and an active input.
      - Stretch row power_stretch, printed at every run.
    * - S1
      - A start-up row read at the first crossing of 90% can pass on the supply ramp's current pulse, and a threshold relative to the run's own final value passes a reference that never starts.

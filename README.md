@@ -1,6 +1,6 @@
 # gibcanal
 
-gibcanal is one channel of the analog filter bank in a cochlear-implant sound processor. It is a current-mode, second-order log-domain lowpass on the SKY130 kit (sky130A), trimmed to a cut-off of 4 kHz and a Q of 0.707, and it draws about 310 nW from a 1.8 V supply. It works from 1.62 to 1.98 V over 0 to 70 C.
+gibcanal is one channel of the analog filter bank in a cochlear-implant sound processor. It is a current-mode, second-order log-domain lowpass on the SKY130 kit (sky130A), trimmed to a cut-off of 4 kHz and a Q of 0.707, and it draws about 313 nW from a 1.8 V supply. It works from 1.62 to 1.98 V over 0 to 70 C.
 
 The core is a gate-domain log-domain biquad. Its two 10 pF MIM capacitors sit on the gates of nfet_01v8_lvt devices in weak inversion, and two source-coupled translinear groups compute the capacitor currents, so that w0 = Ifc/(n UT C) and Q = Ifc/IQ. A beta-multiplier reference on res_xhigh_po with a res_high_po section gives Iref = UT ln(K)/R, which removes UT from w0. A 5-bit fc trim and a 3-bit Q trim on static pins take out what remains of R, C and n.
 
@@ -40,24 +40,27 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice, xschem, tclsh with tcltest,
 
 ## Results
 
-Every figure below comes from the transistor schematics (no block is drawn yet), run with `signoff sim signoff/gibcanal.toml BENCH --corner CORNER` on 2026-12-24. The benches drive iin through 1 GOhm and 0.5 pF, feed the supply through 10 Ohm and the trim pins through 1 kOhm, and load iout with a second input mirror and reference on a supply of their own.
+Every figure below comes from the transistor schematics, since no block is drawn yet. They were made by one run of `make test` (its `signoff run signoff/gibcanal.toml`) on a clean clone on 2026-12-24, whose verdict was SIGNOFF OPEN with only the model rows open. The benches drive iin through 1 GOhm and 0.5 pF, feed the supply through 10 Ohm and the trim pins through 1 kOhm, and load iout with a second input mirror and reference on a supply of their own.
 
 | Row | Limit | tt | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C | Bench |
 |---|---|---|---|---|---|
-| fc at the nominal codes | 3.6 to 4.4 kHz at tt | 4012 Hz | 3015 Hz | 5511 Hz | ac |
-| Passband gain | -1 to +1 dB | -0.00 dB | -0.18 dB | +0.17 dB | ac |
-| fc after trim, 27 C | 3.8 to 4.2 kHz | 4001 Hz (13, 4) | 3971 Hz (26, 4) | 4023 Hz (2, 4) | trim |
-| Q after trim, 0/27/70 C | 0.6 to 0.85 | 0.696/0.693/0.691 | 0.695/0.693/0.690 | 0.697/0.695/0.692 | trim |
-| fc drift, 0 to 70 C | 12% (stretch 5%) | 5.2% | 5.9% | 4.7% | trim |
-| Largest fc step | 4% | 3.13% | | | trimsweep |
-| Smallest fc step | 0% or more | 1.43% | | | trimsweep |
-| THD, 200 Hz, half the core's DC current | 2% | 0.43% | 0.42% | 0.46% | thd |
-| Reference at 90% after a 100 us ramp | 2 ms | 0.082 ms | 0.145 ms | 0.066 ms | startup |
+| fc at the nominal codes | 3.6 to 4.4 kHz at tt | 4014 Hz | 3017 Hz | 5514 Hz | ac |
+| Passband gain | -1 to +1 dB | -0.06 dB | -0.24 dB | +0.11 dB | ac |
+| fc after trim, 27 C | 3.8 to 4.2 kHz | 4004 Hz (13, 4) | 3974 Hz (26, 4) | 4025 Hz (2, 4) | trim |
+| Q after trim, 0/27/70 C | 0.6 to 0.85 | 0.695/0.693/0.691 | 0.694/0.692/0.690 | 0.697/0.694/0.692 | trim |
+| fc drift, 0 to 70 C | 12% (stretch 5%) | 5.2% | 5.9% | 4.6% | trim |
+| Largest fc step | 4% | 3.13% | 3.14% | 3.09% | trimsweep |
+| Smallest fc step | 0% or more | 1.43% | 1.44% | 1.42% | trimsweep |
+| Steps over 20 mismatch samples | 0 to 4% | 1.34 to 3.26% | | | trimsweep |
+| Untrimmed fc spread under mismatch | reported | 7.8% (sigma/mean) | | | trimsweep |
+| THD, 200 Hz, half the core's DC current | 2% | 0.34% | 0.35% | 0.36% | thd |
+| Reference at 90% after a 100 us ramp | 2 ms | 0.082 ms | 0.146 ms | 0.066 ms | startup |
+| Reference loop gain | below 1 | 0.331 | 0.335 | 0.329 | startup |
 | Worst loop phase margin | 45 deg | 66.5 deg | 67.5 deg | 64.2 deg | stab |
-| Supply power, idle | 400 nW at tt (stretch 250 nW) | 312 nW | | | power |
-| Output noise, 100 Hz to 8 kHz | reported | 24.7 pA rms | | | noise |
+| Supply power, idle | 400 nW at tt (stretch 250 nW) | 313 nW | | | power |
+| Output noise, 100 Hz to 8 kHz | reported | 24.9 pA rms | 20.0 pA rms | 31.6 pA rms | noise |
 
-The trim columns give the chosen fcode and qcode in parentheses. The mismatch rows (trim steps over 20 samples, fc spread) and the remaining corners are judged in `make test`; its log holds the figures of that run.
+The trim row gives the chosen fcode and qcode in parentheses. The drift and power stretch goals are missed and printed at every run. The behavioural model and the layout of the core and output mirror are not built yet, and `signoff/pending` lists them.
 
 ## Layout of the project
 
