@@ -19,7 +19,7 @@ The core is a gate-domain log-domain biquad. Its two 10 pF MIM capacitors sit on
 
 ## Quick start
 
-You need the sky130A kit under `$PDK_ROOT`, ngspice, xschem, tclsh with tcltest, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+You need the sky130A kit under `$PDK_ROOT`, ngspice, xschem, tclsh with tcltest, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
