@@ -10,7 +10,7 @@ BENCH ?= ac
 CORNER ?= tt
 TEMP ?= 27
 
-.PHONY: netlist stab block sim trim test signoff clean
+.PHONY: netlist stab block sim trim sensitivity test signoff clean
 
 netlist: $(NETLISTS)
 
@@ -40,7 +40,7 @@ block: build/netlist/$(CELL).spice
 # Cut the core's loops open for the Tian probes of the stab bench.
 build/stab/core_probed.spice: build/netlist/core.spice spice/gibcanal.spice tools/cut_wires.tcl
 	@mkdir -p build/stab
-	tclsh tools/cut_wires.tcl build/netlist/core.spice core spice/gibcanal.spice gibcanal xcore $@ XMT1:1 XMT3:1 XMC:1
+	tclsh tools/cut_wires.tcl build/netlist/core.spice core spice/gibcanal.spice gibcanal xcore $@ XMT1:1 XMT3:1 XMC1:1 XMC2:1 XMC3:1
 
 # Cut the reference's loop open at the gate of its mirror, for the start-up bench's loop gain.
 build/stab/ref_probed.spice: build/netlist/ref.spice tools/cut_wires.tcl
@@ -54,6 +54,10 @@ sim: netlist stab
 # Run the production trim at one corner.
 trim: netlist stab
 	tclsh tools/sim.tcl $(CONFIG) trim $(CORNER) $(TEMP)
+
+# Print each device's share of the untrimmed fc and Q spread at tt.
+sensitivity: netlist
+	tclsh tools/sensitivity.tcl build/sensitivity
 
 # Run everything that CI runs.
 test:

@@ -55,7 +55,10 @@ foreach cut $cuts {
             set net [lindex $words [expr {$terminal + 1}]]
             puts "cut $net at $device terminal $terminal"
             lset words [expr {$terminal + 1}] ${net}_cut
-            lappend added $net ${net}_cut
+            # Bring a net out once, however many of its terminals move to the probe
+            if {$net ni $added} {
+                lappend added $net ${net}_cut
+            }
             set line [join $words " "]
             set hit 1
         }

@@ -14,7 +14,7 @@ C {opin.sym} 40 -960 0 0 {name=p4 lab=ibin}
 C {opin.sym} 40 -920 0 0 {name=p5 lab=ibout}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -800 0 0 {name=MP1
 L=20
-W=4
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -30,12 +30,12 @@ C {lab_pin.sym} 220 -770 0 1 {name=l1 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 180 -800 0 0 {name=l2 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 220 -830 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -800 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {Mirror unit, 4 nA. W = 4 shares the model bin
-of the outputs, and twice their length sets
-the 2x ratio, 2.00 to 2.01 from 0 to 70 C.} 260 -850 0 0 0.15 0.15 {}
+T {Mirror unit, 4 nA. W = 16 shares the model bin
+of the outputs, and twice their length sets the 2x
+ratio. 320 um2 holds its share of the fc spread to 0.3%.} 260 -850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 -800 0 0 {name=MP2
 L=20
-W=4
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -54,7 +54,7 @@ C {lab_pin.sym} 640 -800 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {Diode of the pfet mirror, same unit as MP1.} 680 -850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -800 0 0 {name=MIREF
 L=10
-W=4
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -71,10 +71,10 @@ C {lab_pin.sym} 1020 -800 0 0 {name=l10 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1060 -830 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 -800 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {Output to trim, 8 nA. Half the unit length gives 2x.
-A wider device would fall in another model bin.} 1100 -850 0 0 0.15 0.15 {}
+Iref sets fc directly, so 160 um2 for 0.7% of fc.} 1100 -850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 -800 0 0 {name=MIBIN
 L=10
-W=4
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -91,10 +91,10 @@ C {lab_pin.sym} 1440 -800 0 0 {name=l14 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1480 -830 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1480 -800 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {Output to inmirror, 8 nA. Same device as MIBOUT,
-sigma of their difference about 2 %.} 1520 -850 0 0 0.15 0.15 {}
+sigma of their difference about 1 %.} 1520 -850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 -800 0 0 {name=MIBOUT
 L=10
-W=4
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -112,8 +112,8 @@ C {lab_pin.sym} 1900 -830 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 -800 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {Output to outmirror, 8 nA. Same device as MIBIN.} 1940 -850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -500 0 0 {name=MN1
-L=8
-W=2
+L=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -130,10 +130,10 @@ C {lab_pin.sym} 180 -500 0 0 {name=l22 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 220 -470 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 -500 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {Diode unit, 4 nA in deep weak inversion.
-L = 8 limits DIBL against MN2.} 260 -550 0 0 0.15 0.15 {}
+L = 16 limits DIBL against MN2, 64 um2 for matching.} 260 -550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -500 0 0 {name=MN2A
-L=8
-W=2
+L=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -153,8 +153,8 @@ T {One of eight units equal to MN1
 (K = 8). Separate instances keep
 the ratio and the mismatch draws true.} 680 -550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -500 0 0 {name=MN2B
-L=8
-W=2
+L=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -174,8 +174,8 @@ T {One of eight units equal to MN1
 (K = 8). Separate instances keep
 the ratio and the mismatch draws true.} 1100 -550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 -500 0 0 {name=MN2C
-L=8
-W=2
+L=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -195,8 +195,8 @@ T {One of eight units equal to MN1
 (K = 8). Separate instances keep
 the ratio and the mismatch draws true.} 1520 -550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 -500 0 0 {name=MN2D
-L=8
-W=2
+L=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -216,8 +216,8 @@ T {One of eight units equal to MN1
 (K = 8). Separate instances keep
 the ratio and the mismatch draws true.} 1940 -550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -240 0 0 {name=MN2E
-L=8
-W=2
+L=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -237,8 +237,8 @@ T {One of eight units equal to MN1
 (K = 8). Separate instances keep
 the ratio and the mismatch draws true.} 680 -290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -240 0 0 {name=MN2F
-L=8
-W=2
+L=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -258,8 +258,8 @@ T {One of eight units equal to MN1
 (K = 8). Separate instances keep
 the ratio and the mismatch draws true.} 1100 -290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 -240 0 0 {name=MN2G
-L=8
-W=2
+L=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -279,8 +279,8 @@ T {One of eight units equal to MN1
 (K = 8). Separate instances keep
 the ratio and the mismatch draws true.} 1520 -290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 -240 0 0 {name=MN2H
-L=8
-W=2
+L=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -323,7 +323,7 @@ The string reads 16.8 MOhm and -0.66e-3/K.
 67 mV across it sets 4 nA a branch.} 260 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MSENSE
 L=20
-W=0.42
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -340,7 +340,8 @@ C {lab_pin.sym} 1020 0 0 0 {name=l64 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1060 -30 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 0 0 1 {name=l66 sig_type=std_logic lab=vdd}
 T {Lifts kick to vdd once the reference runs.
-Narrow and long, about 2.4 nA when saturated.} 1100 -50 0 0 0.15 0.15 {}
+W = 2, since W = 0.42 falls in an ss model bin
+that ngspice's model check refuses.} 1100 -50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 0 0 0 {name=MLEAK
 L=0.15
 W=1
