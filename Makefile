@@ -3,6 +3,11 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYER_PROPERTIES := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
+DRAWN := outmirror core_capacitors
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+PICTURES := $(DRAWN:%=doc/%_layout.png)
 CELLS := ref trim inmirror core outmirror
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/gibcanal.toml
@@ -10,9 +15,13 @@ BENCH ?= ac
 CORNER ?= tt
 TEMP ?= 27
 
-.PHONY: netlist stab block sim trim test signoff clean
+.PHONY: netlist layout pictures check-capacitors stab block sim trim test signoff clean
 
 netlist: $(NETLISTS)
+
+layout: $(LAYOUTS)
+
+pictures: $(PICTURES)
 
 stab: build/stab/core_probed.spice build/stab/ref_probed.spice
 
@@ -26,6 +35,26 @@ build/netlist/%.spice: xschem/%.sch
 	  build/netlist/$*.raw.spice > $@
 	@rm -f build/netlist/$*.raw.spice
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; exit 1; }
+
+# Draw every drawn leaf with the kit's device generators in Magic.
+$(LAYOUTS) &: layout/draw.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl < /dev/null
+
+# Check the trial capacitor array with Magic's DRC and extraction, then with the kit's KLayout deck.
+check-capacitors: build/layout/core_capacitors.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/check_capacitors.tcl < /dev/null | tee build/layout/check_capacitors.log
+	@grep -q '^capacitor array check passed' build/layout/check_capacitors.log
+	@echo "checking core_capacitors with the kit's KLayout deck"
+	@cd build/layout/check && klayout -b -r $(PDK_ROOT)/$(PDK)/libs.tech/klayout/drc/$(PDK)_mr.drc \
+	  -rd input=$(CURDIR)/build/layout/core_capacitors.gds -rd report=$(CURDIR)/build/layout/check/klayout.lyrdb \
+	  -rd top_cell=core_capacitors -rd thr=1 -rd feol=1 -rd beol=1 -rd offgrid=1 > klayout.log 2>&1
+	@count=$$(grep -c '<item>' build/layout/check/klayout.lyrdb); \
+	  echo "KLayout deck: $$count violations"; [ "$$count" -eq 0 ]
+
+# Draw a picture of one layout for the documents.
+doc/%_layout.png: build/layout/%.gds tools/layout_png.py
+	GDS=$< PNG=$@ LYP=$(LAYER_PROPERTIES) WIDTH=1200 klayout -zz -r tools/layout_png.py
 
 # Run one block's own bench at tt with the kit's models and every leaf netlisted so far.
 block: build/netlist/$(CELL).spice

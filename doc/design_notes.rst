@@ -38,3 +38,19 @@ At one mismatch sample of the trim sweep, fc at code 3 read 10.8 kHz with a pass
 The reference needs 67 mV across its resistor string
 ----------------------------------------------------
 With K = 8 the plan expected UT ln 8 = 54 mV across the string. In this kit's models one unit's current falls 8 times only for 67 mV of source rise, of which the drain-voltage effect explains 4%, so the string is 16.8 MOhm and not 13.4. The drop still tracks absolute temperature within 0.3% from 0 to 70 C.
+
+The output mirror's bench saw no working state at ff_hot
+--------------------------------------------------------
+The first run of the outmirror bench on the extracted layout stopped at ff_hot with "operating point is not in the working state", where tt and ss_cold passed. The bench expected the DC output within 0.4 nA of 0.5 nA (8.5 nA in less 8 nA of bias). At ff_hot the mirror's own offset leaves 0.14 nA in the schematic, and the layout's dummies add pdiff on in, whose junction leaks another 0.06 nA at 70 C, so the output read 0.08 nA. The check now accepts 1.5 nA either side, still far from the values of a failed operating point, and it also bounds the voltages of in and ib.
+
+Magic refused a via4 over a MIM top plate
+-----------------------------------------
+The first capacitor array put a via4 on each top plate, which Magic's full DRC flagged 32 times ("Can't overlap those layers" and "This layer can't abut or partially overlap between subcells"), because the kit's unit fills its top plate with the via3 array of the MIM contact. Each plate now reaches its via4 on a metal 4 tab into the gap beside it.
+
+Metal 5 lines over the plates coupled C1 to C2
+----------------------------------------------
+The first array ran a metal 5 line for each net across each row, over the plates of the other net, and with a via on each plate. The extraction gave 110 fF from C1 to C2, 1.1% of C1, between the two state nodes. The pattern now keeps each half row on one net (A A B B over B B A A), which still cancels linear and quadratic gradients, and the lines run in the gaps between rows, so the coupling fell to 28 fF (0.29%).
+
+Magic counts a MIM's top plate twice
+------------------------------------
+Extracted alone, one 24 um unit gives the kit's capacitor and another 51 fF from its metal 4 top plate to its metal 3 bottom plate, 4.6% of the unit's 1.166 pF. The MIM's own top plate lies between the two metals and screens them, so the 51 fF is an error of the kit's extraction rules for Magic, which count metal 4 over metal 3 there as if nothing lay between. It is not fixed here. It raises C1 and C2 alike, so their ratio holds, and the fc trim absorbs it, but a core simulated from its extraction will read fc about 4% low. The capacitor check therefore measures the array's routing against eight units as Magic extracts them, and reports the unit's error apart.

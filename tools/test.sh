@@ -37,6 +37,11 @@ fi
 # Run the sign-off whole
 step signoff signoff run signoff/gibcanal.toml
 
+# Draw the drawn leaves, check the trial capacitor array, and sign off the output mirror
+step layout make -s layout
+step capacitors make -s check-capacitors
+step signoff_outmirror signoff run signoff/outmirror.toml
+
 echo "== pending"
 cat signoff/pending
 

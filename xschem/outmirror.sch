@@ -115,19 +115,3 @@ C {lab_pin.sym} 1220 -400 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {MKO W=1 L=1
 cascode of MNO, gate on in, so sink sits
 nearer the VDS of MNB} 1290 -420 0 0 0.2 0.2 {}
-C {capa.sym} 0 -100 0 0 {name=Cwin m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 -130 0 1 {name=l21 sig_type=std_logic lab=in}
-C {lab_pin.sym} 0 -70 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {wire load, 20 um} 50 -120 0 0 0.2 0.2 {}
-C {capa.sym} 300 -100 0 0 {name=Cwib m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 300 -130 0 1 {name=l23 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 300 -70 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {wire load, 10 um} 350 -120 0 0 0.2 0.2 {}
-C {capa.sym} 600 -100 0 0 {name=Cwout m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 -130 0 1 {name=l25 sig_type=std_logic lab=out}
-C {lab_pin.sym} 600 -70 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {wire load, 20 um} 650 -120 0 0 0.2 0.2 {}
-C {capa.sym} 900 -100 0 0 {name=Cwsink m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 -130 0 1 {name=l27 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 900 -70 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {wire load, 5 um} 950 -120 0 0 0.2 0.2 {}

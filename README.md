@@ -28,6 +28,15 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice, xschem, tclsh with tcltest,
 
 `make trim CORNER=ff TEMP=27` runs the production trim at one corner and prints the codes it chose with fc and Q before and after trim. `make block CELL=core` runs a leaf's own bench at tt.
 
+The drawn leaves need Magic and KLayout as well. The guide Drawn leaves describes them.
+
+| Command | What it does |
+|---|---|
+| `make layout` | Draws the output mirror and the trial core capacitor array in Magic, into `build/layout`. |
+| `signoff run signoff/outmirror.toml` | Signs off the drawn output mirror alone, with both DRC decks, LVS, extraction and its gain row at tt, ss_cold and ff_hot. |
+| `make check-capacitors` | Checks the trial capacitor array with both DRC decks, its extracted units and its C1 to C2 ratio. |
+| `make pictures` | Draws a picture of each layout into `doc`. |
+
 ## Ports
 
 | Port | Direction | Function |
@@ -40,7 +49,7 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice, xschem, tclsh with tcltest,
 
 ## Results
 
-Every figure below comes from the transistor schematics, since no block is drawn yet. They were made by one run of `make test` (its `signoff run signoff/gibcanal.toml`) on a clean clone on 2026-12-24, whose verdict was SIGNOFF OPEN with only the model rows open. The benches drive iin through 1 GOhm and 0.5 pF, feed the supply through 10 Ohm and the trim pins through 1 kOhm, and load iout with a second input mirror and reference on a supply of their own.
+Every figure below comes from the transistor schematics, since the channel's configuration simulates no drawn block yet. They were made by one run of `make test` (its `signoff run signoff/gibcanal.toml`) on a clean clone on 2026-12-24, whose verdict was SIGNOFF OPEN with only the model rows open. The benches drive iin through 1 GOhm and 0.5 pF, feed the supply through 10 Ohm and the trim pins through 1 kOhm, and load iout with a second input mirror and reference on a supply of their own.
 
 | Row | Limit | tt | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C | Bench |
 |---|---|---|---|---|---|
@@ -60,7 +69,7 @@ Every figure below comes from the transistor schematics, since no block is drawn
 | Supply power, idle | 400 nW at tt (stretch 250 nW) | 313 nW | | | power |
 | Output noise, 100 Hz to 8 kHz | reported | 24.9 pA rms | 20.0 pA rms | 31.6 pA rms | noise |
 
-The trim row gives the chosen fcode and qcode in parentheses. The drift and power stretch goals are missed and printed at every run. The behavioural model and the layout of the core and output mirror are not built yet, and `signoff/pending` lists them.
+The trim row gives the chosen fcode and qcode in parentheses. The drift and power stretch goals are missed and printed at every run. The behavioural model and the layout of the core's transistors are not built yet, and `signoff/pending` lists them. The output mirror is drawn and passes its own sign-off with a gain of -0.07, -0.06 and -0.08 dB at tt, ss_cold and ff_hot on its extraction, but the channel's rows do not simulate that extraction yet.
 
 ## Layout of the project
 
@@ -71,8 +80,10 @@ The trim row gives the chosen fcode and qcode in parentheses. The drift and powe
 | benches | The sign-off benches, their shared fixture in `include/`, the Tcl figures in `post/`, the production trim `trim.tcl`, and each leaf's own bench in `blocks/`. |
 | tcl | Response measurements, the trim search and the ngspice runner. |
 | tests | Tcl tests, their cases, and the planted faults. |
-| signoff | The configuration, the copy of the locked limits, and `pending`, the list of open items. |
-| doc | The design review and the notes on design failures. |
+| tools | The runner of one bench, the wire cutter for the loop probes, the test script and the layout pictures. |
+| layout | The Magic script that draws the drawn leaves with the kit's generators, and the check of the trial capacitor array. |
+| signoff | The configurations of the channel and of the output mirror, the copies of the locked limits, and `pending`, the list of open items. |
+| doc | The design review, the notes on design failures, and the guide to the drawn leaves with their pictures. |
 
 ## Tools
 
