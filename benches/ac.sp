@@ -8,6 +8,11 @@ xdut vdd 0 iin iout fc4 fc3 fc2 fc1 fc0 q2 q1 q0 gibcanal
 let idd_na = -i(vdd) * 1e9
 print idd_na
 
+* Print the translinear tails' headroom at the operating point
+let tail1_vds_mv = v(xdut.xcore.s1) * 1000
+let tail3_vds_mv = v(xdut.xcore.s3) * 1000
+print tail1_vds_mv tail3_vds_mv
+
 * Write the response for the phase rule
 set wr_singlescale
 set wr_vecnames

@@ -1,7 +1,7 @@
 # Frequency-response measurements
 
 namespace eval response {
-    namespace export read_table corner_frequency q_factor gain_db phase_margin
+    namespace export read_table corner_frequency q_factor gain_db peak_db phase_margin
 }
 
 # Read an ngspice wrdata table of one complex vector: frequency, real, imaginary.
@@ -126,6 +126,26 @@ proc response::gain_db {rows {frequency 100.0}} {
         error "the response is zero at $frequency Hz"
     }
     return [expr {20.0 * log10($magnitude)}]
+}
+
+# Return the largest gain between two frequencies, in dB against the gain at the reference frequency.
+proc response::peak_db {rows low high {reference 100.0}} {
+    set magnitudes [magnitudes $rows]
+    set base [at $rows $magnitudes $reference]
+    if {$base <= 0.0} {
+        error "the response is zero at $reference Hz"
+    }
+    set peak [expr {max([at $rows $magnitudes $low], [at $rows $magnitudes $high])}]
+    foreach row $rows magnitude $magnitudes {
+        set frequency [lindex $row 0]
+        if {$frequency > $low && $frequency < $high} {
+            set peak [expr {max($peak, $magnitude)}]
+        }
+    }
+    if {$peak <= 0.0} {
+        error "the response is zero between $low and $high Hz"
+    }
+    return [expr {20.0 * log10($peak / $base)}]
 }
 
 # Read the phase margin of a loop gain T (closed loop 1/(1+T)) at its first unity-gain crossing.

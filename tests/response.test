@@ -48,6 +48,23 @@ test gain_half {a passband gain of 0.5 reads -6.02 dB} -body {
     format %.2f [response::gain_db [response::read_table $work/half.table] 100.0]
 } -result -6.02
 
+test stopband_biquad {an ideal biquad's largest gain from 40 to 100 kHz is its -40.0 dB at 40 kHz} -body {
+    format %.1f [response::peak_db [response::read_table $work/biquad.table] 40e3 100e3]
+} -result -40.0
+
+test stopband_rising {a feedthrough that rises with frequency is read at 100 kHz, the top of the band} -body {
+    write_biquad $work/leaky.table 4000.0 0.70711 1.0 0.2
+    format %.1f [response::peak_db [response::read_table $work/leaky.table] 40e3 100e3]
+} -result -34.7
+
+test stopband_half_gain {the stopband is read against the passband, so a gain of 0.5 does not move it} -body {
+    format %.1f [response::peak_db [response::read_table $work/half.table] 40e3 100e3]
+} -result -40.0
+
+test stopband_outside {a band beyond the table fails} -body {
+    response::peak_db [response::read_table $work/biquad.table] 40e3 200e3
+} -returnCodes error -match glob -result {*outside the table*}
+
 test rc_trim_search {the trim search and the 45 degree rule find the RC code of 4 kHz} -body {
     file copy -force [file join $root tests cases rc.sp] $work/rc_template.sp
     proc rc_corner {code} {

@@ -12,7 +12,7 @@ set corner [dict get [dict create tt tt ss ss_cold ff ff_hot ss_cold ss_cold ff_
 
 # Run the bench through signoff's designing command
 puts "running $bench at $corner, $temperature C"
-set status [catch {exec signoff sim $config $bench --corner $corner --at temp=$temperature 2>@1} output]
+catch {exec signoff sim $config $bench --corner $corner --at temp=$temperature 2>@1} output
 set lines [split $output \n]
 
 # Tag each figure with the netlist that made it
@@ -33,13 +33,16 @@ if {$bench eq "trim" && $folder ne ""} {
         puts [string trimright [exec cat $log]]
     }
 }
+# Judge only whether the simulation ran, since the rows are the sign-off's to judge
+set status 1
 foreach line $lines {
     if {[regexp "^$bench \[^:\]*: (.*)$" $line -> figures]} {
-        if {[string match "*failed*" $figures] || [string match "*none*" $figures]} {
+        if {[string match "*failed*" $figures] || [string match "*none*" $figures] || [string match "*rror*" $figures]} {
             puts $line
             set status 1
-            continue
+            break
         }
+        set status 0
         foreach figure [regexp -all -inline {[A-Za-z_]\w*=[^,\s]+} $figures] {
             lassign [split $figure =] name value
             puts [format "%-18s %-24s (%s)" $name $value $source]

@@ -9,3 +9,4 @@ set corner [response::corner_frequency $rows 90.0]
 puts "fc_hz = [format %.6g $corner]"
 puts "q = [format %.6g [response::q_factor $rows $corner]]"
 puts "gain_db = [format %.6g [response::gain_db $rows 100.0]]"
+puts "stopband_db = [format %.4g [response::peak_db $rows 40e3 100e3 100.0]]"

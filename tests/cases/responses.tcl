@@ -1,7 +1,8 @@
 # Responses with known answers
 
 # Write a table of an ideal lowpass biquad, gain * w0^2 / (s^2 + s w0/Q + w0^2), in ngspice's wrdata form.
-proc write_biquad {path corner quality {gain 1.0}} {
+# A feedthrough k adds k (f / 1 MHz) in phase, which rises with frequency as a capacitive path does.
+proc write_biquad {path corner quality {gain 1.0} {feedthrough 0.0}} {
     set w0 [expr {2.0 * acos(-1) * $corner}]
     set handle [open $path w]
     puts $handle "# ideal biquad, fc $corner Hz, Q $quality, gain $gain"
@@ -13,7 +14,8 @@ proc write_biquad {path corner quality {gain 1.0}} {
         set real_part [expr {$w0 * $w0 - $w * $w}]
         set imaginary_part [expr {$w * $w0 / $quality}]
         set scale [expr {$gain * $w0 * $w0 / ($real_part * $real_part + $imaginary_part * $imaginary_part)}]
-        puts $handle [format " %.8e %.8e %.8e" $frequency [expr {$scale * $real_part}] [expr {-$scale * $imaginary_part}]]
+        set leak [expr {$feedthrough * $frequency / 1e6}]
+        puts $handle [format " %.8e %.8e %.8e" $frequency [expr {$scale * $real_part + $leak}] [expr {-$scale * $imaginary_part}]]
     }
     close $handle
 }
