@@ -38,3 +38,16 @@ At one mismatch sample of the trim sweep, fc at code 3 read 10.8 kHz with a pass
 The reference needs 67 mV across its resistor string
 ----------------------------------------------------
 With K = 8 the plan expected UT ln 8 = 54 mV across the string. In this kit's models one unit's current falls 8 times only for 67 mV of source rise, of which the drain-voltage effect explains 4%, so the string is 16.8 MOhm and not 13.4. The drop still tracks absolute temperature within 0.3% from 0 to 70 C.
+
+The trim array's pfet mirror set the fc spread
+----------------------------------------------
+The untrimmed fc spread under mismatch was 7.8% (sigma over mean), and a 1 mV sweep of every device put 2.6% of it in each half of the pfet mirror that copies the DAC sum into the q mirror. A pfet_01v8 of 4 um by 3 um in weak inversion has n UT near 57 mV, so its 1.7 mV of VT sigma moves its current by 3%. Each half of that mirror is now ten 4 um by 20 um units, the q mirror's units are 8 um by 18 um, and both start-up links are 12 um long. The units stay 4 um wide, because the kit's model bin for wider pfets at long L moves the current by about 10% per volt of drain voltage, and the copy's drain sits up to 0.6 V away from the load's. The larger gates slow the trim outputs at start-up. The supply ramp lifts the 3.6 pF load line to vdd, and only the DAC current pulls it down, so Ifc reaches 90% later while the reference itself starts as before. The table gives the spreads over 100 mismatch samples of the trim block bench at tt, the trim array's share of the channel's fc spread from the 1 mV sweep, and the start-up of Ifc at ss_cold.
+
+=============================================  =======  =======
+Figure                                         Before   After
+=============================================  =======  =======
+Ifc at fcode 13, sigma over mean               4.14%    0.76%
+IQ/Ifc at qcode 3, sigma over mean             0.83%    0.25%
+Trim array's share of the channel's fc spread  3.73%    0.60%
+Ifc at 90% after the supply ramp, ss_cold      0.34 ms  1.07 ms
+=============================================  =======  =======

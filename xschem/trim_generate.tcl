@@ -12,16 +12,17 @@ set diode_units 35.31
 set bias_w 10
 set link_w 1.2
 set boost_w 2.4
-set starter_l 3
+set starter_l 12
 set cascode_w 2
 set cascode_l 3
 set switch_w 0.7
 set switch_l 3
 set load_w 4
-set load_l 3
-set q_w 2
-set q_l 9
-set q_bias_w 4
+set load_l 20
+set load_units 10
+set q_w 8
+set q_l 18
+set q_bias_w 16
 set fixed_fc_units 28
 set fixed_q_units 18
 set q_mirror_units 14
@@ -120,17 +121,28 @@ note $x [expr {$y - 90}] "Reference input. The booster follows iref and charges 
 mosfet nfet Mreference_cascode $x $y iref iref diode $cascode_w $cascode_l \
   "cascode level, same as Mfc_cascode"
 mosfet nfet Mlink [expr {$x + $dx}] $y iref iref gate $link_w $starter_l \
-  "start-up link, damps the booster loop"
+  "start-up link, damps the booster loop, long so its share matches"
 mosfet nfet Mboost [expr {$x + 2 * $dx}] $y vdd iref gate $boost_w $starter_l \
   "start-up booster, twice the link"
 mosfet nfet Mboost_bias [expr {$x + 3 * $dx}] $y gate gate vss $bias_w $unit_l \
   "booster bias, about 5 units"
 mosfet nfet Mfc_cascode [expr {$x + 4 * $dx}] $y load iref sum $cascode_w $cascode_l \
   "holds unit drains at the diode's level"
-mosfet pfet Mfc_load [expr {$x + 5 * $dx}] $y load load vdd $load_w $load_l \
-  "DAC load, gain error only"
-mosfet pfet Mfc_copy [expr {$x + 6 * $dx}] $y q_cascode load vdd $load_w $load_l \
-  "copy of Ifc into the q mirror"
+
+# Pfet mirror that copies the DAC sum into the q mirror.
+# Each half is ten 80 um2 units, because this pair set most of the Ifc spread.
+# Units stay 4 um wide, since the kit's bin for wider pfets at long L moves the
+# current by about 10% per volt of drain voltage, and the copy's drain sits up
+# to 0.6 V away from the load's.
+# The supply ramp lifts the 3.6 pF load line to vdd, and only the DAC current
+# pulls it down, which takes about 0.45 ms at ss_cold.
+note [expr {$x + 5 * $dx}] [expr {$y - 90}] "Pfet mirror. Load and copy are $load_units units each, sized for matching alone."
+for {set i 0} {$i < $load_units} {incr i} {
+  mosfet pfet Mfc_load_$i [expr {$x + (5 + 2 * $i) * $dx}] $y load load vdd $load_w $load_l \
+    "load unit, ten give 0.37% a half"
+  mosfet pfet Mfc_copy_$i [expr {$x + (6 + 2 * $i) * $dx}] $y q_cascode load vdd $load_w $load_l \
+    "copy unit, same as a load unit"
+}
 
 # Iref diode as whole units and one partial unit that sets the ratio.
 # The kit bins its models by width, so one wide device would not track the
@@ -182,7 +194,7 @@ note 400 [expr {$y - 90}] "Q mirror. N1 is $q_mirror_units q-units under a casco
 mosfet nfet Mq_cascode 400 $y q_cascode q_cascode q_diode $cascode_w $cascode_l \
   "q cascode level, same as the output cascodes"
 mosfet nfet Mq_link 700 $y q_cascode q_cascode q_gate $link_w $starter_l \
-  "start-up link, damps the booster loop"
+  "start-up link, damps the booster loop, long so its share matches"
 mosfet nfet Mq_boost 1000 $y vdd q_cascode q_gate $boost_w $starter_l \
   "start-up booster, twice the link"
 mosfet nfet Mq_boost_bias 1300 $y q_gate q_gate vss $q_bias_w $q_l \
@@ -196,7 +208,7 @@ note 400 [expr {$y - 90}] "N1, the diode of the q mirror."
 for {set i 0} {$i < $q_mirror_units} {incr i} {
   set x [expr {400 + ($i % 10) * $dx}]
   mosfet nfet Mq_diode_$i $x [expr {$y + ($i / 10) * $dy}] q_diode q_gate vss $q_w $q_l \
-    "q-unit, 18 um2 for 3% a unit"
+    "q-unit, 144 um2 for 0.8% a unit at 0 C"
 }
 set y [expr {$y + (($q_mirror_units - 1) / 10 + 2) * $dy}]
 note 400 [expr {$y - 90}] "N2, the ifc output."
@@ -235,12 +247,12 @@ foreach {name net value reason} {
   Cw_sum sum 60f "wire load, 600 um sum line"
   Cw_diode diode 12f "wire load, 100 um"
   Cw_iref iref 7f "wire load, 50 um"
-  Cw_load load 7f "wire load, 50 um"
-  Cw_q_cascode q_cascode 7f "wire load, 50 um"
-  Cw_q_gate q_gate 25f "wire load, 250 um"
-  Cw_q_diode q_diode 7f "wire load, 50 um"
-  Cw_ifc_source ifc_source 7f "wire load, 50 um"
-  Cw_iq_sum iq_sum 7f "wire load, 50 um"
+  Cw_load load 22f "wire load, 200 um"
+  Cw_q_cascode q_cascode 22f "wire load, 200 um"
+  Cw_q_gate q_gate 62f "wire load, 600 um gate line"
+  Cw_q_diode q_diode 17f "wire load, 150 um"
+  Cw_ifc_source ifc_source 17f "wire load, 150 um"
+  Cw_iq_sum iq_sum 27f "wire load, 250 um"
 } {
   wire_load $name $x $y $net $value $reason
   incr x $dx

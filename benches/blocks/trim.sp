@@ -1,7 +1,11 @@
 Trim array block bench
 
+* Defaults for a run by hand
+.param vdd=1.8
+.csparam supply_level = {vdd}
+
 * Supply, with the array's own current apart from the loads
-Vdd vdd 0 1.8
+Vdd vdd 0 {vdd}
 Vtrim_supply vdd trim_supply 0
 
 * Reference current, which steps on at 10 us in the start-up run
@@ -36,7 +40,8 @@ Xload_iq iq iq iq_load vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 
 Xtrim trim_supply 0 iref fc4 fc3 fc2 fc1 fc0 q2 q1 q0 ifc iq trim
 
 .control
-echo "trim bench: tt, 1.8 V, 27 C, Iref 8 nA"
+echo "trim bench: Iref 8 nA, supply and temperature from the corner"
+set level = $&supply_level
 setplot const
 let ifc_code = vector(32)
 let ratio_code = vector(8)
@@ -49,22 +54,24 @@ let sum_v = 0
 let diode_v = 0
 let iref_v = 0
 let load_v = 0
+let headroom_v = vector(7)
+let headroom_min_v = 0
 let settle_us = 0
 let overshoot_pct = 0
 
 * Step all fc codes at qcode 3
-alter vq1 dc = 1.8
-alter vq0 dc = 1.8
+alter vq1 dc = $level
+alter vq0 dc = $level
 foreach b4 0 1
   foreach b3 0 1
     foreach b2 0 1
       foreach b1 0 1
         foreach b0 0 1
-          let level4 = 1.8 * $b4
-          let level3 = 1.8 * $b3
-          let level2 = 1.8 * $b2
-          let level1 = 1.8 * $b1
-          let level0 = 1.8 * $b0
+          let level4 = $level * $b4
+          let level3 = $level * $b3
+          let level2 = $level * $b2
+          let level1 = $level * $b1
+          let level0 = $level * $b0
           alter vfc4 dc = $&level4
           alter vfc3 dc = $&level3
           alter vfc2 dc = $&level2
@@ -89,16 +96,16 @@ end
 
 * Step all q codes at fcode 13
 alter vfc4 dc = 0
-alter vfc3 dc = 1.8
-alter vfc2 dc = 1.8
+alter vfc3 dc = $level
+alter vfc2 dc = $level
 alter vfc1 dc = 0
-alter vfc0 dc = 1.8
+alter vfc0 dc = $level
 foreach b2 0 1
   foreach b1 0 1
     foreach b0 0 1
-      let level2 = 1.8 * $b2
-      let level1 = 1.8 * $b1
-      let level0 = 1.8 * $b0
+      let level2 = $level * $b2
+      let level1 = $level * $b1
+      let level0 = $level * $b0
       alter vq2 dc = $&level2
       alter vq1 dc = $&level1
       alter vq0 dc = $&level0
@@ -114,8 +121,8 @@ end
 
 * Measure the supply at fcode 13, qcode 3
 alter vq2 dc = 0
-alter vq1 dc = 1.8
-alter vq0 dc = 1.8
+alter vq1 dc = $level
+alter vq0 dc = $level
 op
 let supply = i(vtrim_supply)
 let const.idd_na = supply * 1e9
@@ -127,13 +134,22 @@ let const.diode_v = v(xtrim.diode)
 let const.iref_v = v(iref)
 let const.load_v = v(xtrim.load)
 
-* Time the gate line after Iref steps on at 10 us
+* Read the headroom of each current source and cascode at the nominal codes
+let const.headroom_v[0] = v(xtrim.load) - v(xtrim.sum)
+let const.headroom_v[1] = v(ifc) - v(xtrim.ifc_source)
+let const.headroom_v[2] = v(iq) - v(xtrim.iq_sum)
+let const.headroom_v[3] = v(vdd) - v(xtrim.q_cascode)
+let const.headroom_v[4] = v(xtrim.fc_unit3_0)
+let const.headroom_v[5] = v(xtrim.ifc_source)
+let const.headroom_v[6] = v(xtrim.iq_sum)
+
+* Time the gate lines after Iref steps on at 10 us
 echo "start-up transient"
 * Trapezoidal integration rings on the ammeter current from step to step, so use gear
 option method=gear
-tran 1u 1.5m uic
+tran 1u 3m uic
 let ifc_start = i(vifc)
-meas tran ifc_final find ifc_start at=1.5m
+meas tran ifc_final find ifc_start at=3m
 let low = 0.99 * ifc_final
 let high = 1.01 * ifc_final
 meas tran t_low when ifc_start=low cross=last
@@ -170,6 +186,17 @@ end
 echo
 print idd_na ifc_nominal_na iq_nominal_na
 print gate_v sum_v diode_v iref_v load_v
+echo
+echo "Headroom at fcode 13, qcode 3 (V)"
+let count = 0
+foreach name fc_cascode_v ifc_cascode_v iq_cascode_v pfet_copy_v fc_unit_v ifc_unit_v iq_unit_v
+  set index = "$&count"
+  let value = headroom_v[$index]
+  echo "$name = $&value"
+  let count = count + 1
+end
+let headroom_min_v = vecmin(headroom_v)
+print headroom_min_v
 print settle_us overshoot_pct
 print bad_points
 .endc
