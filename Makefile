@@ -74,7 +74,7 @@ build/stab/core_probed.spice: build/netlist/core.spice spice/gibcanal.spice tool
 # Cut the reference's loop open at the gate of its mirror, for the start-up bench's loop gain.
 build/stab/ref_probed.spice: build/netlist/ref.spice tools/cut_wires.tcl
 	@mkdir -p build/stab
-	tclsh tools/cut_wires.tcl build/netlist/ref.spice ref - - - $@ XMP1:1
+	tclsh tools/cut_wires.tcl build/netlist/ref.spice ref - - - $@ XMP1A:1 XMP1B:1 XMP1C:1 XMP1D:1
 
 # Run one bench at one corner (tt, ss or ff) through signoff's designing command.
 sim: netlist stab

@@ -14,8 +14,8 @@ Vprobe pgate_cut pgate dc 0 ac 0
 Iprobe 0 pgate_cut dc 0 ac 0
 
 .control
-* Take the working current from the operating point, kept in a variable because the run starts a new plot
-let iref_op = abs(@m.xdut.xref.xmiref.msky130_fd_pr__pfet_01v8[id])
+* Take the working current, the sum of the four output units, from the operating point, kept in a variable because the run starts a new plot
+let iref_op = abs(@m.xdut.xref.xmirefa.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xref.xmirefb.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xref.xmirefc.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xref.xmirefd.msky130_fd_pr__pfet_01v8[id])
 print iref_op
 set working = $&iref_op
 
@@ -37,9 +37,9 @@ print ref_loop_gain
 
 * Ramp the channel supply from zero with every node at zero
 alter @vdd[pwl] = [ 0 0 100u $&supply_level 1 $&supply_level ]
-save @m.xdut.xref.xmiref.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xref.xmirefa.msky130_fd_pr__pfet_01v8[id] @m.xdut.xref.xmirefb.msky130_fd_pr__pfet_01v8[id] @m.xdut.xref.xmirefc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xref.xmirefd.msky130_fd_pr__pfet_01v8[id]
 tran 2u 4m 0 10u uic
-let iref = abs(@m.xdut.xref.xmiref.msky130_fd_pr__pfet_01v8[id])
+let iref = abs(@m.xdut.xref.xmirefa.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xref.xmirefb.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xref.xmirefc.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xref.xmirefd.msky130_fd_pr__pfet_01v8[id])
 let ratio = iref / $working
 
 * Count from the last time iref is below 90% of its working value

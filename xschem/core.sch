@@ -502,9 +502,9 @@ C {lab_pin.sym} 1220 730 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 700 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {MT3 W=4 L=1
 tail of group 3, as MT1} 1290 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -1300 0 0 {name=PFC
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -1700 0 0 {name=PFC1
 L=16
-W=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -516,16 +516,18 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 -1330 0 1 {name=l97 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2580 -1300 0 0 {name=l98 sig_type=std_logic lab=ifc}
-C {lab_pin.sym} 2620 -1270 0 1 {name=l99 sig_type=std_logic lab=ifc}
-C {lab_pin.sym} 2620 -1300 0 1 {name=l100 sig_type=std_logic lab=vdd}
-T {PFC W=16 L=16
+C {lab_pin.sym} 2620 -1730 0 1 {name=l97 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2580 -1700 0 0 {name=l98 sig_type=std_logic lab=ifc}
+C {lab_pin.sym} 2620 -1670 0 1 {name=l99 sig_type=std_logic lab=ifc}
+C {lab_pin.sym} 2620 -1700 0 1 {name=l100 sig_type=std_logic lab=vdd}
+T {PFC1 W=4 L=16
 Ifc diode, the trim array sinks Ifc here
-outside the loop, 256 um2 for matching} 2690 -1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 -1300 0 0 {name=PB
+outside the loop, four units of 64 um2 for matching
+units stay 4 um wide, since the kit bin for 7 um and wider
+moves the current 10% a volt of drain voltage} 2690 -1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -1700 0 0 {name=PFC2
 L=16
-W=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -537,15 +539,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3020 -1330 0 1 {name=l101 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2980 -1300 0 0 {name=l102 sig_type=std_logic lab=ifc}
-C {lab_pin.sym} 3020 -1270 0 1 {name=l103 sig_type=std_logic lab=db}
-C {lab_pin.sym} 3020 -1300 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {PB W=16 L=16
-sources Ifc into db} 3090 -1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3400 -1300 0 0 {name=PF
+C {lab_pin.sym} 3020 -1730 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2980 -1700 0 0 {name=l102 sig_type=std_logic lab=ifc}
+C {lab_pin.sym} 3020 -1670 0 1 {name=l103 sig_type=std_logic lab=ifc}
+C {lab_pin.sym} 3020 -1700 0 1 {name=l104 sig_type=std_logic lab=vdd}
+T {PFC2 W=4 L=16
+unit 2 of 4} 3090 -1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 -1700 0 0 {name=PFC3
 L=16
-W=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -557,13 +559,193 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3420 -1330 0 1 {name=l105 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3380 -1300 0 0 {name=l106 sig_type=std_logic lab=ifc}
-C {lab_pin.sym} 3420 -1270 0 1 {name=l107 sig_type=std_logic lab=df}
-C {lab_pin.sym} 3420 -1300 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {PF W=16 L=16
-sources Ifc into df} 3490 -1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 -1300 0 0 {name=PA
+C {lab_pin.sym} 3420 -1730 0 1 {name=l105 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3380 -1700 0 0 {name=l106 sig_type=std_logic lab=ifc}
+C {lab_pin.sym} 3420 -1670 0 1 {name=l107 sig_type=std_logic lab=ifc}
+C {lab_pin.sym} 3420 -1700 0 1 {name=l108 sig_type=std_logic lab=vdd}
+T {PFC3 W=4 L=16
+unit 3 of 4} 3490 -1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -1700 0 0 {name=PFC4
+L=16
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3820 -1730 0 1 {name=l109 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3780 -1700 0 0 {name=l110 sig_type=std_logic lab=ifc}
+C {lab_pin.sym} 3820 -1670 0 1 {name=l111 sig_type=std_logic lab=ifc}
+C {lab_pin.sym} 3820 -1700 0 1 {name=l112 sig_type=std_logic lab=vdd}
+T {PFC4 W=4 L=16
+unit 4 of 4} 3890 -1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -1500 0 0 {name=PB1
+L=16
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 -1530 0 1 {name=l113 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2580 -1500 0 0 {name=l114 sig_type=std_logic lab=ifc}
+C {lab_pin.sym} 2620 -1470 0 1 {name=l115 sig_type=std_logic lab=db}
+C {lab_pin.sym} 2620 -1500 0 1 {name=l116 sig_type=std_logic lab=vdd}
+T {PB1 W=4 L=16
+sources Ifc into db, four units as PFC} 2690 -1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -1500 0 0 {name=PB2
+L=16
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 -1530 0 1 {name=l117 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2980 -1500 0 0 {name=l118 sig_type=std_logic lab=ifc}
+C {lab_pin.sym} 3020 -1470 0 1 {name=l119 sig_type=std_logic lab=db}
+C {lab_pin.sym} 3020 -1500 0 1 {name=l120 sig_type=std_logic lab=vdd}
+T {PB2 W=4 L=16
+unit 2 of 4} 3090 -1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 -1500 0 0 {name=PB3
+L=16
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3420 -1530 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3380 -1500 0 0 {name=l122 sig_type=std_logic lab=ifc}
+C {lab_pin.sym} 3420 -1470 0 1 {name=l123 sig_type=std_logic lab=db}
+C {lab_pin.sym} 3420 -1500 0 1 {name=l124 sig_type=std_logic lab=vdd}
+T {PB3 W=4 L=16
+unit 3 of 4} 3490 -1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -1500 0 0 {name=PB4
+L=16
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3820 -1530 0 1 {name=l125 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3780 -1500 0 0 {name=l126 sig_type=std_logic lab=ifc}
+C {lab_pin.sym} 3820 -1470 0 1 {name=l127 sig_type=std_logic lab=db}
+C {lab_pin.sym} 3820 -1500 0 1 {name=l128 sig_type=std_logic lab=vdd}
+T {PB4 W=4 L=16
+unit 4 of 4} 3890 -1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -1300 0 0 {name=PF1
+L=16
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 -1330 0 1 {name=l129 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2580 -1300 0 0 {name=l130 sig_type=std_logic lab=ifc}
+C {lab_pin.sym} 2620 -1270 0 1 {name=l131 sig_type=std_logic lab=df}
+C {lab_pin.sym} 2620 -1300 0 1 {name=l132 sig_type=std_logic lab=vdd}
+T {PF1 W=4 L=16
+sources Ifc into df, four units as PFC} 2690 -1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -1300 0 0 {name=PF2
+L=16
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 -1330 0 1 {name=l133 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2980 -1300 0 0 {name=l134 sig_type=std_logic lab=ifc}
+C {lab_pin.sym} 3020 -1270 0 1 {name=l135 sig_type=std_logic lab=df}
+C {lab_pin.sym} 3020 -1300 0 1 {name=l136 sig_type=std_logic lab=vdd}
+T {PF2 W=4 L=16
+unit 2 of 4} 3090 -1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 -1300 0 0 {name=PF3
+L=16
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3420 -1330 0 1 {name=l137 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3380 -1300 0 0 {name=l138 sig_type=std_logic lab=ifc}
+C {lab_pin.sym} 3420 -1270 0 1 {name=l139 sig_type=std_logic lab=df}
+C {lab_pin.sym} 3420 -1300 0 1 {name=l140 sig_type=std_logic lab=vdd}
+T {PF3 W=4 L=16
+unit 3 of 4} 3490 -1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -1300 0 0 {name=PF4
+L=16
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3820 -1330 0 1 {name=l141 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3780 -1300 0 0 {name=l142 sig_type=std_logic lab=ifc}
+C {lab_pin.sym} 3820 -1270 0 1 {name=l143 sig_type=std_logic lab=df}
+C {lab_pin.sym} 3820 -1300 0 1 {name=l144 sig_type=std_logic lab=vdd}
+T {PF4 W=4 L=16
+unit 4 of 4} 3890 -1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 -1500 0 0 {name=PA
 L=4
 W=2
 nf=1
@@ -577,13 +759,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3820 -1330 0 1 {name=l109 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3780 -1300 0 0 {name=l110 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 3820 -1270 0 1 {name=l111 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 3820 -1300 0 1 {name=l112 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4220 -1530 0 1 {name=l145 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4180 -1500 0 0 {name=l146 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 4220 -1470 0 1 {name=l147 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 4220 -1500 0 1 {name=l148 sig_type=std_logic lab=vdd}
 T {PA W=2 L=4
 diode for the MA current P
-small, since P only sets the gain} 3890 -1320 0 0 0.2 0.2 {}
+small, since P only sets the gain} 4290 -1520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 -1300 0 0 {name=PA2
 L=4
 W=2
@@ -598,10 +780,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4220 -1330 0 1 {name=l113 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4180 -1300 0 0 {name=l114 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 4220 -1270 0 1 {name=l115 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 4220 -1300 0 1 {name=l116 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4220 -1330 0 1 {name=l149 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4180 -1300 0 0 {name=l150 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 4220 -1270 0 1 {name=l151 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 4220 -1300 0 1 {name=l152 sig_type=std_logic lab=vdd}
 T {PA2 W=2 L=4
 sources P into c1} 4290 -1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -1100 0 0 {name=PC
@@ -618,10 +800,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 -1130 0 1 {name=l117 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2580 -1100 0 0 {name=l118 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 2620 -1070 0 1 {name=l119 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 2620 -1100 0 1 {name=l120 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 -1130 0 1 {name=l153 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2580 -1100 0 0 {name=l154 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 2620 -1070 0 1 {name=l155 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 2620 -1100 0 1 {name=l156 sig_type=std_logic lab=vdd}
 T {PC W=4 L=12
 diode for the MC current R, inside the loop
 48 um2 keeps the pc pole above 20 fc} 2690 -1120 0 0 0.2 0.2 {}
@@ -639,10 +821,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3020 -1130 0 1 {name=l121 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2980 -1100 0 0 {name=l122 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 3020 -1070 0 1 {name=l123 sig_type=std_logic lab=nr}
-C {lab_pin.sym} 3020 -1100 0 1 {name=l124 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3020 -1130 0 1 {name=l157 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2980 -1100 0 0 {name=l158 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 3020 -1070 0 1 {name=l159 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 3020 -1100 0 1 {name=l160 sig_type=std_logic lab=vdd}
 T {PC2 W=4 L=12
 passes R to the nfet mirror} 3090 -1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 -1100 0 0 {name=PE
@@ -659,10 +841,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3420 -1130 0 1 {name=l125 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3380 -1100 0 0 {name=l126 sig_type=std_logic lab=pe}
-C {lab_pin.sym} 3420 -1070 0 1 {name=l127 sig_type=std_logic lab=pe}
-C {lab_pin.sym} 3420 -1100 0 1 {name=l128 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3420 -1130 0 1 {name=l161 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3380 -1100 0 0 {name=l162 sig_type=std_logic lab=pe}
+C {lab_pin.sym} 3420 -1070 0 1 {name=l163 sig_type=std_logic lab=pe}
+C {lab_pin.sym} 3420 -1100 0 1 {name=l164 sig_type=std_logic lab=vdd}
 T {PE W=4 L=12
 diode for the ME current, as PC} 3490 -1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3800 -1100 0 0 {name=PE2
@@ -679,10 +861,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3820 -1130 0 1 {name=l129 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3780 -1100 0 0 {name=l130 sig_type=std_logic lab=pe}
-C {lab_pin.sym} 3820 -1070 0 1 {name=l131 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 3820 -1100 0 1 {name=l132 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3820 -1130 0 1 {name=l165 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3780 -1100 0 0 {name=l166 sig_type=std_logic lab=pe}
+C {lab_pin.sym} 3820 -1070 0 1 {name=l167 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 3820 -1100 0 1 {name=l168 sig_type=std_logic lab=vdd}
 T {PE2 W=4 L=12
 sources the ME current into c2} 3890 -1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -800 0 0 {name=PQA
@@ -699,10 +881,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 -830 0 1 {name=l133 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2580 -800 0 0 {name=l134 sig_type=std_logic lab=iq}
-C {lab_pin.sym} 2620 -770 0 1 {name=l135 sig_type=std_logic lab=iq}
-C {lab_pin.sym} 2620 -800 0 1 {name=l136 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 -830 0 1 {name=l169 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2580 -800 0 0 {name=l170 sig_type=std_logic lab=iq}
+C {lab_pin.sym} 2620 -770 0 1 {name=l171 sig_type=std_logic lab=iq}
+C {lab_pin.sym} 2620 -800 0 1 {name=l172 sig_type=std_logic lab=vdd}
 T {PQA W=8 L=16
 IQ diode unit 1 of 4, the trim array sinks IQ here
 outside the loop, sized for matching} 2690 -820 0 0 0.2 0.2 {}
@@ -720,10 +902,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3020 -830 0 1 {name=l137 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2980 -800 0 0 {name=l138 sig_type=std_logic lab=iq}
-C {lab_pin.sym} 3020 -770 0 1 {name=l139 sig_type=std_logic lab=iq}
-C {lab_pin.sym} 3020 -800 0 1 {name=l140 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3020 -830 0 1 {name=l173 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2980 -800 0 0 {name=l174 sig_type=std_logic lab=iq}
+C {lab_pin.sym} 3020 -770 0 1 {name=l175 sig_type=std_logic lab=iq}
+C {lab_pin.sym} 3020 -800 0 1 {name=l176 sig_type=std_logic lab=vdd}
 T {PQB W=8 L=16
 IQ diode unit 2 of 4} 3090 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 -800 0 0 {name=PQC
@@ -740,10 +922,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3420 -830 0 1 {name=l141 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3380 -800 0 0 {name=l142 sig_type=std_logic lab=iq}
-C {lab_pin.sym} 3420 -770 0 1 {name=l143 sig_type=std_logic lab=iq}
-C {lab_pin.sym} 3420 -800 0 1 {name=l144 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3420 -830 0 1 {name=l177 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3380 -800 0 0 {name=l178 sig_type=std_logic lab=iq}
+C {lab_pin.sym} 3420 -770 0 1 {name=l179 sig_type=std_logic lab=iq}
+C {lab_pin.sym} 3420 -800 0 1 {name=l180 sig_type=std_logic lab=vdd}
 T {PQC W=8 L=16
 IQ diode unit 3 of 4} 3490 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3800 -800 0 0 {name=PQD
@@ -760,10 +942,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3820 -830 0 1 {name=l145 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3780 -800 0 0 {name=l146 sig_type=std_logic lab=iq}
-C {lab_pin.sym} 3820 -770 0 1 {name=l147 sig_type=std_logic lab=iq}
-C {lab_pin.sym} 3820 -800 0 1 {name=l148 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3820 -830 0 1 {name=l181 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3780 -800 0 0 {name=l182 sig_type=std_logic lab=iq}
+C {lab_pin.sym} 3820 -770 0 1 {name=l183 sig_type=std_logic lab=iq}
+C {lab_pin.sym} 3820 -800 0 1 {name=l184 sig_type=std_logic lab=vdd}
 T {PQD W=8 L=16
 IQ diode unit 4 of 4} 3890 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 -800 0 0 {name=PQ2
@@ -780,10 +962,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4220 -830 0 1 {name=l149 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4180 -800 0 0 {name=l150 sig_type=std_logic lab=iq}
-C {lab_pin.sym} 4220 -770 0 1 {name=l151 sig_type=std_logic lab=vk}
-C {lab_pin.sym} 4220 -800 0 1 {name=l152 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4220 -830 0 1 {name=l185 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4180 -800 0 0 {name=l186 sig_type=std_logic lab=iq}
+C {lab_pin.sym} 4220 -770 0 1 {name=l187 sig_type=std_logic lab=vk}
+C {lab_pin.sym} 4220 -800 0 1 {name=l188 sig_type=std_logic lab=vdd}
 T {PQ2 W=8 L=16
 passes IQ / 4 into the vk stack} 4290 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -400 0 0 {name=NR
@@ -800,10 +982,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 -430 0 1 {name=l153 sig_type=std_logic lab=nr}
-C {lab_pin.sym} 2580 -400 0 0 {name=l154 sig_type=std_logic lab=nr}
-C {lab_pin.sym} 2620 -370 0 1 {name=l155 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2620 -400 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 -430 0 1 {name=l189 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 2580 -400 0 0 {name=l190 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 2620 -370 0 1 {name=l191 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 -400 0 1 {name=l192 sig_type=std_logic lab=vss}
 T {NR W=4 L=12
 diode for R, inside the loop, as PC} 2690 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -400 0 0 {name=NR2
@@ -820,10 +1002,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3020 -430 0 1 {name=l157 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 2980 -400 0 0 {name=l158 sig_type=std_logic lab=nr}
-C {lab_pin.sym} 3020 -370 0 1 {name=l159 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3020 -400 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 -430 0 1 {name=l193 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 2980 -400 0 0 {name=l194 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 3020 -370 0 1 {name=l195 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 -400 0 1 {name=l196 sig_type=std_logic lab=vss}
 T {NR2 W=4 L=12
 sinks R from c1} 3090 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 -400 0 0 {name=NQ
@@ -840,10 +1022,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3420 -430 0 1 {name=l161 sig_type=std_logic lab=nq}
-C {lab_pin.sym} 3380 -400 0 0 {name=l162 sig_type=std_logic lab=nq}
-C {lab_pin.sym} 3420 -370 0 1 {name=l163 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3420 -400 0 1 {name=l164 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3420 -430 0 1 {name=l197 sig_type=std_logic lab=nq}
+C {lab_pin.sym} 3380 -400 0 0 {name=l198 sig_type=std_logic lab=nq}
+C {lab_pin.sym} 3420 -370 0 1 {name=l199 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3420 -400 0 1 {name=l200 sig_type=std_logic lab=vss}
 T {NQ W=4 L=16
 diode for IQ / 4, quiet, sized for matching} 3490 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -150 0 0 {name=NQ2A
@@ -860,10 +1042,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 -180 0 1 {name=l165 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 2580 -150 0 0 {name=l166 sig_type=std_logic lab=nq}
-C {lab_pin.sym} 2620 -120 0 1 {name=l167 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2620 -150 0 1 {name=l168 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 -180 0 1 {name=l201 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 2580 -150 0 0 {name=l202 sig_type=std_logic lab=nq}
+C {lab_pin.sym} 2620 -120 0 1 {name=l203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 -150 0 1 {name=l204 sig_type=std_logic lab=vss}
 T {NQ2A W=4 L=16
 sinks IQ / 4 from c2, unit 1 of 4} 2690 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -150 0 0 {name=NQ2B
@@ -880,10 +1062,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3020 -180 0 1 {name=l169 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 2980 -150 0 0 {name=l170 sig_type=std_logic lab=nq}
-C {lab_pin.sym} 3020 -120 0 1 {name=l171 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3020 -150 0 1 {name=l172 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 -180 0 1 {name=l205 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 2980 -150 0 0 {name=l206 sig_type=std_logic lab=nq}
+C {lab_pin.sym} 3020 -120 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 -150 0 1 {name=l208 sig_type=std_logic lab=vss}
 T {NQ2B W=4 L=16
 unit 2 of 4} 3090 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 -150 0 0 {name=NQ2C
@@ -900,10 +1082,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3420 -180 0 1 {name=l173 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 3380 -150 0 0 {name=l174 sig_type=std_logic lab=nq}
-C {lab_pin.sym} 3420 -120 0 1 {name=l175 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3420 -150 0 1 {name=l176 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3420 -180 0 1 {name=l209 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 3380 -150 0 0 {name=l210 sig_type=std_logic lab=nq}
+C {lab_pin.sym} 3420 -120 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3420 -150 0 1 {name=l212 sig_type=std_logic lab=vss}
 T {NQ2C W=4 L=16
 unit 3 of 4} 3490 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 -150 0 0 {name=NQ2D
@@ -920,139 +1102,139 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3820 -180 0 1 {name=l177 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 3780 -150 0 0 {name=l178 sig_type=std_logic lab=nq}
-C {lab_pin.sym} 3820 -120 0 1 {name=l179 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3820 -150 0 1 {name=l180 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3820 -180 0 1 {name=l213 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 3780 -150 0 0 {name=l214 sig_type=std_logic lab=nq}
+C {lab_pin.sym} 3820 -120 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3820 -150 0 1 {name=l216 sig_type=std_logic lab=vss}
 T {NQ2D W=4 L=16
 unit 4 of 4} 3890 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=C1A model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 970 0 1 {name=l181 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 0 1030 0 1 {name=l182 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 970 0 1 {name=l217 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 0 1030 0 1 {name=l218 sig_type=std_logic lab=vss}
 T {C1A 24 x 24 um
 unit of C1, eight units give 9.3 pF} 70 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C2A model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 1 {name=l183 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 0 1230 0 1 {name=l184 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 1170 0 1 {name=l219 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 0 1230 0 1 {name=l220 sig_type=std_logic lab=vss}
 T {C2A 24 x 24 um
 unit of C2, matches C1} 70 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1000 0 0 {name=C1B model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 970 0 1 {name=l185 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 200 1030 0 1 {name=l186 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 970 0 1 {name=l221 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 200 1030 0 1 {name=l222 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1200 0 0 {name=C2B model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 1170 0 1 {name=l187 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 200 1230 0 1 {name=l188 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 1170 0 1 {name=l223 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 200 1230 0 1 {name=l224 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1000 0 0 {name=C1C model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 970 0 1 {name=l189 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 400 1030 0 1 {name=l190 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 970 0 1 {name=l225 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 400 1030 0 1 {name=l226 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1200 0 0 {name=C2C model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 1170 0 1 {name=l191 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 400 1230 0 1 {name=l192 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 1170 0 1 {name=l227 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 400 1230 0 1 {name=l228 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1000 0 0 {name=C1D model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 970 0 1 {name=l193 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 600 1030 0 1 {name=l194 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 970 0 1 {name=l229 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 600 1030 0 1 {name=l230 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1200 0 0 {name=C2D model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 1170 0 1 {name=l195 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 600 1230 0 1 {name=l196 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 1170 0 1 {name=l231 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 600 1230 0 1 {name=l232 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1000 0 0 {name=C1E model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 970 0 1 {name=l197 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 800 1030 0 1 {name=l198 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 970 0 1 {name=l233 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 800 1030 0 1 {name=l234 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=C2E model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 1170 0 1 {name=l199 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 800 1230 0 1 {name=l200 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 1170 0 1 {name=l235 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 800 1230 0 1 {name=l236 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1000 0 0 {name=C1F model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1000 970 0 1 {name=l201 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 1000 1030 0 1 {name=l202 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 970 0 1 {name=l237 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 1000 1030 0 1 {name=l238 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1200 0 0 {name=C2F model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1000 1170 0 1 {name=l203 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 1000 1230 0 1 {name=l204 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 1170 0 1 {name=l239 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 1000 1230 0 1 {name=l240 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1000 0 0 {name=C1G model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 970 0 1 {name=l205 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 1200 1030 0 1 {name=l206 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 970 0 1 {name=l241 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 1200 1030 0 1 {name=l242 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1200 0 0 {name=C2G model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1170 0 1 {name=l207 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 1200 1230 0 1 {name=l208 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 1170 0 1 {name=l243 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 1200 1230 0 1 {name=l244 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1000 0 0 {name=C1H model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 970 0 1 {name=l209 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 1400 1030 0 1 {name=l210 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 970 0 1 {name=l245 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 1400 1030 0 1 {name=l246 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1200 0 0 {name=C2H model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 1170 0 1 {name=l211 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 1400 1230 0 1 {name=l212 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 1170 0 1 {name=l247 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 1400 1230 0 1 {name=l248 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1000 0 0 {name=CDB model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 970 0 1 {name=l213 sig_type=std_logic lab=db}
-C {lab_pin.sym} 1800 1030 0 1 {name=l214 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1800 970 0 1 {name=l249 sig_type=std_logic lab=db}
+C {lab_pin.sym} 1800 1030 0 1 {name=l250 sig_type=std_logic lab=vss}
 T {CDB 12 x 12 um
 compensates the MT1 loop to 60 degrees} 1870 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1200 0 0 {name=CDF model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 1170 0 1 {name=l215 sig_type=std_logic lab=df}
-C {lab_pin.sym} 1800 1230 0 1 {name=l216 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1800 1170 0 1 {name=l251 sig_type=std_logic lab=df}
+C {lab_pin.sym} 1800 1230 0 1 {name=l252 sig_type=std_logic lab=vss}
 T {CDF 12 x 12 um
 compensates the MT3 loop as CDB} 1870 1180 0 0 0.2 0.2 {}
 C {capa.sym} 0 1500 0 0 {name=Cwin m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1470 0 1 {name=l217 sig_type=std_logic lab=in}
-C {lab_pin.sym} 0 1530 0 1 {name=l218 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 1470 0 1 {name=l253 sig_type=std_logic lab=in}
+C {lab_pin.sym} 0 1530 0 1 {name=l254 sig_type=std_logic lab=vss}
 T {wire load, 40 um to MIN and MA} 50 1480 0 0 0.2 0.2 {}
 C {capa.sym} 200 1500 0 0 {name=Cwvk m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 1470 0 1 {name=l219 sig_type=std_logic lab=vk}
-C {lab_pin.sym} 200 1530 0 1 {name=l220 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 1470 0 1 {name=l255 sig_type=std_logic lab=vk}
+C {lab_pin.sym} 200 1530 0 1 {name=l256 sig_type=std_logic lab=vss}
 T {wire load, 40 um to the cascodes} 250 1480 0 0 0.2 0.2 {}
 C {capa.sym} 400 1500 0 0 {name=Cwx m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 400 1470 0 1 {name=l221 sig_type=std_logic lab=x}
-C {lab_pin.sym} 400 1530 0 1 {name=l222 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 1470 0 1 {name=l257 sig_type=std_logic lab=x}
+C {lab_pin.sym} 400 1530 0 1 {name=l258 sig_type=std_logic lab=vss}
 T {wire load, 10 um} 450 1480 0 0 0.2 0.2 {}
 C {capa.sym} 600 1500 0 0 {name=Cws1 m=1 value=8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 1470 0 1 {name=l223 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 600 1530 0 1 {name=l224 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 1470 0 1 {name=l259 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 600 1530 0 1 {name=l260 sig_type=std_logic lab=vss}
 T {wire load, 60 um in the common-centroid group} 650 1480 0 0 0.2 0.2 {}
 C {capa.sym} 800 1500 0 0 {name=Cws3 m=1 value=8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 800 1470 0 1 {name=l225 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 800 1530 0 1 {name=l226 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 1470 0 1 {name=l261 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 800 1530 0 1 {name=l262 sig_type=std_logic lab=vss}
 T {wire load, 60 um} 850 1480 0 0 0.2 0.2 {}
 C {capa.sym} 1000 1500 0 0 {name=Cwdb m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1000 1470 0 1 {name=l227 sig_type=std_logic lab=db}
-C {lab_pin.sym} 1000 1530 0 1 {name=l228 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 1470 0 1 {name=l263 sig_type=std_logic lab=db}
+C {lab_pin.sym} 1000 1530 0 1 {name=l264 sig_type=std_logic lab=vss}
 T {wire load, 30 um} 1050 1480 0 0 0.2 0.2 {}
 C {capa.sym} 0 1700 0 0 {name=Cwdf m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1670 0 1 {name=l229 sig_type=std_logic lab=df}
-C {lab_pin.sym} 0 1730 0 1 {name=l230 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 1670 0 1 {name=l265 sig_type=std_logic lab=df}
+C {lab_pin.sym} 0 1730 0 1 {name=l266 sig_type=std_logic lab=vss}
 T {wire load, 30 um} 50 1680 0 0 0.2 0.2 {}
 C {capa.sym} 200 1700 0 0 {name=Cwda m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 1670 0 1 {name=l231 sig_type=std_logic lab=da}
-C {lab_pin.sym} 200 1730 0 1 {name=l232 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 1670 0 1 {name=l267 sig_type=std_logic lab=da}
+C {lab_pin.sym} 200 1730 0 1 {name=l268 sig_type=std_logic lab=vss}
 T {wire load, 10 um} 250 1680 0 0 0.2 0.2 {}
 C {capa.sym} 400 1700 0 0 {name=Cwdc m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 400 1670 0 1 {name=l233 sig_type=std_logic lab=dc}
-C {lab_pin.sym} 400 1730 0 1 {name=l234 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 1670 0 1 {name=l269 sig_type=std_logic lab=dc}
+C {lab_pin.sym} 400 1730 0 1 {name=l270 sig_type=std_logic lab=vss}
 T {wire load, 10 um} 450 1680 0 0 0.2 0.2 {}
 C {capa.sym} 600 1700 0 0 {name=Cwde m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 1670 0 1 {name=l235 sig_type=std_logic lab=de}
-C {lab_pin.sym} 600 1730 0 1 {name=l236 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 1670 0 1 {name=l271 sig_type=std_logic lab=de}
+C {lab_pin.sym} 600 1730 0 1 {name=l272 sig_type=std_logic lab=vss}
 T {wire load, 10 um} 650 1680 0 0 0.2 0.2 {}
 C {capa.sym} 800 1700 0 0 {name=Cwpa m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 800 1670 0 1 {name=l237 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 800 1730 0 1 {name=l238 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 1670 0 1 {name=l273 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 800 1730 0 1 {name=l274 sig_type=std_logic lab=vss}
 T {wire load, 40 um to the pfet row} 850 1680 0 0 0.2 0.2 {}
 C {capa.sym} 1000 1700 0 0 {name=Cwpc m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1000 1670 0 1 {name=l239 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 1000 1730 0 1 {name=l240 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 1670 0 1 {name=l275 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 1000 1730 0 1 {name=l276 sig_type=std_logic lab=vss}
 T {wire load, 40 um} 1050 1680 0 0 0.2 0.2 {}
 C {capa.sym} 0 1900 0 0 {name=Cwpe m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1870 0 1 {name=l241 sig_type=std_logic lab=pe}
-C {lab_pin.sym} 0 1930 0 1 {name=l242 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 1870 0 1 {name=l277 sig_type=std_logic lab=pe}
+C {lab_pin.sym} 0 1930 0 1 {name=l278 sig_type=std_logic lab=vss}
 T {wire load, 40 um} 50 1880 0 0 0.2 0.2 {}
 C {capa.sym} 200 1900 0 0 {name=Cwnr m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 1870 0 1 {name=l243 sig_type=std_logic lab=nr}
-C {lab_pin.sym} 200 1930 0 1 {name=l244 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 1870 0 1 {name=l279 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 200 1930 0 1 {name=l280 sig_type=std_logic lab=vss}
 T {wire load, 30 um} 250 1880 0 0 0.2 0.2 {}
 C {capa.sym} 400 1900 0 0 {name=Cwnq m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 400 1870 0 1 {name=l245 sig_type=std_logic lab=nq}
-C {lab_pin.sym} 400 1930 0 1 {name=l246 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 1870 0 1 {name=l281 sig_type=std_logic lab=nq}
+C {lab_pin.sym} 400 1930 0 1 {name=l282 sig_type=std_logic lab=vss}
 T {wire load, 40 um} 450 1880 0 0 0.2 0.2 {}
 C {capa.sym} 600 1900 0 0 {name=Cwc1 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 1870 0 1 {name=l247 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 600 1930 0 1 {name=l248 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 1870 0 1 {name=l283 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 600 1930 0 1 {name=l284 sig_type=std_logic lab=vss}
 T {wire load, 80 um to the MIM array} 650 1880 0 0 0.2 0.2 {}
 C {capa.sym} 800 1900 0 0 {name=Cwc2 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 800 1870 0 1 {name=l249 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 800 1930 0 1 {name=l250 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 1870 0 1 {name=l285 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 800 1930 0 1 {name=l286 sig_type=std_logic lab=vss}
 T {wire load, 80 um to the MIM array} 850 1880 0 0 0.2 0.2 {}

@@ -12,9 +12,9 @@ C {iopin.sym} 40 -1040 0 0 {name=p2 lab=vss}
 C {opin.sym} 40 -1000 0 0 {name=p3 lab=iref}
 C {opin.sym} 40 -960 0 0 {name=p4 lab=ibin}
 C {opin.sym} 40 -920 0 0 {name=p5 lab=ibout}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -800 0 0 {name=MP1
+C {sky130_fd_pr/pfet_01v8.sym} 200 -800 0 0 {name=MP1A
 L=20
-W=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -26,16 +26,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -770 0 1 {name=l1 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} 180 -800 0 0 {name=l2 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 220 -830 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 -800 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {Mirror unit, 4 nA. W = 16 shares the model bin
-of the outputs, and twice their length sets the 2x
-ratio. 320 um2 holds its share of the fc spread to 0.3%.} 260 -850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -800 0 0 {name=MP2
+C {lab_pin.sym} 220 -770 0 1 {name=l89 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 180 -800 0 0 {name=l90 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 220 -830 0 1 {name=l91 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -800 0 1 {name=l92 sig_type=std_logic lab=vdd}
+T {Mirror, 4 nA in four 4 um units. 320 um2 holds its share
+of the fc spread to 0.3%. Units keep W = 4, because the kit's bin
+for 7 um and wider moves the current 10% per volt of drain voltage.
+Twice the outputs' length sets the 2x ratio.} 260 -850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MP1B
 L=20
-W=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -47,14 +48,122 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 640 -770 0 1 {name=l5 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 600 -800 0 0 {name=l6 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 640 -830 0 1 {name=l7 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 640 -800 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {Diode of the pfet mirror, same unit as MP1.} 680 -850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -800 0 0 {name=MIREF
+C {lab_pin.sym} 220 630 0 1 {name=l93 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 180 600 0 0 {name=l94 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 220 570 0 1 {name=l95 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 600 0 1 {name=l96 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 560 600 0 0 {name=MP1C
+L=20
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 580 630 0 1 {name=l97 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 540 600 0 0 {name=l98 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 580 570 0 1 {name=l99 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 600 0 1 {name=l100 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 920 600 0 0 {name=MP1D
+L=20
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 940 630 0 1 {name=l101 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 900 600 0 0 {name=l102 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 940 570 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 600 0 1 {name=l104 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -800 0 0 {name=MP2A
+L=20
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 640 -770 0 1 {name=l105 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 600 -800 0 0 {name=l106 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 640 -830 0 1 {name=l107 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 640 -800 0 1 {name=l108 sig_type=std_logic lab=vdd}
+T {Diode of the pfet mirror, four units as MP1.} 680 -850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 600 0 0 {name=MP2B
+L=20
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 630 0 1 {name=l109 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1380 600 0 0 {name=l110 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1420 570 0 1 {name=l111 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 600 0 1 {name=l112 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 600 0 0 {name=MP2C
+L=20
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1780 630 0 1 {name=l113 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1740 600 0 0 {name=l114 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1780 570 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 600 0 1 {name=l116 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 600 0 0 {name=MP2D
+L=20
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2140 630 0 1 {name=l117 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 2100 600 0 0 {name=l118 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 2140 570 0 1 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2140 600 0 1 {name=l120 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -800 0 0 {name=MIREFA
 L=10
-W=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -66,15 +175,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 -770 0 1 {name=l9 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1020 -800 0 0 {name=l10 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 1060 -830 0 1 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 -800 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {Output to trim, 8 nA. Half the unit length gives 2x.
-Iref sets fc directly, so 160 um2 for 0.7% of fc.} 1100 -850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 -800 0 0 {name=MIBIN
+C {lab_pin.sym} 1060 -770 0 1 {name=l121 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1020 -800 0 0 {name=l122 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1060 -830 0 1 {name=l123 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 -800 0 1 {name=l124 sig_type=std_logic lab=vdd}
+T {Output to trim, 8 nA in four units. Half the unit length
+gives 2x. Iref sets fc directly, so 160 um2 for 0.7% of fc.} 1100 -850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=MIREFB
 L=10
-W=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -86,15 +195,69 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 -770 0 1 {name=l13 sig_type=std_logic lab=ibin}
-C {lab_pin.sym} 1440 -800 0 0 {name=l14 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 1480 -830 0 1 {name=l15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1480 -800 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {Output to inmirror, 8 nA. Same device as MIBOUT,
+C {lab_pin.sym} 220 930 0 1 {name=l125 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 180 900 0 0 {name=l126 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 220 870 0 1 {name=l127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 900 0 1 {name=l128 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 560 900 0 0 {name=MIREFC
+L=10
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 580 930 0 1 {name=l129 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 540 900 0 0 {name=l130 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 580 870 0 1 {name=l131 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 900 0 1 {name=l132 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 920 900 0 0 {name=MIREFD
+L=10
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 940 930 0 1 {name=l133 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 900 900 0 0 {name=l134 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 940 870 0 1 {name=l135 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 900 0 1 {name=l136 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -800 0 0 {name=MIBINA
+L=10
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 -770 0 1 {name=l137 sig_type=std_logic lab=ibin}
+C {lab_pin.sym} 1440 -800 0 0 {name=l138 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1480 -830 0 1 {name=l139 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1480 -800 0 1 {name=l140 sig_type=std_logic lab=vdd}
+T {Output to inmirror, 8 nA in four units. Same as MIBOUT,
 sigma of their difference about 1 %.} 1520 -850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 -800 0 0 {name=MIBOUT
+C {sky130_fd_pr/pfet_01v8.sym} 1400 900 0 0 {name=MIBINB
 L=10
-W=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -106,11 +269,119 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1900 -770 0 1 {name=l17 sig_type=std_logic lab=ibout}
-C {lab_pin.sym} 1860 -800 0 0 {name=l18 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 1900 -830 0 1 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1900 -800 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {Output to outmirror, 8 nA. Same device as MIBIN.} 1940 -850 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1420 930 0 1 {name=l141 sig_type=std_logic lab=ibin}
+C {lab_pin.sym} 1380 900 0 0 {name=l142 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1420 870 0 1 {name=l143 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 900 0 1 {name=l144 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 900 0 0 {name=MIBINC
+L=10
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1780 930 0 1 {name=l145 sig_type=std_logic lab=ibin}
+C {lab_pin.sym} 1740 900 0 0 {name=l146 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1780 870 0 1 {name=l147 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 900 0 1 {name=l148 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 900 0 0 {name=MIBIND
+L=10
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2140 930 0 1 {name=l149 sig_type=std_logic lab=ibin}
+C {lab_pin.sym} 2100 900 0 0 {name=l150 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 2140 870 0 1 {name=l151 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2140 900 0 1 {name=l152 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 -800 0 0 {name=MIBOUTA
+L=10
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1900 -770 0 1 {name=l153 sig_type=std_logic lab=ibout}
+C {lab_pin.sym} 1860 -800 0 0 {name=l154 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1900 -830 0 1 {name=l155 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 -800 0 1 {name=l156 sig_type=std_logic lab=vdd}
+T {Output to outmirror, 8 nA in four units. Same as MIBIN.} 1940 -850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 900 0 0 {name=MIBOUTB
+L=10
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 930 0 1 {name=l157 sig_type=std_logic lab=ibout}
+C {lab_pin.sym} 2580 900 0 0 {name=l158 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 2620 870 0 1 {name=l159 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 900 0 1 {name=l160 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2960 900 0 0 {name=MIBOUTC
+L=10
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2980 930 0 1 {name=l161 sig_type=std_logic lab=ibout}
+C {lab_pin.sym} 2940 900 0 0 {name=l162 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 2980 870 0 1 {name=l163 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2980 900 0 1 {name=l164 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3320 900 0 0 {name=MIBOUTD
+L=10
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3340 930 0 1 {name=l165 sig_type=std_logic lab=ibout}
+C {lab_pin.sym} 3300 900 0 0 {name=l166 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 3340 870 0 1 {name=l167 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3340 900 0 1 {name=l168 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -500 0 0 {name=MN1
 L=16
 W=4

@@ -40,7 +40,7 @@ let ibout_na = i(vibout) * 1e9
 let idd_na = -i(vdd) * 1e9
 let istart_na = @m.xref.xmstart.msky130_fd_pr__pfet_01v8[id] * 1e9
 let vr_mv = v(xref.nres) * 1e3
-let imp1_na = @m.xref.xmp1.msky130_fd_pr__pfet_01v8[id] * 1e9
+let imp1_na = (@m.xref.xmp1a.msky130_fd_pr__pfet_01v8[id] + @m.xref.xmp1b.msky130_fd_pr__pfet_01v8[id] + @m.xref.xmp1c.msky130_fd_pr__pfet_01v8[id] + @m.xref.xmp1d.msky130_fd_pr__pfet_01v8[id]) * 1e9
 let kick = v(xref.kick)
 let threshold = 0.9 * i(viref)
 * Flag an operating point that is not the working state.

@@ -61,7 +61,7 @@ let iin_level = v(iin)
 alter vhold dc = iin_level
 
 * Check that the reference runs
-let reference_na = abs(@m.xdut.xref.xmiref.msky130_fd_pr__pfet_01v8[id]) * 1e9
+let reference_na = abs(@m.xdut.xref.xmirefa.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xref.xmirefb.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xref.xmirefc.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xref.xmirefd.msky130_fd_pr__pfet_01v8[id]) * 1e9
 if reference_na < 2
   echo "Error: the reference is off (iref $&reference_na nA at the operating point)"
 end
