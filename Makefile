@@ -5,7 +5,7 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYER_PROPERTIES := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
-DRAWN := outmirror core_capacitors
+DRAWN := outmirror core
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 PICTURES := $(DRAWN:%=doc/%_layout.png)
 CELLS := ref trim inmirror core outmirror
@@ -15,7 +15,7 @@ BENCH ?= ac
 CORNER ?= tt
 TEMP ?= 27
 
-.PHONY: netlist layout pictures check-capacitors stab block sim trim sensitivity test signoff clean
+.PHONY: netlist layout pictures check-wiring stab block sim trim sensitivity test signoff clean
 
 netlist: $(NETLISTS)
 
@@ -41,16 +41,10 @@ $(LAYOUTS) &: layout/draw.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl < /dev/null
 
-# Check the trial capacitor array with Magic's DRC and extraction, then with the kit's KLayout deck.
-check-capacitors: build/layout/core_capacitors.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/check_capacitors.tcl < /dev/null | tee build/layout/check_capacitors.log
-	@grep -q '^capacitor array check passed' build/layout/check_capacitors.log
-	@echo "checking core_capacitors with the kit's KLayout deck"
-	@cd build/layout/check && klayout -b -r $(PDK_ROOT)/$(PDK)/libs.tech/klayout/drc/$(PDK)_mr.drc \
-	  -rd input=$(CURDIR)/build/layout/core_capacitors.gds -rd report=$(CURDIR)/build/layout/check/klayout.lyrdb \
-	  -rd top_cell=core_capacitors -rd thr=1 -rd feol=1 -rd beol=1 -rd offgrid=1 > klayout.log 2>&1
-	@count=$$(grep -c '<item>' build/layout/check/klayout.lyrdb); \
-	  echo "KLayout deck: $$count violations"; [ "$$count" -eq 0 ]
+# Extract the core through signoff and check its wiring against the layout's budgets.
+check-wiring: build/layout/core.gds build/netlist/core.spice
+	signoff extract signoff/core.toml
+	tclsh tools/wiring.tcl build/extracted/core.spice
 
 # Draw a picture of one layout for the documents.
 doc/%_layout.png: build/layout/%.gds tools/layout_png.py

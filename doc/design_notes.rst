@@ -53,4 +53,12 @@ The first array ran a metal 5 line for each net across each row, over the plates
 
 Magic counts a MIM's top plate twice
 ------------------------------------
-Extracted alone, one 24 um unit gives the kit's capacitor and another 51 fF from its metal 4 top plate to its metal 3 bottom plate, 4.6% of the unit's 1.166 pF. The MIM's own top plate lies between the two metals and screens them, so the 51 fF is an error of the kit's extraction rules for Magic, which count metal 4 over metal 3 there as if nothing lay between. It is not fixed here. It raises C1 and C2 alike, so their ratio holds, and the fc trim absorbs it, but a core simulated from its extraction will read fc about 4% low. The capacitor check therefore measures the array's routing against eight units as Magic extracts them, and reports the unit's error apart.
+Extracted alone, one 24 um unit gives the kit's capacitor and another 51 fF from its metal 4 top plate to its metal 3 bottom plate, 4.6% of the unit's 1.166 pF. The MIM's own top plate lies between the two metals and screens them, so the 51 fF is an error of the kit's extraction rules for Magic, which count metal 4 over metal 3 there as if nothing lay between. It is not fixed here. It raises C1 and C2 alike, so their ratio holds, and the fc trim absorbs it. In the drawn core it adds 408.7 fF to each of c1 and c2 and 13.4 fF (for a 12 um unit) to each of db and df, and the extraction reads fc at tt 3.5% lower than it does with these capacitors taken out (3673 Hz against 3804 Hz). The wiring check therefore judges c1 against c2, which the error raises alike, and not against the kit's model.
+
+One substrate ring left the core's middle rows beyond a tap
+-----------------------------------------------------------
+The first drawn core put all three nfet rows in one substrate ring and all three pfet rows in one n-well ring. Magic's full DRC flagged 42 places where n-diffusion lay farther than 15 um from a p-tap (LU.2) and 10 where p-diffusion lay as far from an n-tap (LU.3), in the middle of the translinear row and of the wide pfet row, because the tracks beside each row push the rings apart. Each row now has a ring of its own, and neighbouring rings share a side, so that every diffusion lies within about 10 um of a tap.
+
+The input's track ran beside c2
+-------------------------------
+In the first drawn core the track of in ran next to the track of c2 below the translinear row, and the extraction gave 12.7 fF from in to c2, a quarter of the input's wiring. A vss track now runs between them, and the coupling fell under 2 fF. In the same way the tracks of in and out no longer lie side by side on their way to the right edge, which took their coupling from 6.4 fF to 2.1 fF.

@@ -1,7 +1,7 @@
 Drawn leaves
 ============
 
-Two leaves of gibcanal are drawn, the output mirror and the core, and the rest stay schematic. ``layout/draw.tcl`` draws both in Magic with the kit's own device generators (the MOSFET, MIM capacitor, guard ring and contact procedures of ``sky130A.tcl``) and writes them to ``build/layout``. The output mirror is complete and signed off alone. The core's capacitor array is drawn as a trial cell, ``core_capacitors``, and waits for the core's transistors.
+Two leaves of gibcanal are drawn, the output mirror and the core, and the rest stay schematic. ``layout/draw.tcl`` draws both in Magic with the kit's own device generators (the MOSFET, MIM capacitor, guard ring and contact procedures of ``sky130A.tcl``) and writes them to ``build/layout``. Each leaf is signed off alone with a configuration of its own.
 
 .. list-table::
    :header-rows: 1
@@ -10,13 +10,15 @@ Two leaves of gibcanal are drawn, the output mirror and the core, and the rest s
    * - Command
      - What it does
    * - ``make layout``
-     - Draws every drawn leaf and writes ``build/layout/outmirror.gds`` and ``build/layout/core_capacitors.gds``.
+     - Draws every drawn leaf and writes ``build/layout/outmirror.gds`` and ``build/layout/core.gds``.
    * - ``signoff run signoff/outmirror.toml``
      - Signs off the output mirror alone. It runs Magic's full DRC and the kit's KLayout deck, the LVS, the extraction, and the row outmirror_gain at tt, ss_cold and ff_hot on the extracted netlist.
-   * - ``make check-capacitors``
-     - Checks the trial capacitor array with Magic's full DRC, counts its extracted units, measures C1 and C2 at tt with ngspice, and runs the kit's KLayout deck.
+   * - ``signoff run signoff/core.toml``
+     - Signs off the core alone in the same way, with the row core_q, and plants the layout fault ``tests/faults/core_pa_open.patch``, which the LVS must catch.
+   * - ``make check-wiring``
+     - Extracts the core with ``signoff extract`` into ``build/extracted/core.spice``, prints the wiring of each of its nets, and checks the budgets of the section Core wiring.
    * - ``make pictures``
-     - Draws ``doc/outmirror_layout.png`` and ``doc/core_capacitors_layout.png`` from the GDS files with KLayout (``klayout -zz -r tools/layout_png.py``, 1200 pixels wide).
+     - Draws ``doc/outmirror_layout.png`` and ``doc/core_layout.png`` from the GDS files with KLayout (``klayout -zz -r tools/layout_png.py``, 1200 pixels wide).
 
 Output mirror
 -------------
@@ -71,12 +73,76 @@ The cell measures 53.3 um by 17.1 um, 910 um2, with 44 fF of wiring. The verdict
 
 The bench ``benches/outmirror.sp`` feeds in with 8.5 nA and ib with 8 nA, each beside 1 GOhm and 0.5 pF returned to a source held at the node's operating voltage. It loads out with the next section's input mirror (the ``inmirror`` leaf) on a supply of its own, with its ib fed by 8 nA. It uses no reference, so it does not restore the res_xhigh_po coefficient.
 
-Core capacitor array
---------------------
+Core
+----
 
-.. image:: core_capacitors_layout.png
+.. image:: core_layout.png
 
-C1 (A) and C2 (B) are eight cap_mim_m3_1 units of 24 um by 24 um each, as XC1A to XC1H and XC2A to XC2H of the core. They sit in a 4 by 4 array inside a ring of 20 dummy units, 6 by 6 units at a pitch of 27.06 um by 25.60 um. The trial cell measures 180.0 um by 152.4 um with the trunks, 27,430 um2.
+The core holds its 63 devices in a cell of 180.4 um by 272.2 um, 49,102 um2, of which the capacitor array takes 27,430 um2. The array lies at the bottom, CDB and CDF sit above it, and six rows of transistors stack above them, three nfet rows in substrate rings and three pfet rows in n-well rings.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Layer
+     - Place
+   * - vdd
+     - metal 1
+     - Top side of the highest n-well ring.
+   * - vss
+     - metal 1
+     - Bottom side of the lowest substrate ring, just above CDB and CDF.
+   * - in
+     - metal 3
+     - Right edge, the lower of the two lines.
+   * - ifc
+     - metal 3
+     - Left edge, the lower of the two lines.
+   * - iq
+     - metal 3
+     - Left edge, the upper line.
+   * - out
+     - metal 3
+     - Right edge, the upper of the two lines.
+
+Rows and wiring
+~~~~~~~~~~~~~~~
+
+Every transistor is one kit device of one finger, as the schematic has it, so the extraction holds each unit with its own size. The devices of a row sit at a pitch of their length plus 1.5 um. Each terminal runs on a metal 2 stub to a metal 3 track of its net beside the row, and metal 4 spines join the tracks of different rows. A row owns its tracks, so the stubs of two rows never meet. Each row has a guard ring of its own, and the rings of neighbouring rows share a side, because one ring around all the rows left diffusion farther than 15 um from a tap (the latch-up rules LU.2 and LU.3). The rail tracks end on the rings' sides.
+
+.. list-table:: Rows, bottom first
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Row
+     - Devices in order
+     - Matching
+   * - N3
+     - D NQ2A NQ2B NQ NQ2C NQ2D D
+     - The diode NQ sits at the centre of its four copies.
+   * - N2
+     - D MA1 MB1 MC1 MC2 MA2 MB2 MB3 MC3 MA3 D, MT1, MT3, D ME1 MF1 MF2 ME2 ME3 MF3 D
+     - Group 1 reads A B C C A B B C A, which puts the centroids of MA, MB and MC all at the middle unit. Group 3 reads E F F E E F, the closest that six units in a row come to a common centroid.
+   * - N1
+     - D NR NR2 D, D MKA MKC D, MK, MKE, MOC, D MOUT MIN D
+     - Each pair is interdigitated between two dummies. MK, MKE and MOC are cascodes and stand alone.
+   * - P3
+     - D PA PA2 D, D PC PC2 PE2 PE D
+     - Each pair lies side by side, and every active device has a neighbour of its own size on both sides.
+   * - P1
+     - D PB PFC PF D
+     - The diode PFC sits between its two copies.
+   * - P2
+     - D PQA PQB PQ2 PQC PQD D
+     - The copy PQ2 sits at the centre of the four diode units.
+
+A dummy (D) has its gate, source and drain on the rail of its ring, so the LVS drops it as a shorted dummy. The translinear units take their drains and sources on stubs that rise alike from every unit, and only their gates differ in side.
+
+Capacitor array
+~~~~~~~~~~~~~~~
+
+C1 (A) and C2 (B) are eight cap_mim_m3_1 units of 24 um by 24 um each, as XC1A to XC1H and XC2A to XC2H of the schematic. They sit in a 4 by 4 array inside a ring of 20 dummy units, 6 by 6 units at a pitch of 27.06 um by 25.60 um, 180.0 um by 152.4 um with the trunks.
 
 .. list-table:: Pattern, top row first
    :widths: 16 16 16 16 16 16
@@ -120,35 +186,90 @@ C1 (A) and C2 (B) are eight cap_mim_m3_1 units of 24 um by 24 um each, as XC1A t
 
 Both centroids lie at the middle, and both capacitors have the same second moments in x, y and xy, so linear and quadratic gradients cancel. Every bottom plate lies on one metal 3 sheet on vss. Each dummy's top plate is bridged on metal 4 to its own bottom plate contact, so that the LVS drops it as a shorted dummy.
 
-The top plates join on metal 5 lines that run in the gaps between rows and never over a plate. A plate in the left half reaches the gap above it, and a plate in the right half the gap below, on a metal 4 tab with a via4 beside the plate. Each net has a trunk on both sides of the array, with C1 outermost on the left and C2 outermost on the right, so that no line crosses a trunk of the other net. The core connects to c1 and c2 on either side.
+The top plates join on metal 5 lines that run in the gaps between rows and never over a plate. A plate in the left half reaches the gap above it, and a plate in the right half the gap below, on a metal 4 tab with a via4 beside the plate. Each net has a trunk on both sides of the array, with C1 outermost on the left and C2 outermost on the right, so that no line crosses a trunk of the other net. The core takes c1 from the left trunk and c2 from the right trunk, which rise on metal 4 to the rows.
 
-.. list-table:: Results of ``make check-capacitors``, tt
+CDB and CDF, 12 um by 12 um each, sit on the metal 4 spines of db and df between the array and the rows. Two metal 3 straps tie the array's sheet and the bottom plates of CDB and CDF to the lowest substrate ring.
+
+Core wiring
+~~~~~~~~~~~
+
+The nodes inside the integrator loop set Q through their poles, so each keeps its wiring under 100 fF, and so does the input. The difference between the wiring of c1 and that of c2, and the coupling between them, each stay under 1% of C1, so that the ratio of the two capacitors holds. ``make check-wiring`` checks these budgets on Magic's extraction.
+
+.. list-table:: Wiring of ``build/extracted/core.spice``, to all other nets
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 25 25 50
+
+   * - Node
+     - Wiring
+     - Largest share
+   * - pa, pc, pe
+     - 10.6, 17.8, 18.3 fF
+     - vdd
+   * - nr
+     - 20.7 fF
+     - vss
+   * - da, dc, de
+     - 16.6, 14.1, 12.0 fF
+     - vss and the neighbouring tracks
+   * - s1, s3
+     - 24.1, 16.2 fF
+     - vss
+   * - db, df
+     - 39.8, 40.3 fF
+     - vss, of which 13.4 fF is the over-count of CDB or CDF below
+   * - in
+     - 50.2 fF
+     - vss, 33 fF
+   * - c1, c2
+     - 585.8, 605.0 fF
+     - vss, of which 408.7 fF is the over-count of the eight units below
+   * - c1 to c2
+     - 27.8 fF, 0.30% of C1
+     - the array's lines
+   * - c1 less c2
+     - -19.2 fF, -0.21% of C1
+     - the drains of NQ2A to NQ2D on c2
+
+A vss track runs between the input's track and the c2 track in the row of the translinear groups, which cuts the coupling from in to c2 from 12.7 fF to under 2 fF.
+
+Magic counts the metal 4 top plate of a cap_mim_m3_1 over its metal 3 bottom plate as wiring, although the MIM's own top plate lies between them and screens them. Extracted alone, a 24 um unit carries 51.1 fF of it and a 12 um unit 13.4 fF. In the core that adds 408.7 fF to each of c1 and c2, 4.4% of the kit's 9.33 pF, and 13.4 fF to each of db and df. With these capacitors taken out of the extraction, fc at tt reads 3804 Hz where the extraction reads 3673 Hz, and Q reads 0.732 where the extraction reads 0.727. The error raises C1 and C2 alike, so their ratio holds, and the fc trim absorbs it. It stays in the extraction that the sign-off simulates.
+
+Core results
+~~~~~~~~~~~~
+
+The bench ``benches/core.sp`` feeds in with 8.2 nA and the AC stimulus, sinks 8.5 nA from ifc and 15.2 nA from iq, each source beside 1 GOhm and 0.5 pF returned to a source held at the node's operating voltage. The IQ is that of the nominal Q code after the re-centring of the Q trim to IQ = 25/14 Ifc. The bench loads out with the output mirror (the ``outmirror`` leaf's schematic), whose ib takes 8 nA through the same impedance and whose out is held at 0.9 V, and it measures the current into the mirror's in through a 0 V source. ``benches/post/response.tcl`` reads fc, Q and the passband gain from the AC table with the project's phase rule.
+
+.. list-table:: Results of ``signoff run signoff/core.toml``, with the schematic for comparison
+   :header-rows: 1
+   :widths: 40 20 20 20
 
    * - Figure
-     - Value
-     - Limit
-   * - Units on c1, on c2, shorted dummies
-     - 8, 8, 20
-     - 8, 8, 20
-   * - Magic's DRC, the kit's KLayout deck
-     - clean, clean
-     - clean
-   * - C1, C2
-     - 9.852 pF, 9.851 pF
-     - reported
-   * - C1 against C2
-     - +0.008%
-     - 1%
-   * - Coupling from C1 to C2
-     - 28.4 fF, 0.29% of C1
-     - 1%
-   * - Routing, against eight units as Magic extracts them
-     - +0.98%
-     - 2%
-   * - One unit as Magic extracts it, against the kit's model (1.166 pF)
-     - +4.6%
-     - reported
+     - tt
+     - ss_cold
+     - ff_hot
+   * - q, extracted (limit 0.6 to 0.85)
+     - 0.727
+     - 0.722
+     - 0.737
+   * - q, schematic
+     - 0.721
+     - 0.716
+     - 0.731
+   * - fc_hz, extracted
+     - 3673
+     - 3527
+     - 3681
+   * - fc_hz, schematic
+     - 3907
+     - 3732
+     - 3941
+   * - gain_db, extracted
+     - -0.200
+     - -0.221
+     - -0.184
+   * - gain_db, schematic
+     - -0.199
+     - -0.221
+     - -0.184
 
-Magic counts the metal 4 top plate over the metal 3 bottom plate as wiring, 51 fF for each unit, although the MIM's own top plate lies between them and screens them. The extracted C1 and C2 are therefore about 4.6% above the kit's model. The error is the same for both capacitors, so the ratio holds, and the fc trim absorbs it, but an extracted core reads fc about 4% low.
+The verdict is SIGNOFF PASS, with both DRC decks clean, 63 devices and 6 ports matched, and the planted fault caught by the LVS. The extraction reads fc 6% below the schematic, of which the MIM's over-count gives 3.5% and the real wiring 2.6%. You get the schematic's figures with ``signoff sim signoff/core.toml core --corner tt --schematic``.

@@ -24,9 +24,20 @@ proc via1 {x y} {
     sky130::via1_draw
 }
 
-# Draw a wire of width 0.3 between two points on one axis.
-proc wire {layer x1 y1 x2 y2} {
-    set half 0.15
+# Draw a via2 or a via3 centred on a point.
+proc via2 {x y} {
+    box values [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
+    sky130::via2_draw
+}
+
+proc via3 {x y} {
+    box values [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]
+    sky130::via3_draw
+}
+
+# Draw a wire, 0.3 wide unless told, between two points on one axis.
+proc wire {layer x1 y1 x2 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
     rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
         [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
 }
@@ -38,9 +49,14 @@ proc pin {name layer index x1 y1 x2 y2} {
     port make $index
 }
 
-# Place a kit device with its origin at x, y.
+# Place a kit device with its origin at x, y. Devices of equal parameters share one cell.
 proc device {instance model x y args} {
-    set cell [magic::gencell_makecell sky130::$model {*}$args]
+    global kit_cells
+    set key [list $model {*}$args]
+    if {![info exists kit_cells($key)]} {
+        set kit_cells($key) [magic::gencell_makecell sky130::$model {*}$args]
+    }
+    set cell $kit_cells($key)
     box values 0 0 0 0
     getcell $cell child 0 0 parent [um $x] [um $y]
     identify $instance
@@ -57,13 +73,18 @@ proc guard {kind x1 y1 x2 y2 metal} {
     }
     foreach side $metal {
         switch $side {
-            top    {set edge [list [expr {$x1 + 0.4}] $y2 [expr {$x2 - 0.4}] $y2]}
-            bottom {set edge [list [expr {$x1 + 0.4}] $y1 [expr {$x2 - 0.4}] $y1]}
+            top    {set line [list [expr {$x1 + 0.4}] $y2 [expr {$x2 - 0.4}] $y2]}
+            bottom {set line [list [expr {$x1 + 0.4}] $y1 [expr {$x2 - 0.4}] $y1]}
+            left   {set line [list $x1 [expr {$y1 + 0.4}] $x1 [expr {$y2 - 0.4}]]}
+            right  {set line [list $x2 [expr {$y1 + 0.4}] $x2 [expr {$y2 - 0.4}]]}
         }
-        lassign $edge ex1 ey1 ex2 ey2
-        box values [um $ex1] [um [expr {$ey1 - 0.085}]] [um $ex2] [um [expr {$ey2 + 0.085}]]
+        lassign $line lx1 ly1 lx2 ly2
+        set across [expr {$lx1 == $lx2 ? {e w} : {n s}}]
+        box values [um $lx1] [um $ly1] [um $lx2] [um $ly2]
+        foreach direction $across {box grow $direction 0.085um}
         sky130::mcon_draw
-        rect m1 $ex1 [expr {$ey1 - 0.2}] $ex2 [expr {$ey2 + 0.2}]
+        foreach direction $across {box grow $direction 0.115um}
+        paint m1
     }
 }
 
@@ -268,19 +289,226 @@ proc capacitor_array {x y} {
     return [list $trunk(A,left) $trunk(B,right) $left $bottom $right $top]
 }
 
-# Trial cell of the capacitor array, checked until the core's devices arrive
-proc core_capacitors {} {
-    puts "drawing core_capacitors"
-    cellname create core_capacitors
-    load core_capacitors
+# Core
+# Every transistor is one kit device of one finger, as the schematic has it.
+# The devices of a row sit at a pitch of their length plus 1.5 um. Each
+# terminal rises or falls on a metal 2 stub to a metal 3 track of its net
+# that runs along the row, and the tracks of different rows meet on metal 4
+# spines. A row owns its tracks, so stubs of two rows never share a stretch
+# of metal 2. Each row sits in a guard ring of its own, a substrate ring on
+# vss for nfets and an n-well ring on vdd for pfets, whose sides take the
+# rail tracks. The capacitor array lies below the rows, with CDB and CDF
+# between.
+
+set track_pitch 0.9
+set device_gap 1.5
+set tracks {}
+set dummies 0
+
+# Wire one terminal to the track of its net.
+proc stub {x y track_y} {
+    via1 $x $y
+    wire m2 $x $y $x $track_y
+    via2 $x $track_y
+}
+
+# Place a row in a guard ring whose bottom side lies at bottom, and return
+# the y of its top side. A segment is {x model w l entries}, its entries
+# placed from x at a pitch of l + device_gap. An entry is {instance gate
+# source drain}, or D for a dummy whose terminals all sit on the rail.
+# Above and below name the row's tracks, nearest first. A track reaches the
+# spine of its net, the cell's edge for a port, and the ring's sides for
+# the rail. Rows stack with their rings' sides shared, so that no diffusion
+# lies farther than the latch-up rules allow from a tap.
+proc row {bottom rail segments above below} {
+    global track_pitch device_gap tracks dummies spine_x port_x port_y ring_x
+
+    # Set the row's centre line from the tallest device
+    set half 0
+    foreach segment $segments {
+        set half [expr {max($half, [lindex $segment 2] / 2.0 + 0.44)}]
+    }
+    set clearance 0.7
+    set margin 1.0
+    set y [expr {$bottom + $margin + $half + $clearance * ([llength $below] > 0)}]
+    set y [expr {$y + max(0, [llength $below] - 1) * $track_pitch}]
+    set step 0
+    foreach net $above {
+        set level($net) [expr {$y + $half + $clearance + $step * $track_pitch}]
+        incr step
+    }
+    set step 0
+    foreach net $below {
+        set level($net) [expr {$y - $half - $clearance - $step * $track_pitch}]
+        incr step
+    }
+    set top [expr {$y + $half + $margin + $clearance * ([llength $above] > 0)}]
+    set top [expr {$top + max(0, [llength $above] - 1) * $track_pitch}]
+
+    # Draw the ring, with metal 1 on every side for the rail
+    lassign $ring_x($rail) left right
+    guard [expr {$rail eq "vdd" ? "nwell" : "substrate"}] $left $bottom $right $top {top bottom left right}
+
+    # Place the devices and run a stub from each terminal to its track
+    foreach segment $segments {
+        lassign $segment x model w l entries
+        set reach [expr {[string match *pfet* $model] ? 0.32 : 0.275}]
+        set strip [expr {max(0, $w / 2.0 - 0.2)}]
+        foreach entry $entries {
+            if {$entry eq "D"} {
+                set entry [list dummy[incr dummies] $rail $rail $rail]
+            }
+            lassign $entry instance gate source drain
+            device $instance $model $x $y w $w l $l nf 1 guard 0
+            foreach net [list $gate $source $drain] \
+                column [list $x [expr {$x - $l / 2.0 - 0.145}] [expr {$x + $l / 2.0 + 0.145}]] \
+                offset [list [expr {$w / 2.0 + $reach}] $strip $strip] {
+                if {![info exists level($net)]} {
+                    error "the row at $bottom has no track for $net"
+                }
+                set side [expr {$level($net) > $y ? 1 : -1}]
+                stub $column [expr {$y + $side * $offset}] $level($net)
+                lappend columns($net) $column
+            }
+            set x [expr {$x + $l + $device_gap}]
+        }
+    }
+
+    # Draw the tracks
+    foreach net [array names level] {
+        set ends $columns($net)
+        foreach extra {spine_x port_x ring_x} {
+            if {[info exists ${extra}($net)]} {
+                lappend ends {*}[set ${extra}($net)]
+            }
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$ends] - 0.3}]
+        set x2 [expr {[tcl::mathfunc::max {*}$ends] + 0.3}]
+        wire m3 $x1 $level($net) $x2 $level($net) 0.4
+        lappend tracks [list $net $level($net) $x1 $x2]
+        if {[info exists port_x($net)]} {
+            set port_y($net) $level($net)
+        }
+        if {[info exists ring_x($net)]} {
+            foreach rx $ring_x($net) {
+                via1 $rx $level($net)
+                via2 $rx $level($net)
+            }
+        }
+    }
+    return $top
+}
+
+# Join every track of a net that crosses x on a metal 4 spine, down or up
+# to any further points given.
+proc spine {net x args} {
+    global tracks
+    set points $args
+    foreach track $tracks {
+        lassign $track name y x1 x2
+        if {$name eq $net && $x > $x1 && $x < $x2} {
+            via3 $x $y
+            lappend points $y
+        }
+    }
+    if {[llength $points] < 2} {
+        error "spine of $net at $x joins fewer than two points"
+    }
+    wire m4 $x [tcl::mathfunc::min {*}$points] $x [tcl::mathfunc::max {*}$points] 0.4
+}
+
+proc core {} {
+    global capacitor_pattern spine_x port_x port_y ring_x
+    puts "drawing core"
+    cellname create core
+    load core
+
+    # Draw the capacitor array, whose outermost trunks are c1 on the left and c2 on the right
     lassign [capacitor_array 0 0] trunk_c1 trunk_c2 left bottom right top
-    pin c1 m5 1 [expr {$trunk_c1 - 0.8}] -0.8 [expr {$trunk_c1 + 0.8}] 0.8
-    pin c2 m5 2 [expr {$trunk_c2 - 0.8}] -0.8 [expr {$trunk_c2 + 0.8}] 0.8
-    pin vss m3 3 [expr {$left + 1.0}] [expr {$bottom + 1.0}] [expr {$left + 3.0}] [expr {$bottom + 3.0}]
+    set unit_height [expr {($top - $bottom) / [llength $capacitor_pattern]}]
+
+    # Set the spines, the port edges and the ring sides
+    array set spine_x [list c1 $trunk_c1 c2 $trunk_c2 pa -30 da -26 dc -22 nr -16 db -12 \
+        pc -4 nq -1 vk 3 in 7 de 12 pe 16 df 20]
+    set edge_left [expr {$trunk_c1 - 0.5}]
+    set edge_right [expr {$trunk_c2 + 0.5}]
+    array set port_x [list in $edge_right out $edge_right ifc $edge_left iq $edge_left]
+    array set ring_x {vss {-74 74} vdd {-63 63}}
+
+    # Place CDB and CDF on their spines, between the array and the rings
+    set compensation_y [expr {$top + 9.2}]
+    device CDB sky130_fd_pr__cap_mim_m3_1 $spine_x(db) $compensation_y w 12 l 12
+    device CDF sky130_fd_pr__cap_mim_m3_1 $spine_x(df) $compensation_y w 12 l 12
+
+    # Nfet rows in substrate rings
+    set ring_bottom [expr {$compensation_y + 9.0}]
+    set cursor [row $ring_bottom vss {
+        {-52.5 sky130_fd_pr__nfet_01v8 4 16 {D {NQ2A nq vss c2} {NQ2B nq vss c2} {NQ nq vss nq} {NQ2C nq vss c2} {NQ2D nq vss c2} D}}
+    } {vss nq c2} {}]
+    set cursor [row $cursor vss {
+        {-54 sky130_fd_pr__nfet_01v8_lvt 8 4 {D {MA1 in s1 da} {MB1 c1 s1 db} {MC1 c2 s1 dc} {MC2 c2 s1 dc} {MA2 in s1 da}
+            {MB2 c1 s1 db} {MB3 c1 s1 db} {MC3 c2 s1 dc} {MA3 in s1 da} D}}
+        {5 sky130_fd_pr__nfet_01v8 4 1 {{MT1 db vss s1}}}
+        {11 sky130_fd_pr__nfet_01v8 4 1 {{MT3 df vss s3}}}
+        {15 sky130_fd_pr__nfet_01v8_lvt 8 4 {D {ME1 c1 s3 de} {MF1 c2 s3 df} {MF2 c2 s3 df} {ME2 c1 s3 de} {ME3 c1 s3 de} {MF3 c2 s3 df} D}}
+    } {s1 s3 da dc de db df c1} {in vss c2}]
+    set cursor [row $cursor vss {
+        {-63.5 sky130_fd_pr__nfet_01v8 4 12 {D {NR nr vss nr} {NR2 nr vss c1} D}}
+        {-13.5 sky130_fd_pr__nfet_01v8_lvt 0.5 1 {D {MKA vk da pa} {MKC vk dc pc} D}}
+        {2 sky130_fd_pr__nfet_01v8_lvt 1 10 {{MK vk nq vk}}}
+        {10 sky130_fd_pr__nfet_01v8_lvt 1 1 {{MKE vk de pe}}}
+        {14 sky130_fd_pr__nfet_01v8_lvt 4 2 {{MOC vk x out}}}
+        {23.5 sky130_fd_pr__nfet_01v8 1 12 {D {MOUT c2 vss x} {MIN in vss in} D}}
+    } {pa pc pe nr vk c1 c2} {vss da dc de nq out x in}]
+
+    # Pfet rows in n-well rings
+    set cursor [row [expr {$cursor + 3.0}] vdd {
+        {-50 sky130_fd_pr__pfet_01v8 2 4 {D {PA pa vdd pa} {PA2 pa vdd c1} D}}
+        {-23 sky130_fd_pr__pfet_01v8 4 12 {D {PC pc vdd pc} {PC2 pc vdd nr} {PE2 pe vdd c2} {PE pe vdd pe} D}}
+    } {vdd} {pa pc pe nr c1 c2}]
+    set cursor [row $cursor vdd {
+        {-35 sky130_fd_pr__pfet_01v8 16 16 {D {PB ifc vdd db} {PFC ifc vdd ifc} {PF ifc vdd df} D}}
+    } {vdd} {ifc db df}]
+    set well_top [row $cursor vdd {
+        {-52.5 sky130_fd_pr__pfet_01v8 8 16 {D {PQA iq vdd iq} {PQB iq vdd iq} {PQ2 iq vdd vk} {PQC iq vdd iq} {PQD iq vdd iq} D}}
+    } {vdd} {iq vk}]
+
+    # Bring c1 and c2 up from the trunks, which end at most two units below the array's top
+    set landing [expr {$top + 2.2}]
+    foreach net {c1 c2} {
+        set tx $spine_x($net)
+        wire m5 $tx [expr {$top - 2 * $unit_height}] $tx [expr {$top + 3.0}] 1.6
+        box values [um [expr {$tx - 0.59}]] [um [expr {$landing - 0.59}]] [um [expr {$tx + 0.59}]] [um [expr {$landing + 0.59}]]
+        sky130::via4_draw
+        spine $net $tx $landing
+    }
+
+    # Join the rows on their spines, db and df down to CDB and CDF
+    spine db $spine_x(db) $compensation_y
+    spine df $spine_x(df) $compensation_y
+    foreach net {pa da dc nr pc nq vk in de pe} {
+        spine $net $spine_x($net)
+    }
+
+    # Tie the bottom plates of the array, CDB and CDF to the lowest ring
+    foreach net {db df} {
+        set sx [expr {$spine_x($net) - 4.0}]
+        wire m3 $sx [expr {$top - 1.0}] $sx $ring_bottom 2.0
+        via2 $sx $ring_bottom
+        via1 $sx $ring_bottom
+    }
+
+    # Label the ports in the schematic's order
+    pin vdd m1 1 -20 [expr {$well_top - 0.15}] 20 [expr {$well_top + 0.15}]
+    pin vss m1 2 -20 [expr {$ring_bottom - 0.15}] 20 [expr {$ring_bottom + 0.15}]
+    foreach net {in ifc iq out} index {3 4 5 6} {
+        pin $net m3 $index [expr {$port_x($net) - 0.3}] [expr {$port_y($net) - 0.2}] \
+            [expr {$port_x($net) + 0.3}] [expr {$port_y($net) + 0.2}]
+    }
 }
 
 # Write each drawn leaf
-foreach leaf {outmirror core_capacitors} {
+foreach leaf {outmirror core} {
     $leaf
     select top cell
     set scale [cif scale out]

@@ -37,10 +37,11 @@ fi
 # Run the sign-off whole
 step signoff signoff run signoff/gibcanal.toml
 
-# Draw the drawn leaves, check the trial capacitor array, and sign off the output mirror
+# Draw the drawn leaves, sign off each alone, and check the core's wiring
 step layout make -s layout
-step capacitors make -s check-capacitors
 step signoff_outmirror signoff run signoff/outmirror.toml
+step signoff_core signoff run signoff/core.toml
+step wiring make -s check-wiring
 
 echo "== pending"
 cat signoff/pending

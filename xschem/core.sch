@@ -988,71 +988,3 @@ C {lab_pin.sym} 1800 1170 0 1 {name=l215 sig_type=std_logic lab=df}
 C {lab_pin.sym} 1800 1230 0 1 {name=l216 sig_type=std_logic lab=vss}
 T {CDF 12 x 12 um
 compensates the MT3 loop as CDB} 1870 1180 0 0 0.2 0.2 {}
-C {capa.sym} 0 1500 0 0 {name=Cwin m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1470 0 1 {name=l217 sig_type=std_logic lab=in}
-C {lab_pin.sym} 0 1530 0 1 {name=l218 sig_type=std_logic lab=vss}
-T {wire load, 40 um to MIN and MA} 50 1480 0 0 0.2 0.2 {}
-C {capa.sym} 200 1500 0 0 {name=Cwvk m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 1470 0 1 {name=l219 sig_type=std_logic lab=vk}
-C {lab_pin.sym} 200 1530 0 1 {name=l220 sig_type=std_logic lab=vss}
-T {wire load, 40 um to the cascodes} 250 1480 0 0 0.2 0.2 {}
-C {capa.sym} 400 1500 0 0 {name=Cwx m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 400 1470 0 1 {name=l221 sig_type=std_logic lab=x}
-C {lab_pin.sym} 400 1530 0 1 {name=l222 sig_type=std_logic lab=vss}
-T {wire load, 10 um} 450 1480 0 0 0.2 0.2 {}
-C {capa.sym} 600 1500 0 0 {name=Cws1 m=1 value=8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 1470 0 1 {name=l223 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 600 1530 0 1 {name=l224 sig_type=std_logic lab=vss}
-T {wire load, 60 um in the common-centroid group} 650 1480 0 0 0.2 0.2 {}
-C {capa.sym} 800 1500 0 0 {name=Cws3 m=1 value=8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 800 1470 0 1 {name=l225 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 800 1530 0 1 {name=l226 sig_type=std_logic lab=vss}
-T {wire load, 60 um} 850 1480 0 0 0.2 0.2 {}
-C {capa.sym} 1000 1500 0 0 {name=Cwdb m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1000 1470 0 1 {name=l227 sig_type=std_logic lab=db}
-C {lab_pin.sym} 1000 1530 0 1 {name=l228 sig_type=std_logic lab=vss}
-T {wire load, 30 um} 1050 1480 0 0 0.2 0.2 {}
-C {capa.sym} 0 1700 0 0 {name=Cwdf m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1670 0 1 {name=l229 sig_type=std_logic lab=df}
-C {lab_pin.sym} 0 1730 0 1 {name=l230 sig_type=std_logic lab=vss}
-T {wire load, 30 um} 50 1680 0 0 0.2 0.2 {}
-C {capa.sym} 200 1700 0 0 {name=Cwda m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 1670 0 1 {name=l231 sig_type=std_logic lab=da}
-C {lab_pin.sym} 200 1730 0 1 {name=l232 sig_type=std_logic lab=vss}
-T {wire load, 10 um} 250 1680 0 0 0.2 0.2 {}
-C {capa.sym} 400 1700 0 0 {name=Cwdc m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 400 1670 0 1 {name=l233 sig_type=std_logic lab=dc}
-C {lab_pin.sym} 400 1730 0 1 {name=l234 sig_type=std_logic lab=vss}
-T {wire load, 10 um} 450 1680 0 0 0.2 0.2 {}
-C {capa.sym} 600 1700 0 0 {name=Cwde m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 1670 0 1 {name=l235 sig_type=std_logic lab=de}
-C {lab_pin.sym} 600 1730 0 1 {name=l236 sig_type=std_logic lab=vss}
-T {wire load, 10 um} 650 1680 0 0 0.2 0.2 {}
-C {capa.sym} 800 1700 0 0 {name=Cwpa m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 800 1670 0 1 {name=l237 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 800 1730 0 1 {name=l238 sig_type=std_logic lab=vss}
-T {wire load, 40 um to the pfet row} 850 1680 0 0 0.2 0.2 {}
-C {capa.sym} 1000 1700 0 0 {name=Cwpc m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1000 1670 0 1 {name=l239 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 1000 1730 0 1 {name=l240 sig_type=std_logic lab=vss}
-T {wire load, 40 um} 1050 1680 0 0 0.2 0.2 {}
-C {capa.sym} 0 1900 0 0 {name=Cwpe m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1870 0 1 {name=l241 sig_type=std_logic lab=pe}
-C {lab_pin.sym} 0 1930 0 1 {name=l242 sig_type=std_logic lab=vss}
-T {wire load, 40 um} 50 1880 0 0 0.2 0.2 {}
-C {capa.sym} 200 1900 0 0 {name=Cwnr m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 1870 0 1 {name=l243 sig_type=std_logic lab=nr}
-C {lab_pin.sym} 200 1930 0 1 {name=l244 sig_type=std_logic lab=vss}
-T {wire load, 30 um} 250 1880 0 0 0.2 0.2 {}
-C {capa.sym} 400 1900 0 0 {name=Cwnq m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 400 1870 0 1 {name=l245 sig_type=std_logic lab=nq}
-C {lab_pin.sym} 400 1930 0 1 {name=l246 sig_type=std_logic lab=vss}
-T {wire load, 40 um} 450 1880 0 0 0.2 0.2 {}
-C {capa.sym} 600 1900 0 0 {name=Cwc1 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 1870 0 1 {name=l247 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 600 1930 0 1 {name=l248 sig_type=std_logic lab=vss}
-T {wire load, 80 um to the MIM array} 650 1880 0 0 0.2 0.2 {}
-C {capa.sym} 800 1900 0 0 {name=Cwc2 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 800 1870 0 1 {name=l249 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 800 1930 0 1 {name=l250 sig_type=std_logic lab=vss}
-T {wire load, 80 um to the MIM array} 850 1880 0 0 0.2 0.2 {}

@@ -24,7 +24,7 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice, xschem, tclsh with tcltest,
 | Command | What it does |
 |---|---|
 | `make sim BENCH=ac CORNER=tt TEMP=27` | Runs one bench at one corner (tt, ss or ff) and prints its figures, each tagged schematic or extracted. |
-| `make test` | Runs everything that CI runs: the netlists, the Tcl tests, `signoff run` on the whole configuration, and the list of open items. |
+| `make test` | Runs everything that CI runs: the netlists, the Tcl tests, `signoff run` on the whole configuration and on each drawn leaf, the core's wiring check, and the list of open items. |
 
 `make trim CORNER=ff TEMP=27` runs the production trim at one corner and prints the codes it chose with fc and Q before and after trim. `make block CELL=core` runs a leaf's own bench at tt.
 
@@ -32,9 +32,10 @@ The drawn leaves need Magic and KLayout as well. The guide Drawn leaves describe
 
 | Command | What it does |
 |---|---|
-| `make layout` | Draws the output mirror and the trial core capacitor array in Magic, into `build/layout`. |
+| `make layout` | Draws the output mirror and the core in Magic, into `build/layout`. |
 | `signoff run signoff/outmirror.toml` | Signs off the drawn output mirror alone, with both DRC decks, LVS, extraction and its gain row at tt, ss_cold and ff_hot. |
-| `make check-capacitors` | Checks the trial capacitor array with both DRC decks, its extracted units and its C1 to C2 ratio. |
+| `signoff run signoff/core.toml` | Signs off the drawn core alone in the same way, with its Q row and its planted layout fault. |
+| `make check-wiring` | Checks the wiring of the core's extraction against the layout's budgets. |
 | `make pictures` | Draws a picture of each layout into `doc`. |
 
 ## Ports
@@ -69,7 +70,7 @@ Every figure below comes from the transistor schematics, since the channel's con
 | Supply power, idle | 400 nW at tt (stretch 250 nW) | 313 nW | | | power |
 | Output noise, 100 Hz to 8 kHz | reported | 24.9 pA rms | 20.0 pA rms | 31.6 pA rms | noise |
 
-The trim row gives the chosen fcode and qcode in parentheses. The drift and power stretch goals are missed and printed at every run. The behavioural model and the layout of the core's transistors are not built yet, and `signoff/pending` lists them. The output mirror is drawn and passes its own sign-off with a gain of -0.07, -0.06 and -0.08 dB at tt, ss_cold and ff_hot on its extraction, but the channel's rows do not simulate that extraction yet.
+The trim row gives the chosen fcode and qcode in parentheses. The drift and power stretch goals are missed and printed at every run. The behavioural model is not built yet, and `signoff/pending` lists it. The output mirror is drawn and passes its own sign-off with a gain of -0.07, -0.06 and -0.08 dB at tt, ss_cold and ff_hot on its extraction. The core is drawn too and passes its own sign-off with a Q of 0.727, 0.722 and 0.737 at tt, ss_cold and ff_hot on its extraction. The channel's rows do not simulate either extraction yet.
 
 ## Layout of the project
 
@@ -80,9 +81,9 @@ The trim row gives the chosen fcode and qcode in parentheses. The drift and powe
 | benches | The sign-off benches, their shared fixture in `include/`, the Tcl figures in `post/`, the production trim `trim.tcl`, and each leaf's own bench in `blocks/`. |
 | tcl | Response measurements, the trim search and the ngspice runner. |
 | tests | Tcl tests, their cases, and the planted faults. |
-| tools | The runner of one bench, the wire cutter for the loop probes, the test script and the layout pictures. |
-| layout | The Magic script that draws the drawn leaves with the kit's generators, and the check of the trial capacitor array. |
-| signoff | The configurations of the channel and of the output mirror, the copies of the locked limits, and `pending`, the list of open items. |
+| tools | The runner of one bench, the wire cutter for the loop probes, the test script, the core's wiring check and the layout pictures. |
+| layout | The Magic script that draws the drawn leaves with the kit's generators. |
+| signoff | The configurations of the channel, the output mirror and the core, the copies of the locked limits, and `pending`, the list of open items. |
 | doc | The design review, the notes on design failures, and the guide to the drawn leaves with their pictures. |
 
 ## Tools
