@@ -38,3 +38,17 @@ At one mismatch sample of the trim sweep, fc at code 3 read 10.8 kHz with a pass
 The reference needs 67 mV across its resistor string
 ----------------------------------------------------
 With K = 8 the plan expected UT ln 8 = 54 mV across the string. In this kit's models one unit's current falls 8 times only for 67 mV of source rise, of which the drain-voltage effect explains 4%, so the string is 16.8 MOhm and not 13.4. The drop still tracks absolute temperature within 0.3% from 0 to 70 C.
+
+An input overload lifted iin above the supply
+---------------------------------------------
+Pushing 1.5 I_B into iin for 0.5 ms drove iin 435 mV above vdd at tt and 498 mV above it at ss, 1.62 V, 0 C. Once the pushed current exceeds the I_B sink, the input diode MPI turns off and nothing holds iin until the drain junctions on it forward bias. A pfet clamp, MCLAMP, now takes the excess from iin to vss. Its gate sits one drop of the diode MCLAMPDIODE below vdd and it has 256 times that diode's W/L, so it sinks 0.5 I_B with iin 0.17 to 0.2 V inside vdd. Its nwell stays on vdd, so its current falls by a decade for every 60 to 70 mV that iin moves down. At 0.1 I_B, the deepest trough of the THD runs, it leaks 0.3 pA through its channel and 1.6 pA through its source junction at ff, 1.98 V, 70 C, where 1% of I_B is 114 pA. The diode runs on about I_B/8 copied from MNB, which adds 1.1 nA to the block's 16.2 nA at tt. A pfet of W = 1 um also falls in the broken ss bin when L is 6 um or more, so the diode is 2 um wide and 16 um long. The overload bench gives the figures below.
+
+================  ==================  ==================  =============  =============
+Corner            iin above vdd, old  iin above vdd, new  Recovery, old  Recovery, new
+================  ==================  ==================  =============  =============
+tt                435 mV              -180 mV             0.25 ms        0.20 ms
+ss, 1.62 V, 0 C   498 mV              -169 mV             0.36 ms        0.29 ms
+ff, 1.98 V, 70 C  326 mV              -198 mV             0.15 ms        0.12 ms
+================  ==================  ==================  =============  =============
+
+Recovery counts from the end of the push until the output stays within 5% of I_B of its idle value. Most of it is the core's own return from zero input current, since the input mirror alone brings its output back within 46 us at tt on its own bench. At tt the clamp moved fc from 4014 to 4012 Hz and the THD at 200 Hz from 0.345% to 0.346%.

@@ -1,0 +1,100 @@
+Input mirror bench
+
+* Supply with a 0 V ammeter on the block
+vsupply supply 0 1.8
+vddin supply vdd 0
+
+* Bias current as the reference gives it
+ibin 0 ib 8n
+
+* Signal current pushed into iin, with 0.5 pF of source capacitance
+isig 0 iin dc 0 ac 1
+csource iin 0 0.5p
+
+xin vdd 0 iin ib out inmirror
+
+* Core input, two lvt diodes as in the core, behind a 0 V ammeter
+vcore out core_in 0
+xcoreupper core_in core_in core_middle 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58
++ pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
+xcorelower core_middle core_middle 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58
++ pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
+
+.control
+echo "inmirror: operating point at tt, 1.8 V, 27 C"
+op
+let bias_na = i(vcore) * 1e9
+let idd_na = i(vddin) * 1e9
+let clamp_bias_na = abs(@m.xin.xmclampdiode.msky130_fd_pr__pfet_01v8[id]) * 1e9
+let idle_gap_mv = (v(vdd) - v(iin)) * 1e3
+print bias_na idd_na clamp_bias_na idle_gap_mv
+if bias_na < 4
+  echo "error: the mirror carries no bias current"
+end
+let bias = i(vcore)
+set bias_level = $&bias
+
+* Push 0.9 I_B, the deepest trough of the THD runs, and read the clamp's leakage out of iin
+echo "inmirror: 0.9 I_B pushed into iin"
+let push = 0.9 * bias
+alter isig dc = $&push
+op
+let low_gap_mv = (v(vdd) - v(iin)) * 1e3
+let clamp_channel_pa = abs(@m.xin.xmclamp.msky130_fd_pr__pfet_01v8[id]) * 1e12
+let clamp_junction_pa = abs(@m.xin.xmclamp.msky130_fd_pr__pfet_01v8[ibs]) * 1e12
+let core_low = i(vcore) / $bias_level
+print low_gap_mv clamp_channel_pa clamp_junction_pa core_low
+
+* Push 1.5 I_B, where the input diode is off and the clamp takes the excess
+echo "inmirror: 1.5 I_B pushed into iin"
+let push = 1.5 * $bias_level
+alter isig dc = $&push
+op
+let over_gap_mv = (v(vdd) - v(iin)) * 1e3
+let clamp_share = abs(@m.xin.xmclamp.msky130_fd_pr__pfet_01v8[id]) / $bias_level
+let core_over = i(vcore) / $bias_level
+print over_gap_mv clamp_share core_over
+if over_gap_mv < 50
+  echo "error: the clamp lets iin within 50 mV of vdd"
+end
+
+* Read the gain and the iin pole with the bench's 0.5 pF
+echo "inmirror: small-signal response"
+alter isig dc = 0
+ac dec 50 10 10meg
+let gain = abs(i(vcore))
+let impedance = db(v(iin))
+let impedance_low = impedance[0] - 3
+meas ac gain_100 find gain at=100
+let iin_pole_hz = -1
+meas ac iin_pole_hz when impedance=impedance_low fall=1
+let gain_db = 20 * log10(gain_100)
+print gain_db
+if iin_pole_hz < 0
+  echo "error: the iin pole was not found"
+end
+
+* Push 1.5 I_B for 0.5 ms and time the return of the core current
+echo "inmirror: 1.5 I_B for 0.5 ms from 0.2 ms, 1 us edges"
+alter isig ac = 0
+let push = 1.5 * $bias_level
+alter @isig[pulse] = [ 0 $&push 0.2m 1u 1u 0.5m 1 ]
+let release_time = 0.2m + 1u + 0.5m + 1u
+set release_level = $&release_time
+save i(vcore)
+tran 1u 1.5m 0 2u
+let band = abs(i(vcore) - $bias_level) - 0.05 * $bias_level
+let tail_band = 1
+meas tran tail_band max band from=1.3m to=1.5m
+let settle_time = -1
+meas tran settle_time when band=0 cross=last td=$release_level
+if tail_band > 0 or settle_time < $release_level
+  echo "error: the core current did not come back within 5% of I_B"
+else
+  let block_recovery_us = (settle_time - $release_level) * 1e6
+  print block_recovery_us
+end
+echo "inmirror: done"
+.endc
+
+.end
