@@ -14,7 +14,7 @@ TEMP ?= 27
 
 netlist: $(NETLISTS)
 
-stab: build/stab/core_probed.spice build/stab/ref_probed.spice
+stab: build/stab/channel_probed.spice build/stab/ref_probed.spice
 
 # Netlist one leaf, and restore the .subckt lines that xschem comments out on a top cell.
 build/netlist/%.spice: xschem/%.sch
@@ -37,10 +37,11 @@ block: build/netlist/$(CELL).spice
 	@cp spice/spiceinit build/blocks/$(CELL)/.spiceinit
 	cd build/blocks/$(CELL) && ngspice -b run.sp 2>&1 | tee run.log
 
-# Cut the core's loops open for the Tian probes of the stab bench.
-build/stab/core_probed.spice: build/netlist/core.spice spice/gibcanal.spice tools/cut_wires.tcl
+# Cut the core's loops and the input mirror's loop open for the Tian probes of the stab bench.
+build/stab/channel_probed.spice: build/netlist/core.spice build/netlist/inmirror.spice spice/gibcanal.spice tools/cut_wires.tcl
 	@mkdir -p build/stab
-	tclsh tools/cut_wires.tcl build/netlist/core.spice core spice/gibcanal.spice gibcanal xcore $@ XMT1:1 XMT3:1 XMC:1
+	tclsh tools/cut_wires.tcl build/netlist/core.spice core spice/gibcanal.spice gibcanal xcore $@ XMT1:1 XMT3:1 XMC:1 \
+	  + build/netlist/inmirror.spice inmirror xin XMPASS:1
 
 # Cut the reference's loop open at the gate of its mirror, for the start-up bench's loop gain.
 build/stab/ref_probed.spice: build/netlist/ref.spice tools/cut_wires.tcl

@@ -1,9 +1,9 @@
 * gibcanal loop stability by Tian probes
 .include ../spice/gibcanal.spice
-.include ../build/stab/core_probed.spice
+.include ../build/stab/channel_probed.spice
 .include include/channel.sp
 
-xdut vdd 0 iin iout fc4 fc3 fc2 fc1 fc0 q2 q1 q0 db db_cut df df_cut c2 c2_cut gibcanal_probed
+xdut vdd 0 iin iout fc4 fc3 fc2 fc1 fc0 q2 q1 q0 db db_cut df df_cut c2 c2_cut drive drive_cut gibcanal_probed
 
 * One probe in each loop, a series source towards the loop's input and a shunt current into it
 Vprobe_db db_cut db dc 0 ac 0
@@ -12,6 +12,8 @@ Vprobe_df df_cut df dc 0 ac 0
 Iprobe_df 0 df_cut dc 0 ac 0
 Vprobe_c2 c2_cut c2 dc 0 ac 0
 Iprobe_c2 0 c2_cut dc 0 ac 0
+Vprobe_drive drive_cut drive dc 0 ac 0
+Iprobe_drive 0 drive_cut dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -21,7 +23,7 @@ set wr_vecnames
 alter isignal acmag = 0
 
 * Take T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)) from a voltage run (1) and a current run (2)
-foreach loop db df c2
+foreach loop db df c2 drive
   alter vprobe_$loop acmag = 1
   alter iprobe_$loop acmag = 0
   ac dec 20 1 100meg

@@ -52,3 +52,27 @@ ff, 1.98 V, 70 C  326 mV              -198 mV             0.15 ms        0.12 ms
 ================  ==================  ==================  =============  =============
 
 Recovery counts from the end of the push until the output stays within 5% of I_B of its idle value. Most of it is the core's own return from zero input current, since the input mirror alone brings its output back within 46 us at tt on its own bench. At tt the clamp moved fc from 4014 to 4012 Hz and the THD at 200 Hz from 0.345% to 0.346%.
+
+The diode input distorted a 1 kHz tone
+--------------------------------------
+With the redesigned core, a 1 kHz tone at 90% modulation gave 2.5% THD at tt, and the current that the input mirror sent into the core already carried 1.7%. The input was a pfet diode, so iin moved with the logarithm of the current, 108 mV over the tone. The bench's 0.5 pF then drew C dv/dt, up to 3% of I_B near the trough where the diode is slowest, and the 1 GOhm beside the source drew a share that followed the logarithm too. The same node put the input pole at 53 kHz at tt and 43 kHz at ss, 1.62 V, 0 C.
+
+A local loop now holds iin still. MSENSE, an nfet at the current density of MNB, senses iin and drives the gate of MPASS, a common-gate nfet that passes the current from the mirror diode MPI down into iin. With 0.9 I_B pushed in, iin now moves by 0.1 mV. The sinks take about 1.55 I_B, and MBYPASSA to MBYPASSD feed the extra current into the diode node, so that MPI still carries I_B + i_in. The extra current keeps MPASS above 0.6 I_B at the trough of the tone, and with it the pole of iin, which sets the loop's second pole. CDRIVE, a 7 um by 7 um MIM on the loop's gate node, puts the unity gain at 21 to 45 kHz. The phase margin is 67 to 73 degrees at I_B and 52 to 59 degrees at the trough, 0.1 I_B into the core. A larger source capacitance lowers the pole of iin and with it the margin, which at ff, 1.98 V, 70 C falls to 55 degrees with 1 pF and to 43 degrees with 2 pF.
+
+What distortion remains comes from MPI's gate, which still moves with the logarithm of the current and so draws C dv/dt from the signal. MPI and MOUT are therefore small, 4 um by 2 um, the gate area of the output mirror's pair. Smaller devices lower the distortion further, for example to about 0.11% at tt with 1 um by 2 um, but the mirror gain then spreads by 14% (one sigma) where 4 um by 2 um gives 6.6% and the old 24 um by 0.75 um diode gave 5.5%.
+
+Since the sinks take the 1.5 I_B push of the overload bench, the loop no longer saturates there, and iin stays more than 1 V inside vdd. Beyond about 1.55 I_B, MCLAMP takes the excess as before, for example holding iin 156 mV inside vdd at 2 I_B at tt. The clamp diode's gate node now also biases MSENSELOAD and the four MBYPASS devices, and with 16 um lengths it took 0.5 ms to fall from vdd after a supply ramp at ss, 1.62 V, 0 C. The diode and its copies are now 2 um by 4 um, and MCLAMP is 64 um wide to keep its 256 times the diode's W/L. The input mirror then reaches 90% of its output current 0.39 ms after the start of the ramp, against 0.15 ms with the diode input, while the core output settles within 5% at 0.87 ms as before.
+
+The block draws 22.1 nA at tt, against 17.3 nA, and the channel 326 nW, against 319 nW. The figures below come from ``signoff sim`` runs with the redesigned core. The input pole is read on the block bench, where the reference's current is given at its corner value, as the frequency where the current into the core falls 3 dB.
+
+==================  =================  =================  =================
+Figure              tt                 ss, 1.62 V, 0 C    ff, 1.98 V, 70 C
+==================  =================  =================  =================
+thd1k, old to new   2.51% to 1.41%     2.83% to 2.06%     2.22% to 1.11%
+Mirror's own THD    1.74% to 0.20%     2.03% to 0.26%     1.46% to 0.16%
+Input pole          53 to 119 kHz      43 to 92 kHz       66 to 156 kHz
+Q at nominal codes  0.839 to 0.822     0.830 to 0.814     0.850 to 0.833
+Overload recovery   0.20 to 0.17 ms    0.17 to 0.20 ms    0.15 to 0.13 ms
+==================  =================  =================  =================
+
+At ss, 1.62 V, 0 C the row still reads over 2%. The core alone, fed by an ideal current at the same DC level and modulation, gives 1.90% there, against 1.22% at tt and 0.93% at ff, 1.98 V, 70 C, so the input mirror cannot bring that corner under 2% with margin on its own.

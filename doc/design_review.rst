@@ -35,7 +35,7 @@ The plan of gibcanal was reviewed against the specification before any design wo
    * - R5
      - The reference's loop never crosses unity gain, so a phase margin measured on it finds nothing.
      - Minor
-     - The stab bench probes the two local forcing loops of the core and its integrator loop, each cut in a generated copy of the core. The start-up bench prints the reference's loop gain.
+     - The stab bench probes the two local forcing loops of the core, its integrator loop and the input mirror's loop, each cut in a generated copy of its leaf. The start-up bench prints the reference's loop gain.
      - Row stability. Tcl tests never_unity, never_falls and positive_feedback. Project row ref_loop (gain below 1).
    * - R6
      - ngspice drops the res_xhigh_po temperature coefficient, which also depends on the corner's sheet resistance.
@@ -60,7 +60,7 @@ The plan of gibcanal was reviewed against the specification before any design wo
    * - R10
      - Halving the reference alone does not reach the 250 nW stretch.
      - Minor
-     - None yet. The channel draws about 313 nW at tt with a diode input. The stretch needs I_B at 4 nA and an active input.
+     - None yet. The channel draws about 326 nW at tt with the active input. The stretch still needs I_B at 4 nA.
      - Stretch row power_stretch, printed at every run.
    * - S1
      - A start-up row read at the first crossing of 90% can pass on the supply ramp's current pulse, and a threshold relative to the run's own final value passes a reference that never starts.

@@ -17,8 +17,9 @@ ibout 0 ibout 8n
 iifc ifc 0 8.5n
 iiq iq 0 12.0n
 
-* Channel
-xin supply_in 0 iin ibin core_in inmirror
+* Channel, with a 0 V ammeter on the current into the core
+xin supply_in 0 iin ibin in_meter inmirror
+vinmeter in_meter core_in 0
 xcore supply_core 0 core_in ifc iq core_out core
 xout supply_out 0 core_out ibout iout outmirror
 
@@ -156,13 +157,13 @@ set fc_text = "$&fc_hz"
 set q_text = "$&q"
 set gain_text = "$&gain_db"
 
-* Poles of iin and of the load node, from their impedances
-let zin = db(v(iin))
-let zload = db(v(load) / i(vload))
-let zin_low = zin[0] - 3
-let zload_low = zload[0] - 3
-meas ac iin_pole_hz when zin=zin_low fall=1
-meas ac load_pole_hz when zload=zload_low fall=1
+* Poles of iin and of the load node, from the current that each input mirror passes on, since an active input holds its node still
+let passed_in = db(i(vinmeter))
+let passed_load = db(i(vloadout) / i(vload))
+let passed_in_low = passed_in[0] - 3
+let passed_load_low = passed_load[0] - 3
+meas ac iin_pole_hz when passed_in=passed_in_low fall=1
+meas ac load_pole_hz when passed_load=passed_load_low fall=1
 set iin_pole_text = "$&iin_pole_hz"
 set load_pole_text = "$&load_pole_hz"
 

@@ -33,7 +33,7 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice, xschem, tclsh with tcltest,
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| iin | input | Signal current, zero mean. The node is a pfet diode of about 5 MOhm near vdd - 0.9 V. |
+| iin | input | Signal current, zero mean. A local loop holds the node at about 0.45 V, so that a source's capacitance takes almost no signal current. |
 | iout | output | Filtered signal current, to drive the next section's iin. |
 | fc4..fc0 | input | fc trim code, static CMOS levels. Ifc = Iu (28 + fcode). Nominal 13. |
 | q2..q0 | input | Q trim code, static CMOS levels. IQ = (18 + qcode)/14 Ifc. Nominal 3. |
