@@ -19,8 +19,8 @@ Rifc ifc ifc_hold 1G
 Cifc ifc ifc_hold 0.5p
 Vifc_hold ifc_hold 0 dc {vdd - 0.6}
 
-* IQ sink at 15.2 nA, the nominal Q code's after the re-centred Q trim (25/14 Ifc)
-Iiq iq iq_hold dc 15.2n
+* IQ sink at 14.6 nA, the nominal Q code's (24/14 Ifc)
+Iiq iq iq_hold dc 14.6n
 Riq iq iq_hold 1G
 Ciq iq iq_hold 0.5p
 Viq_hold iq_hold 0 dc {vdd - 0.6}

@@ -123,7 +123,7 @@ Every transistor is one kit device of one finger, as the schematic has it, so th
      - The diode NQ sits at the centre of its four copies.
    * - N2
      - D MA1 MB1 MC1 MC2 MA2 MB2 MB3 MC3 MA3 D, MT1, MT3, D ME1 MF1 MF2 ME2 ME3 MF3 D
-     - Group 1 reads A B C C A B B C A, which puts the centroids of MA, MB and MC all at the middle unit. Group 3 reads E F F E E F, the closest that six units in a row come to a common centroid.
+     - Group 1 reads A B C C B A, which puts the centroids of MA, MB and MC all at the middle of the row. Group 3 reads E F F E E F, the closest that six units in a row come to a common centroid.
    * - N1
      - D NR NR2 D, D MKA MKC D, MK, MKE, MOC, D MOUT MIN D
      - Each pair is interdigitated between two dummies. MK, MKE and MOC are cascodes and stand alone.

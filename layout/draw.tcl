@@ -429,7 +429,7 @@ proc core {} {
 
     # Set the spines, the port edges and the ring sides
     array set spine_x [list c1 $trunk_c1 c2 $trunk_c2 pa -30 da -26 dc -22 nr -16 db -12 \
-        pc -4 nq -1 vk 3 in 7 de 12 pe 16 df 20]
+        ifc -8 pc -4 nq -1 vk 3 in 7 de 12 pe 16 df 20]
     set edge_left [expr {$trunk_c1 - 0.5}]
     set edge_right [expr {$trunk_c2 + 0.5}]
     array set port_x [list in $edge_right out $edge_right ifc $edge_left iq $edge_left]
@@ -446,8 +446,7 @@ proc core {} {
         {-52.5 sky130_fd_pr__nfet_01v8 4 16 {D {NQ2A nq vss c2} {NQ2B nq vss c2} {NQ nq vss nq} {NQ2C nq vss c2} {NQ2D nq vss c2} D}}
     } {vss nq c2} {}]
     set cursor [row $cursor vss {
-        {-54 sky130_fd_pr__nfet_01v8_lvt 8 4 {D {MA1 in s1 da} {MB1 c1 s1 db} {MC1 c2 s1 dc} {MC2 c2 s1 dc} {MA2 in s1 da}
-            {MB2 c1 s1 db} {MB3 c1 s1 db} {MC3 c2 s1 dc} {MA3 in s1 da} D}}
+        {-43 sky130_fd_pr__nfet_01v8_lvt 8 4 {D {MA1 in s1 da} {MB1 c1 s1 db} {MC1 c2 s1 dc} {MC2 c2 s1 dc} {MB2 c1 s1 db} {MA2 in s1 da} D}}
         {5 sky130_fd_pr__nfet_01v8 4 1 {{MT1 db vss s1}}}
         {11 sky130_fd_pr__nfet_01v8 4 1 {{MT3 df vss s3}}}
         {15 sky130_fd_pr__nfet_01v8_lvt 8 4 {D {ME1 c1 s3 de} {MF1 c2 s3 df} {MF2 c2 s3 df} {ME2 c1 s3 de} {ME3 c1 s3 de} {MF3 c2 s3 df} D}}
@@ -466,9 +465,14 @@ proc core {} {
         {-50 sky130_fd_pr__pfet_01v8 2 4 {D {PA pa vdd pa} {PA2 pa vdd c1} D}}
         {-23 sky130_fd_pr__pfet_01v8 4 12 {D {PC pc vdd pc} {PC2 pc vdd nr} {PE2 pe vdd c2} {PE pe vdd pe} D}}
     } {vdd} {pa pc pe nr c1 c2}]
-    set cursor [row $cursor vdd {
-        {-35 sky130_fd_pr__pfet_01v8 16 16 {D {PB ifc vdd db} {PFC ifc vdd ifc} {PF ifc vdd df} D}}
-    } {vdd} {ifc db df}]
+    # Set PFC, PB and PF in a 3 by 4 common-centroid block of units
+    foreach units {
+        {{PFC1 ifc vdd ifc} {PB1 ifc vdd db} {PF1 ifc vdd df} {PFC2 ifc vdd ifc}}
+        {{PB2 ifc vdd db} {PF2 ifc vdd df} {PF3 ifc vdd df} {PB3 ifc vdd db}}
+        {{PFC3 ifc vdd ifc} {PF4 ifc vdd df} {PB4 ifc vdd db} {PFC4 ifc vdd ifc}}
+    } {
+        set cursor [row $cursor vdd [list [list -43.75 sky130_fd_pr__pfet_01v8 4 16 [concat D $units D]]] {vdd} {ifc db df}]
+    }
     set well_top [row $cursor vdd {
         {-52.5 sky130_fd_pr__pfet_01v8 8 16 {D {PQA iq vdd iq} {PQB iq vdd iq} {PQ2 iq vdd vk} {PQC iq vdd iq} {PQD iq vdd iq} D}}
     } {vdd} {iq vk}]
@@ -486,7 +490,7 @@ proc core {} {
     # Join the rows on their spines, db and df down to CDB and CDF
     spine db $spine_x(db) $compensation_y
     spine df $spine_x(df) $compensation_y
-    foreach net {pa da dc nr pc nq vk in de pe} {
+    foreach net {pa da dc nr ifc pc nq vk in de pe} {
         spine $net $spine_x($net)
     }
 
