@@ -7,20 +7,20 @@
 Vdd vdd 0 {vdd}
 xdut vdd 0 in ifc iq out core
 
-* Input mirror's output at 8.2 nA with the stimulus, beside 1 GOhm and 0.5 pF
-Iin in_hold in dc 8.2n ac 1
+* Input mirror's output at 7.7 nA with the stimulus, beside 1 GOhm and 0.5 pF
+Iin in_hold in dc 7.7n ac 1
 Rin in in_hold 1G
 Cin in in_hold 0.5p
 Vin_hold in_hold 0 dc 0.5
 
-* Trim array's Ifc sink at 8.5 nA, through the same impedance
-Iifc ifc ifc_hold dc 8.5n
+* Trim array's Ifc sink at 9.3 nA at the nominal fc code, through the same impedance
+Iifc ifc ifc_hold dc 9.3n
 Rifc ifc ifc_hold 1G
 Cifc ifc ifc_hold 0.5p
 Vifc_hold ifc_hold 0 dc {vdd - 0.6}
 
-* IQ sink at 14.6 nA, the nominal Q code's (24/14 Ifc)
-Iiq iq iq_hold dc 14.6n
+* IQ sink at 15.9 nA, the nominal Q code's (24/14 Ifc)
+Iiq iq iq_hold dc 15.9n
 Riq iq iq_hold 1G
 Ciq iq iq_hold 0.5p
 Viq_hold iq_hold 0 dc {vdd - 0.6}
@@ -68,7 +68,7 @@ print v_in v_ifc v_iq v_out out_dc_na leak_pa
 
 * Check the working state, since a failed op falls back to a transient one.
 * The core sinks about its input current at out.
-if (abs(out_dc_na - 8.2) > 2) | (v_in < 0.2) | (v_in > 1) | (v_ifc < 0.3) | (v_iq < 0.3) | (v_out < 0.3)
+if (abs(out_dc_na - 7.7) > 2) | (v_in < 0.2) | (v_in > 1) | (v_ifc < 0.3) | (v_iq < 0.3) | (v_out < 0.3)
   echo "error: operating point is not in the working state"
 end
 
