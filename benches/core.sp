@@ -13,14 +13,14 @@ Rin in in_hold 1G
 Cin in in_hold 0.5p
 Vin_hold in_hold 0 dc 0.5
 
-* Trim array's Ifc sink at 9.3 nA at the nominal fc code, through the same impedance
-Iifc ifc ifc_hold dc 9.3n
+* Trim array's Ifc sink at 9.2 nA at the nominal fc code, through the same impedance
+Iifc ifc ifc_hold dc 9.2n
 Rifc ifc ifc_hold 1G
 Cifc ifc ifc_hold 0.5p
 Vifc_hold ifc_hold 0 dc {vdd - 0.6}
 
-* IQ sink at 15.9 nA, the nominal Q code's (24/14 Ifc)
-Iiq iq iq_hold dc 15.9n
+* IQ sink at 15.7 nA, the nominal Q code's (24/14 Ifc)
+Iiq iq iq_hold dc 15.7n
 Riq iq iq_hold 1G
 Ciq iq iq_hold 0.5p
 Viq_hold iq_hold 0 dc {vdd - 0.6}
