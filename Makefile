@@ -15,7 +15,10 @@ BENCH ?= ac
 CORNER ?= tt
 TEMP ?= 27
 
-.PHONY: netlist layout pictures check-wiring stab block sim trim sensitivity test signoff clean
+SAMPLES ?= 200
+CORES ?= 6
+
+.PHONY: record netlist layout pictures check-wiring stab block sim trim sensitivity test signoff clean
 
 netlist: $(NETLISTS)
 
@@ -82,6 +85,10 @@ trim: netlist stab
 # Print each device's share of the untrimmed fc and Q spread at tt.
 sensitivity: netlist
 	tclsh tools/sensitivity.tcl build/sensitivity
+
+# Record a long mismatch run of the trim or the code sweep into doc/records, outside CI.
+record: netlist stab layout
+	tclsh tools/mismatch_record.tcl $(BENCH) $(CORNER) $(SAMPLES) $(TEMP) $(CORES)
 
 # Run everything that CI runs.
 test:
