@@ -18,7 +18,7 @@ TEMP ?= 27
 SAMPLES ?= 200
 CORES ?= 6
 
-.PHONY: record netlist layout pictures check-wiring stab block sim trim sensitivity test signoff clean
+.PHONY: record extract netlist layout pictures check-wiring stab block sim trim sensitivity test signoff clean
 
 netlist: $(NETLISTS)
 
@@ -75,12 +75,21 @@ build/stab/ref_probed.spice: build/netlist/ref.spice tools/cut_wires.tcl
 	tclsh tools/cut_wires.tcl build/netlist/ref.spice ref - - - $@ XMP1A:1 XMP1B:1 XMP1C:1 XMP1D:1
 
 # Run one bench at one corner (tt, ss or ff) through signoff's designing command.
-sim: netlist stab
+sim: netlist stab layout
 	tclsh tools/sim.tcl $(CONFIG) $(BENCH) $(CORNER) $(TEMP)
 
 # Run the production trim at one corner.
-trim: netlist stab
+trim: netlist stab layout
 	tclsh tools/sim.tcl $(CONFIG) trim $(CORNER) $(TEMP)
+
+# Extract the drawn leaves, then run the channel's ac and trim benches and the leaves' own benches on the extraction.
+extract: netlist stab layout
+	signoff extract signoff/core.toml core
+	signoff extract signoff/outmirror.toml outmirror
+	tclsh tools/sim.tcl $(CONFIG) ac $(CORNER) $(TEMP)
+	tclsh tools/sim.tcl $(CONFIG) trim $(CORNER) $(TEMP)
+	tclsh tools/sim.tcl signoff/core.toml core $(CORNER) $(TEMP)
+	tclsh tools/sim.tcl signoff/outmirror.toml outmirror $(CORNER) $(TEMP)
 
 # Print each device's share of the untrimmed fc and Q spread at tt.
 sensitivity: netlist

@@ -115,3 +115,23 @@ Overload recovery   0.20 to 0.17 ms    0.17 to 0.20 ms    0.15 to 0.13 ms
 ==================  =================  =================  =================
 
 At ss, 1.62 V, 0 C the row still reads over 2%. The core alone, fed by an ideal current at the same DC level and modulation, gives 1.90% there, against 1.22% at tt and 0.93% at ff, 1.98 V, 70 C, so the input mirror cannot bring that corner under 2% with margin on its own.
+
+The translinear tails had no headroom
+-------------------------------------
+The first core put the tails of both translinear groups at 60 and 48 mV of VDS at tt, because the states c1 and c2 stood one nfet_01v8_lvt VGS above vss and the groups' own VGS took the rest. A 1 kHz tone at 90% modulation drove them into triode and gave 6.2% THD. The input diode MIN and the output reader MOUT are now regular-VT nfet_01v8 of 1 um by 12 um, while the groups stay lvt. The states then stand one regular VGS up, and the tails keep 208 to 234 mV at the operating point, against 4 UT plus the 80 mV log swing of 90% modulation (174 to 198 mV from 0 to 70 C). The drains of the groups sit level with db, because the tails MT1 and MT3 became regular-VT too and the cascodes take a level from vk.
+
+The cascodes carried the input signal past the filter
+-----------------------------------------------------
+The output cascode MOC and the group cascodes took their gates from the core's input node, which carries the input signal at every frequency. The response therefore floored at -38 dB from 40 kHz up. The cascodes now take their gates from vk, the top of a lvt diode MK stacked on the IQ diode NQ, which carries no signal. The upper input diode, which only set the old cascode level, is gone. With the floor gone the stopband falls with the filter, to -52 dB at 100 kHz even at ff, 1.98 V, 70 C, where the nominal codes put fc at 5.1 kHz. The feedthrough had also lifted the phase near fc, so the measured Q rose from 0.72 to about 0.80 at the nominal codes. The Q trim's fixed part grew from 18 to 21 q-units, which brings the nominal Q code back to 0.70 to 0.72 at every corner.
+
+The wide pfet bin skewed the Ifc and reference mirrors
+------------------------------------------------------
+The Ifc mirror of the core (PFC, PB, PF) was first drawn as three 16 um by 16 um pfets. In the kit's bin for pfets 7 um and wider the current moves about 10% per volt of drain voltage, and the copies' drains sit 0.5 V below the diode's, so the core's Ifc read 4.6% above the trim array's. Each of the three is now four 4 um by 16 um units, and the copies read 0.4% above the diode. The reference's mirror and outputs, which had grown to 16 um for matching, are four 4 um units each for the same reason.
+
+The input node's capacitance sets the 1 kHz distortion
+------------------------------------------------------
+Once the tails had headroom, the 1 kHz tone at 90% modulation still gave 1.7% at tt and 2.4% at ss, 1.62 V, 0 C on the schematic. The input diode MIN is a 40 MOhm node at the tone's trough, and the gates of the group 1 devices MA on that node draw a current that the logarithm never sees. Three units of MA gave 2.40% at ss, 1.62 V, 0 C, two gave 2.20%, and the figure falls by about 0.2% for each 32 um2 unit. MA must share its width and length with MB and MC to keep the gain exact, so group 1 is now two units of 8 um by 4 um each, and group 3, which only sees the capacitors, keeps three. Two other ways were tried and dropped. Half-width MA units with a 2 to 1 mirror PA2 to PA kept the gain exact and gave 0.96% at ff, 1.98 V, 70 C, but the operating point then settled with c1 near 0.78 V and MB in triode at tt and ss, a dead state that the start-up rule forbids. Units of 4 um by 2 um gave 1.94% at ss, 1.62 V, 0 C, but moved the gain by -2.5 to -4.3 dB through the shorter channel and raised the fc spread to 3.6%. On the extraction the input node carries another 50 fF of wiring, and the row thd1k stays open at ss, 1.62 V, 0 C with its best figure in the open items.
+
+Every device passed ngspice's model check
+-----------------------------------------
+The sign-off's start-up file turns ngspice's model check off, which hid the broken ss bin of XMSENSE at 0.42 um. XMSENSE is now 2 um wide, and the whole channel's operating point was run once with the model check on at tt, ss, 1.62 V, 0 C and ff, 1.98 V, 70 C. Every device passed, and an aborted run would have printed no idd.

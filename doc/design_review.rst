@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of gibcanal was reviewed against the specification before any design work, by reviewers who had no part in it, working concrete cases by hand. A second review read the plan again later, and its cases are numbered from S1. This table keeps each failing case, how serious it is, what was done, and the test or run that now covers it. Where a cover is a bench row, it is judged by ``signoff run`` in CI at every corner unless the row says otherwise.
+The plan of gibcanal was reviewed against the specification before any design work, by reviewers who had no part in it, working concrete cases by hand. A second review read the plan again later, and its cases are numbered from S1. The first whole channel was then reviewed from its netlists, waveforms and sign-off logs, and those cases are numbered from D1. This table keeps each failing case, how serious it is, what was done, and the test or run that now covers it. Where a cover is a bench row, it is judged by ``signoff run`` in CI at every corner unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,38 @@ The plan of gibcanal was reviewed against the specification before any design wo
      - Serious
      - t90_ms counts from the last time iref is below 90% of its operating-point value at that corner, and the run must end within 2% of that value.
      - Row startup, project row startup_settled, and the planted fault startup_disconnected.
+   * - D1
+     - The translinear tails sat at 60 and 48 mV of VDS, under 4 UT, because the states stood one lvt VGS above vss. A 1 kHz tone at 90% modulation gave 6.2% THD at tt.
+     - Serious
+     - The input diode and output reader are regular-VT nfet_01v8 of W/L 1/12, so the states stand one regular VGS up and each tail keeps 0.2 V or more. The input mirror has an active input, and group 1 is two units to keep the input node light. At ss, 1.62 V, 0 C the 1 kHz row is still over 2% and stands in the open items with its best figure and attempts.
+     - Project rows tail1_headroom and tail3_headroom (200 mV at least) and thd1k (2% at most), at every corner on the extracted core.
+   * - D2
+     - The untrimmed fc spread under mismatch was 7.8%, and a quarter of the extreme-corner samples pinned an fc code at 0 or 31.
+     - Serious
+     - Sized from a 1 mV sensitivity run of every device: bias mirrors outside the loop grew for matching alone (the trim array's pfet mirror, the core's Ifc and IQ mirrors, the reference), the loop's mirrors grew as far as their poles allow, and the fc codes are centred on the ss and ff corners' spread at 27 C. The sensitivity run now gives 3.0% in all, against 8.1% before.
+     - Project row fc_trimmed_mismatch (20 samples at every corner, 3800 to 4200 Hz), the reported row fc_spread, ``make sensitivity``, and the 200-sample records in doc/records.
+   * - D3
+     - Pushing 1.5 I_B into iin lifted it 0.5 V above vdd, and the output took 0.45 ms to settle after the release.
+     - Serious
+     - The input mirror's sinks take the push and a pfet clamp holds iin inside the supply beyond that.
+     - Project rows iin_overload (300 mV above vdd at most) and overload_recovery (0.5 ms at most), at every corner.
+   * - D4
+     - The stopband floored at -38 dB from 40 to 100 kHz, through the output cascode whose gate sat on the input node.
+     - Minor
+     - Every cascode of the core takes its gate from vk, a quiet level stacked on the IQ diode, so no gate carries the input signal. The measured Q rose with the feedthrough gone, and the Q trim is re-centred at IQ = (21 + qcode)/14 Ifc.
+     - Stretch row stopband (largest gain from 40 to 100 kHz, at most -40 dB), printed at every run.
+   * - D5
+     - ``make sim BENCH=ac CORNER=ss TEMP=70`` printed its figures and then failed, because the tt-only function row was judged at ss.
+     - Minor
+     - make sim prints the figures and exits 0 whenever the simulation ran. Judging is the sign-off's.
+     - The command itself.
+   * - D6
+     - XMSENSE at W 0.42 um fell in an ss model bin with a negative channel-length modulation, which the sign-off's settings hide.
+     - Minor
+     - XMSENSE is 2 um wide. Every device of the channel was run once with ngspice's model check on at tt, ss and ff.
+     - Row startup at every corner, and the model-check run noted in the design notes.
+   * - D7
+     - The nets between the leaves carried no wire load.
+     - Minor
+     - The channel top loads iref, ibin, ibout, ifc, iq and the core's input and output with 2 fF plus 0.1 fF for each um of the expected route.
+     - Every row of the channel.

@@ -2,6 +2,7 @@
 #
 # Usage: tclsh tools/sim.tcl CONFIG BENCH CORNER TEMP
 # CORNER is a corner of the configuration, or tt, ss or ff for the corner of that process.
+# The run leaves mismatch samples out.
 
 lassign $argv config bench corner temperature
 if {$temperature eq ""} {
@@ -12,14 +13,28 @@ set corner [dict get [dict create tt tt ss ss_cold ff ff_hot ss_cold ss_cold ff_
 
 # Run the bench through signoff's designing command
 puts "running $bench at $corner, $temperature C"
-catch {exec signoff sim $config $bench --corner $corner --at temp=$temperature 2>@1} output
+catch {exec signoff sim $config $bench --corner $corner --at temp=$temperature --samples 0 2>@1} output
 set lines [split $output \n]
 
 # Tag each figure with the netlist that made it
+# A run that keeps some leaves as schematics and extracts the drawn ones is tagged extracted.
 set source unknown
+set drawn {core outmirror}
 foreach line $lines {
-    if {[regexp {^Not a sign-off\. Schematic of} $line]} {
-        set source schematic
+    if {[regexp {^Not a sign-off\. Schematic of ([^;]*);} $line -> leaves]} {
+        set leaves [split [string map {" " ""} $leaves] ,]
+        set extracted {}
+        foreach leaf $drawn {
+            if {$leaf ni $leaves} {
+                lappend extracted $leaf
+            }
+        }
+        if {[llength $extracted]} {
+            set source extracted
+            puts "extracted: [join $extracted {, }]; schematics: [join $leaves {, }]"
+        } else {
+            set source schematic
+        }
     } elseif {[regexp {^Not a sign-off\. (Configured|Extracted) netlists} $line]} {
         set source extracted
     }

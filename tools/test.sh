@@ -19,8 +19,8 @@ step() {
     fi
 }
 
-# Build the netlists from the schematics
-step netlist make -s netlist stab
+# Build the netlists from the schematics and draw the drawn leaves
+step build make -s netlist stab layout
 
 # Run the Tcl tests, each case counted on its own
 echo "== tcltest"
@@ -34,14 +34,13 @@ else
     failed=$((failed + $(echo "$totals" | awk '{print $9}')))
 fi
 
-# Run the sign-off whole
-step signoff signoff run signoff/gibcanal.toml
-
-# Draw the drawn leaves, sign off each alone, and check the core's wiring
-step layout make -s layout
+# Sign off each drawn leaf alone, and check the core's wiring
 step signoff_outmirror signoff run signoff/outmirror.toml
 step signoff_core signoff run signoff/core.toml
 step wiring make -s check-wiring
+
+# Run the channel's sign-off whole, on the extracted leaves
+step signoff signoff run signoff/gibcanal.toml
 
 echo "== pending"
 cat signoff/pending
