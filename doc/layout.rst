@@ -78,7 +78,7 @@ Core
 
 .. image:: core_layout.png
 
-The core holds its 63 devices in a cell of 180.4 um by 272.2 um, 49,102 um2, of which the capacitor array takes 27,430 um2. The array lies at the bottom, CDB and CDF sit above it, and six rows of transistors stack above them, three nfet rows in substrate rings and three pfet rows in n-well rings.
+The core holds its 72 devices in a cell of 180.4 um by 280.4 um, 50,574 um2, of which the capacitor array takes 27,430 um2. The array lies at the bottom, CDB and CDF sit above it, and eight rows of transistors stack above them, three nfet rows in substrate rings and five pfet rows in n-well rings.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -122,18 +122,18 @@ Every transistor is one kit device of one finger, as the schematic has it, so th
      - D NQ2A NQ2B NQ NQ2C NQ2D D
      - The diode NQ sits at the centre of its four copies.
    * - N2
-     - D MA1 MB1 MC1 MC2 MA2 MB2 MB3 MC3 MA3 D, MT1, MT3, D ME1 MF1 MF2 ME2 ME3 MF3 D
+     - D MA1 MB1 MC1 MC2 MB2 MA2 D, MT1, MT3, D ME1 MF1 MF2 ME2 ME3 MF3 D
      - Group 1 reads A B C C B A, which puts the centroids of MA, MB and MC all at the middle of the row. Group 3 reads E F F E E F, the closest that six units in a row come to a common centroid.
    * - N1
      - D NR NR2 D, D MKA MKC D, MK, MKE, MOC, D MOUT MIN D
      - Each pair is interdigitated between two dummies. MK, MKE and MOC are cascodes and stand alone.
-   * - P3
+   * - P1
      - D PA PA2 D, D PC PC2 PE2 PE D
      - Each pair lies side by side, and every active device has a neighbour of its own size on both sides.
-   * - P1
-     - D PB PFC PF D
-     - The diode PFC sits between its two copies.
-   * - P2
+   * - P2 to P4
+     - D PFC1 PB1 PF1 PFC2 D, D PB2 PF2 PF3 PB3 D, D PFC3 PF4 PB4 PFC4 D
+     - The twelve 4 um units of PFC, PB and PF form a 3 by 4 block in which each device's four units have their centroid at the block's middle.
+   * - P5
      - D PQA PQB PQ2 PQC PQD D
      - The copy PQ2 sits at the centre of the four diode units.
 
