@@ -7,8 +7,8 @@
 Vdd vdd 0 {vdd}
 xdut vdd 0 in ib out outmirror
 
-* Core output sink at 8.5 nA, a cascoded nfet of 1 GOhm and 0.5 pF
-Iin in 0 dc 8.5n ac 1
+* Core output sink at 7.7 nA, the core's DC output at tt, a cascoded nfet of 1 GOhm and 0.5 pF
+Iin in 0 dc 7.7n ac 1
 Rin in in_hold 1G
 Cin in in_hold 0.5p
 Vin_hold in_hold 0 dc 0.9
@@ -45,7 +45,7 @@ print v_in v_ib v_out out_dc_na
 
 * Check the working state, since a failed op falls back to a transient one.
 * The DC output is 0.5 nA less the mirror's offset, which reaches 0.4 nA at ff_hot.
-if (abs(out_dc_na - 0.5) > 1.5) | (v_in < 0.3) | (v_in > supply_level - 0.3) | (v_ib < 0.2) | (v_ib > 1)
+if (abs(out_dc_na + 0.3) > 1.5) | (v_in < 0.3) | (v_in > supply_level - 0.3) | (v_ib < 0.2) | (v_ib > 1)
   echo "error: operating point is not in the working state"
 end
 

@@ -130,7 +130,7 @@ The Ifc mirror of the core (PFC, PB, PF) was first drawn as three 16 um by 16 um
 
 The input node's capacitance sets the 1 kHz distortion
 ------------------------------------------------------
-Once the tails had headroom, the 1 kHz tone at 90% modulation still gave 1.7% at tt and 2.4% at ss, 1.62 V, 0 C on the schematic. The input diode MIN is a 40 MOhm node at the tone's trough, and the gates of the group 1 devices MA on that node draw a current that the logarithm never sees. Three units of MA gave 2.40% at ss, 1.62 V, 0 C, two gave 2.20%, and the figure falls by about 0.2% for each 32 um2 unit. MA must share its width and length with MB and MC to keep the gain exact, so group 1 is now two units of 8 um by 4 um each, and group 3, which only sees the capacitors, keeps three. Two other ways were tried and dropped. Half-width MA units with a 2 to 1 mirror PA2 to PA kept the gain exact and gave 0.96% at ff, 1.98 V, 70 C, but the operating point then settled with c1 near 0.78 V and MB in triode at tt and ss, a dead state that the start-up rule forbids. Units of 4 um by 2 um gave 1.94% at ss, 1.62 V, 0 C, but moved the gain by -2.5 to -4.3 dB through the shorter channel and raised the fc spread to 3.6%. On the extraction the input node carries another 50 fF of wiring, and the row thd1k stays open at ss, 1.62 V, 0 C with its best figure in the open items.
+Once the tails had headroom, the 1 kHz tone at 90% modulation still gave 1.7% at tt and 2.4% at ss, 1.62 V, 0 C on the schematic. The input diode MIN is a 40 MOhm node at the tone's trough, and the gates of the group 1 devices MA on that node draw a current that the logarithm never sees. Three units of MA gave 2.40% at ss, 1.62 V, 0 C, two gave 2.20%, and the figure falls by about 0.2% for each 32 um2 unit. MA must share its width and length with MB and MC to keep the gain exact, so group 1 is now two units of 8 um by 4 um each, and group 3, which only sees the capacitors, keeps three. Two other ways were tried and dropped. Half-width MA units with a 2 to 1 mirror PA2 to PA kept the gain exact and gave 0.96% at ff, 1.98 V, 70 C, but the operating point then settled with c1 near 0.78 V and MB in triode at tt and ss, a dead state that the start-up rule forbids. Units of 4 um by 2 um gave 1.94% at ss, 1.62 V, 0 C, but moved the gain by -2.5 to -4.3 dB through the shorter channel and raised the fc spread to 3.6%. On the extraction the input node carries another 50 fF of wiring, and the row thd1k reads 2.03% at tt, 2.71% at ss, 1.62 V, 0 C and 1.57% at ff, 1.98 V, 70 C. It stays open with its best figures in the open items.
 
 Every device passed ngspice's model check
 -----------------------------------------

@@ -70,7 +70,7 @@ The plan of gibcanal was reviewed against the specification before any design wo
    * - D1
      - The translinear tails sat at 60 and 48 mV of VDS, under 4 UT, because the states stood one lvt VGS above vss. A 1 kHz tone at 90% modulation gave 6.2% THD at tt.
      - Serious
-     - The input diode and output reader are regular-VT nfet_01v8 of W/L 1/12, so the states stand one regular VGS up and each tail keeps 0.2 V or more. The input mirror has an active input, and group 1 is two units to keep the input node light. At ss, 1.62 V, 0 C the 1 kHz row is still over 2% and stands in the open items with its best figure and attempts.
+     - The input diode and output reader are regular-VT nfet_01v8 of W/L 1/12, so the states stand one regular VGS up and each tail keeps 0.2 V or more. The input mirror has an active input, and group 1 is two units to keep the input node light. At tt and at ss, 1.62 V, 0 C the 1 kHz row is still over 2% on the extraction (2.03% and 2.71%) and stands in the open items with its best figures and attempts.
      - Project rows tail1_headroom and tail3_headroom (200 mV at least) and thd1k (2% at most), at every corner on the extracted core.
    * - D2
      - The untrimmed fc spread under mismatch was 7.8%, and a quarter of the extreme-corner samples pinned an fc code at 0 or 31.

@@ -52,7 +52,7 @@ Every gate of a row, and the diffusion strips of the diode net, join on metal 1 
      - metal 2
      - Right edge.
 
-.. list-table:: Results of ``signoff run signoff/outmirror.toml``, on the extracted netlist
+.. list-table:: Results of ``signoff sim signoff/outmirror.toml outmirror`` on 2026-12-24, on the extracted netlist
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -61,17 +61,17 @@ Every gate of a row, and the diffusion strips of the diode net, join on metal 1 
      - ss_cold
      - ff_hot
    * - gain_db (limit -0.5 to +0.5 dB)
-     - -0.069
-     - -0.063
-     - -0.080
-   * - DC output current, nA (0.5 nA nominal)
-     - 0.35
-     - 0.63
-     - 0.08
+     - +0.126
+     - +0.079
+     - +0.218
+   * - DC output current, nA (-0.3 nA nominal)
+     - -0.12
+     - -0.05
+     - -0.03
 
 The cell measures 53.3 um by 17.1 um, 910 um2, with 44 fF of wiring. The verdict is SIGNOFF PASS, with both DRC decks clean and 5 devices and 5 ports matched.
 
-The bench ``benches/outmirror.sp`` feeds in with 8.5 nA and ib with 8 nA, each beside 1 GOhm and 0.5 pF returned to a source held at the node's operating voltage. It loads out with the next section's input mirror (the ``inmirror`` leaf) on a supply of its own, with its ib fed by 8 nA. It uses no reference, so it does not restore the res_xhigh_po coefficient.
+The bench ``benches/outmirror.sp`` feeds in with 7.7 nA, the core's DC output at tt, and ib with 8 nA, each beside 1 GOhm and 0.5 pF returned to a source held at the node's operating voltage. It loads out with the next section's input mirror (the ``inmirror`` leaf) on a supply of its own, with its ib fed by 8 nA. It uses no reference, so it does not restore the res_xhigh_po coefficient.
 
 Core
 ----
@@ -209,37 +209,37 @@ The nodes inside the integrator loop set Q through their poles, so each keeps it
      - 20.7 fF
      - vss
    * - da, dc, de
-     - 16.6, 14.1, 12.0 fF
+     - 11.9, 8.5, 12.0 fF
      - vss and the neighbouring tracks
    * - s1, s3
-     - 24.1, 16.2 fF
+     - 17.3, 16.2 fF
      - vss
    * - db, df
-     - 39.8, 40.3 fF
-     - vss, of which 13.4 fF is the over-count of CDB or CDF below
+     - 54.0, 50.1 fF
+     - vss, of which 13.4 fF is the over-count of CDB or CDF below, and 11 fF from db to the quiet ifc line
    * - in
-     - 50.2 fF
-     - vss, 33 fF
+     - 45.1 fF
+     - vss, 30 fF
    * - c1, c2
-     - 585.8, 605.0 fF
+     - 581.3, 599.4 fF
      - vss, of which 408.7 fF is the over-count of the eight units below
    * - c1 to c2
      - 27.8 fF, 0.30% of C1
      - the array's lines
    * - c1 less c2
-     - -19.2 fF, -0.21% of C1
+     - -18.1 fF, -0.19% of C1
      - the drains of NQ2A to NQ2D on c2
 
 A vss track runs between the input's track and the c2 track in the row of the translinear groups, which cuts the coupling from in to c2 from 12.7 fF to under 2 fF.
 
-Magic counts the metal 4 top plate of a cap_mim_m3_1 over its metal 3 bottom plate as wiring, although the MIM's own top plate lies between them and screens them. Extracted alone, a 24 um unit carries 51.1 fF of it and a 12 um unit 13.4 fF. In the core that adds 408.7 fF to each of c1 and c2, 4.4% of the kit's 9.33 pF, and 13.4 fF to each of db and df. With these capacitors taken out of the extraction, fc at tt reads 3804 Hz where the extraction reads 3673 Hz, and Q reads 0.732 where the extraction reads 0.727. The error raises C1 and C2 alike, so their ratio holds, and the fc trim absorbs it. It stays in the extraction that the sign-off simulates.
+Magic counts the metal 4 top plate of a cap_mim_m3_1 over its metal 3 bottom plate as wiring, although the MIM's own top plate lies between them and screens them. Extracted alone, a 24 um unit carries 51.1 fF of it and a 12 um unit 13.4 fF. In the core that adds 408.7 fF to each of c1 and c2, 4.4% of the kit's 9.33 pF, and 13.4 fF to each of db and df. In a trial on the first drawn core, taking these capacitors out of the extraction moved fc at tt from 3673 to 3804 Hz (3.5%) and Q from 0.727 to 0.732. The error raises C1 and C2 alike, so their ratio holds, and the fc trim absorbs it. It stays in the extraction that the sign-off simulates.
 
 Core results
 ~~~~~~~~~~~~
 
-The bench ``benches/core.sp`` feeds in with 8.2 nA and the AC stimulus, sinks 8.5 nA from ifc and 15.2 nA from iq, each source beside 1 GOhm and 0.5 pF returned to a source held at the node's operating voltage. The IQ is that of the nominal Q code after the re-centring of the Q trim to IQ = 25/14 Ifc. The bench loads out with the output mirror (the ``outmirror`` leaf's schematic), whose ib takes 8 nA through the same impedance and whose out is held at 0.9 V, and it measures the current into the mirror's in through a 0 V source. ``benches/post/response.tcl`` reads fc, Q and the passband gain from the AC table with the project's phase rule.
+The bench ``benches/core.sp`` feeds in with 7.7 nA and the AC stimulus, sinks 9.2 nA from ifc and 15.7 nA from iq, each source beside 1 GOhm and 0.5 pF returned to a source held at the node's operating voltage. These are the currents that the channel gives the core at tt at the nominal codes, with IQ = 24/14 Ifc at qcode 3. The bench loads out with the output mirror (the ``outmirror`` leaf's schematic), whose ib takes 8 nA through the same impedance and whose out is held at 0.9 V, and it measures the current into the mirror's in through a 0 V source. ``benches/post/response.tcl`` reads fc, Q and the passband gain from the AC table with the project's phase rule.
 
-.. list-table:: Results of ``signoff run signoff/core.toml``, with the schematic for comparison
+.. list-table:: Results of ``signoff run signoff/core.toml`` in the CI run of 2026-12-24, with the schematic for comparison
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -248,28 +248,28 @@ The bench ``benches/core.sp`` feeds in with 8.2 nA and the AC stimulus, sinks 8.
      - ss_cold
      - ff_hot
    * - q, extracted (limit 0.6 to 0.85)
-     - 0.727
-     - 0.722
-     - 0.737
+     - 0.724
+     - 0.735
+     - 0.717
    * - q, schematic
-     - 0.721
-     - 0.716
-     - 0.731
+     - 0.718
+     - 0.730
+     - 0.712
    * - fc_hz, extracted
-     - 3673
-     - 3527
-     - 3681
+     - 3835
+     - 3769
+     - 3766
    * - fc_hz, schematic
-     - 3907
-     - 3732
-     - 3941
+     - 4077
+     - 3984
+     - 4029
    * - gain_db, extracted
-     - -0.200
-     - -0.221
-     - -0.184
+     - -0.196
+     - -0.216
+     - -0.183
    * - gain_db, schematic
-     - -0.199
-     - -0.221
-     - -0.184
+     - -0.196
+     - -0.216
+     - -0.183
 
-The verdict is SIGNOFF PASS, with both DRC decks clean, 63 devices and 6 ports matched, and the planted fault caught by the LVS. The extraction reads fc 6% below the schematic, of which the MIM's over-count gives 3.5% and the real wiring 2.6%. You get the schematic's figures with ``signoff sim signoff/core.toml core --corner tt --schematic``.
+The verdict is SIGNOFF PASS, with both DRC decks clean, 72 devices and 6 ports matched, and the planted fault caught by the LVS. The extraction reads fc 6% below the schematic, of which the MIM's over-count gives about 3.5% and the real wiring the rest. You get the schematic's figures with ``signoff sim signoff/core.toml core --corner tt --schematic``.

@@ -1,8 +1,8 @@
 # gibcanal
 
-gibcanal is one channel of the analog filter bank in a cochlear-implant sound processor. It is a current-mode, second-order log-domain lowpass on the SKY130 kit (sky130A), trimmed to a cut-off of 4 kHz and a Q of 0.707, and it draws about 313 nW from a 1.8 V supply. It works from 1.62 to 1.98 V over 0 to 70 C.
+gibcanal is one channel of the analog filter bank in a cochlear-implant sound processor. It is a current-mode, second-order log-domain lowpass on the SKY130 kit (sky130A), trimmed to a cut-off of 4 kHz and a Q of 0.707, and it draws about 343 nW from a 1.8 V supply. It works from 1.62 to 1.98 V over 0 to 70 C.
 
-The core is a gate-domain log-domain biquad. Its two 10 pF MIM capacitors sit on the gates of nfet_01v8_lvt devices in weak inversion, and two source-coupled translinear groups compute the capacitor currents, so that w0 = Ifc/(n UT C) and Q = Ifc/IQ. A beta-multiplier reference on res_xhigh_po with a res_high_po section gives Iref = UT ln(K)/R, which removes UT from w0. A 5-bit fc trim and a 3-bit Q trim on static pins take out what remains of R, C and n.
+The core is a gate-domain log-domain biquad. Its two 9.3 pF MIM capacitors sit on the gates of nfet_01v8_lvt translinear groups in weak inversion, so that w0 = Ifc/(n UT C) and Q = Ifc/IQ. The input diode and the output reader are regular-VT nfet_01v8, which lifts the capacitor states one regular VGS above vss and leaves each group's tail 0.2 V of headroom. The core's cascodes take their gates from a quiet level stacked on the IQ diode, so no gate carries the input signal. The input mirror holds iin at a low impedance with a local loop and clamps it inside the supply under overload. A beta-multiplier reference on res_xhigh_po with a res_high_po section gives Iref = UT ln(K)/R, which removes UT from w0. A 5-bit fc trim and a 3-bit Q trim on static pins take out what remains of R, C and n. The core and the output mirror are drawn in Magic, and the channel's rows simulate their extractions.
 
 ```
  fc4..fc0, q2..q0 (static)
@@ -19,24 +19,19 @@ The core is a gate-domain log-domain biquad. Its two 10 pF MIM capacitors sit on
 
 ## Quick start
 
-You need the sky130A kit under `$PDK_ROOT`, ngspice, xschem, tclsh with tcltest, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+You need the sky130A kit under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout, tclsh with tcltest, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make sim BENCH=ac CORNER=tt TEMP=27` | Runs one bench at one corner (tt, ss or ff) and prints its figures, each tagged schematic or extracted. |
-| `make test` | Runs everything that CI runs: the netlists, the Tcl tests, `signoff run` on the whole configuration and on each drawn leaf, the core's wiring check, and the list of open items. |
+| `make sim BENCH=ac CORNER=ss TEMP=70` | Runs one bench at one corner (tt, ss or ff) without mismatch samples and prints its figures, each tagged schematic or extracted. It exits 0 whenever the simulation ran. |
+| `make trim CORNER=ff TEMP=27` | Runs the production trim at one corner and prints the codes it chose with fc and Q before and after trim. |
+| `make layout` | Draws the core and the output mirror in Magic, into `build/layout`. |
+| `make extract` | Extracts both drawn leaves, then runs the channel's ac and trim benches and the leaves' own benches on the extraction at CORNER (tt by default). |
+| `make sensitivity` | Steps each device's VT by 1 mV at tt and writes each device's share of the untrimmed fc and Q spread to `doc/records/sensitivity_tt.txt`. |
+| `make record BENCH=trim CORNER=ss_cold SAMPLES=200 TEMP=27` | Records a long mismatch run of the trim or of the code sweep (`BENCH=trimsweep`) into `doc/records`, outside CI. |
+| `make test` | Runs everything that CI runs: the netlists and layouts, the Tcl tests, `signoff run` on each drawn leaf and on the channel, the core's wiring check, and the list of open items. |
 
-`make trim CORNER=ff TEMP=27` runs the production trim at one corner and prints the codes it chose with fc and Q before and after trim. `make block CELL=core` runs a leaf's own bench at tt.
-
-The drawn leaves need Magic and KLayout as well. The guide Drawn leaves describes them.
-
-| Command | What it does |
-|---|---|
-| `make layout` | Draws the output mirror and the core in Magic, into `build/layout`. |
-| `signoff run signoff/outmirror.toml` | Signs off the drawn output mirror alone, with both DRC decks, LVS, extraction and its gain row at tt, ss_cold and ff_hot. |
-| `signoff run signoff/core.toml` | Signs off the drawn core alone in the same way, with its Q row and its planted layout fault. |
-| `make check-wiring` | Checks the wiring of the core's extraction against the layout's budgets. |
-| `make pictures` | Draws a picture of each layout into `doc`. |
+`make block CELL=core` runs a leaf's own bench at tt. `make check-wiring` checks the wiring of the core's extraction against the layout's budgets, and `make pictures` draws a picture of each layout into `doc`. The guide Drawn leaves (doc/layout.rst) describes the layouts.
 
 ## Ports
 
@@ -46,31 +41,54 @@ The drawn leaves need Magic and KLayout as well. The guide Drawn leaves describe
 | iin | input | Signal current, zero mean. A local loop holds the node at about 0.45 V, so that a source's capacitance takes almost no signal current. |
 | iout | output | Filtered signal current, to drive the next section's iin. |
 | fc4..fc0 | input | fc trim code, static CMOS levels. Ifc = Iu (28 + fcode). Nominal 13. |
-| q2..q0 | input | Q trim code, static CMOS levels. IQ = (18 + qcode)/14 Ifc. Nominal 3. |
+| q2..q0 | input | Q trim code, static CMOS levels. IQ = (21 + qcode)/14 Ifc. Nominal 3. |
 
 ## Results
 
-Every figure below comes from the transistor schematics, since the channel's configuration simulates no drawn block yet. They were made by one run of `make test` (its `signoff run signoff/gibcanal.toml`) on a clean clone on 2026-12-24, whose verdict was SIGNOFF OPEN with only the model rows open. The benches drive iin through 1 GOhm and 0.5 pF, feed the supply through 10 Ohm and the trim pins through 1 kOhm, and load iout with a second input mirror and reference on a supply of their own.
+The figures below come from one run of `.ci/run` on a clean clone on 2026-12-24 (its `signoff run signoff/gibcanal.toml`, verdict SIGNOFF OPEN with the model rows and the 1 kHz THD row open), which took 6.5 minutes on 8 cores. In that run the core and the output mirror are their Magic extractions, and the reference, trim array and input mirror are schematics. The tt schematic column comes from `signoff sim ... --schematic` runs of the same benches on the same day. The benches drive iin through 1 GOhm and 0.5 pF, feed the supply through 10 Ohm and the trim pins through 1 kOhm, and load iout with a second input mirror and reference on a supply of their own.
 
-| Row | Limit | tt | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C | Bench |
-|---|---|---|---|---|---|
-| fc at the nominal codes | 3.6 to 4.4 kHz at tt | 4014 Hz | 3017 Hz | 5514 Hz | ac |
-| Passband gain | -1 to +1 dB | -0.06 dB | -0.24 dB | +0.11 dB | ac |
-| fc after trim, 27 C | 3.8 to 4.2 kHz | 4004 Hz (13, 4) | 3974 Hz (26, 4) | 4025 Hz (2, 4) | trim |
-| Q after trim, 0/27/70 C | 0.6 to 0.85 | 0.695/0.693/0.691 | 0.694/0.692/0.690 | 0.697/0.694/0.692 | trim |
-| fc drift, 0 to 70 C | 12% (stretch 5%) | 5.2% | 5.9% | 4.6% | trim |
-| Largest fc step | 4% | 3.13% | 3.14% | 3.09% | trimsweep |
-| Smallest fc step | 0% or more | 1.43% | 1.44% | 1.42% | trimsweep |
-| Steps over 20 mismatch samples | 0 to 4% | 1.34 to 3.26% | | | trimsweep |
-| Untrimmed fc spread under mismatch | reported | 7.8% (sigma/mean) | | | trimsweep |
-| THD, 200 Hz, half the core's DC current | 2% | 0.34% | 0.35% | 0.36% | thd |
-| Reference at 90% after a 100 us ramp | 2 ms | 0.082 ms | 0.146 ms | 0.066 ms | startup |
-| Reference loop gain | below 1 | 0.331 | 0.335 | 0.329 | startup |
-| Worst loop phase margin | 45 deg | 66.5 deg | 67.5 deg | 64.2 deg | stab |
-| Supply power, idle | 400 nW at tt (stretch 250 nW) | 313 nW | | | power |
-| Output noise, 100 Hz to 8 kHz | reported | 24.9 pA rms | 20.0 pA rms | 31.6 pA rms | noise |
+| Row | Limit | tt, schematic | tt | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C | Bench |
+|---|---|---|---|---|---|---|
+| fc at the nominal codes | 3.6 to 4.4 kHz at tt | 4209 Hz | 3936 Hz | | | ac |
+| Q at the nominal codes | reported | 0.703 | 0.711 | | | ac |
+| Passband gain | -1 to +1 dB | +0.10 dB | +0.10 dB | -0.02 dB | +0.25 dB | ac |
+| fc after trim, 27 C | 3.8 to 4.2 kHz | 4022 Hz (11, 3) | 4023 Hz (14, 3) | 4003 Hz | 3957 Hz | trim |
+| fc after trim, 20 mismatch samples | 3.8 to 4.2 kHz | | 3964 to 4044 Hz | 3975 to 4031 Hz | 3944 to 4037 Hz | trim |
+| Q after trim, 0/27/70 C | 0.6 to 0.85 | 0.692 to 0.707 | 0.704 to 0.720 | 0.691 to 0.709 | 0.695 to 0.705 | trim |
+| fc drift, 0 to 70 C | 12% (stretch 5%) | 4.2% | 4.2% | 4.9% | 3.7% | trim |
+| Largest fc step | 4% | | 3.29% | 3.30% | 3.28% | trimsweep |
+| Smallest fc step | 0% or more | | 1.52% | 1.53% | 1.51% | trimsweep |
+| Steps over 20 mismatch samples | 0 to 4% | | 1.42 to 3.40% | | | trimsweep |
+| Untrimmed fc spread, 20 samples | reported (aim 3%) | | 2.5% (sigma/mean) | | | trimsweep |
+| THD, 200 Hz, half the core's DC current | 2% | 0.19% | 0.20% | 0.26% | 0.19% | thd |
+| THD, 1 kHz, 90% of the core's DC current | 2% (project row) | 1.72% | 2.03% | 2.71% | 1.57% | thd1k |
+| Tails' VDS, groups 1 and 3 | 200 mV (project row) | 220, 216 mV | 220, 216 mV | 211, 208 mV | 234, 230 mV | ac |
+| iin above vdd under a 1.5 I_B push | 300 mV (project row) | | -1305 mV | -1090 mV | -1528 mV | overload |
+| Recovery after the push | 0.5 ms (project row) | | 0.15 ms | 0.13 ms | 0.11 ms | overload |
+| Largest gain, 40 to 100 kHz | stretch -40 dB | -36.0 dB | -41.3 dB | -42.4 dB | -33.1 dB | ac |
+| Reference at 90% after a 100 us ramp | 2 ms | 0.121 ms | 0.121 ms | 0.164 ms | 0.095 ms | startup |
+| Reference loop gain | below 1 | | 0.330 | 0.333 | 0.327 | startup |
+| Worst loop phase margin | 45 deg | 65.8 deg | 65.8 deg | 67.1 deg | 64.2 deg | stab |
+| Supply power, idle | 400 nW at tt (stretch 250 nW) | 342.9 nW | 342.9 nW | | | power |
+| Output noise, 100 Hz to 8 kHz | reported | | 22.7 pA rms | 18.2 pA rms | 29.4 pA rms | noise |
 
-The trim row gives the chosen fcode and qcode in parentheses. The drift and power stretch goals are missed and printed at every run. The behavioural model is not built yet, and `signoff/pending` lists it. The output mirror is drawn and passes its own sign-off with a gain of -0.07, -0.06 and -0.08 dB at tt, ss_cold and ff_hot on its extraction. The core is drawn too and passes its own sign-off with a Q of 0.727, 0.722 and 0.737 at tt, ss_cold and ff_hot on its extraction. The channel's rows do not simulate either extraction yet.
+The trim rows give the chosen fcode and qcode in parentheses. The extraction reads fc about 6% below the schematic, of which 3.5% is an over-count of the MIM capacitors by Magic's rules (see `signoff/pending`), and the fc codes are centred on the extraction. At ff the nominal codes put fc at 5.1 kHz, so 40 kHz is only 8 fc and the stopband stretch row misses there. The power stretch goal is missed and printed at every run. The 1 kHz THD row is over 2% at tt and at ss, 1.62 V, 0 C, and stands in `signoff/pending` with its attempts. The behavioural model is not built yet.
+
+The drawn leaves pass their own configurations with SIGNOFF PASS in the same run.
+
+| Leaf | Row | Limit | tt | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C | Area |
+|---|---|---|---|---|---|---|
+| core | Q alone at its nominal currents | 0.6 to 0.85 | 0.724 | 0.735 | 0.717 | 50,574 um2 |
+| outmirror | Gain at 100 Hz | -0.5 to +0.5 dB | +0.13 dB | +0.08 dB | +0.22 dB | 910 um2 |
+
+Records too long for CI are kept in `doc/records` with the command and date that made each.
+
+| Record | Result |
+|---|---|
+| Trim, 200 samples at ss_cold, 27 C | 200 inside 3.8 to 4.2 kHz, fc codes 21 to 31 (one sample pinned at 31), no Q code pinned |
+| Trim, 200 samples at ff_hot, 27 C | 200 inside 3.8 to 4.2 kHz, fc codes 1 to 6, one sample with its Q code pinned |
+| Code sweep, 200 samples at ss_cold, 0 C | 200 monotonic, largest step 3.48%, carry 1 to 2 at 2.87 to 3.48%, carry 3 to 4 at 2.43 to 3.44% |
+| Sensitivity at tt | 3.0% of untrimmed fc spread in all (core 2.6%, reference 1.3%, trim array 0.6%), against 8.1% in the first cut |
 
 ## Layout of the project
 
@@ -81,11 +99,11 @@ The trim row gives the chosen fcode and qcode in parentheses. The drift and powe
 | benches | The sign-off benches, their shared fixture in `include/`, the Tcl figures in `post/`, the production trim `trim.tcl`, and each leaf's own bench in `blocks/`. |
 | tcl | Response measurements, the trim search and the ngspice runner. |
 | tests | Tcl tests, their cases, and the planted faults. |
-| tools | The runner of one bench, the wire cutter for the loop probes, the test script, the core's wiring check and the layout pictures. |
+| tools | The runner of one bench, the wire cutter for the loop probes, the test script, the mismatch sensitivity and record scripts, the core's wiring check and the layout pictures. |
 | layout | The Magic script that draws the drawn leaves with the kit's generators. |
 | signoff | The configurations of the channel, the output mirror and the core, the copies of the locked limits, and `pending`, the list of open items. |
-| doc | The design review, the notes on design failures, and the guide to the drawn leaves with their pictures. |
+| doc | The design review, the notes on design failures, the guide to the drawn leaves with their pictures, and the long records in `records/`. |
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, xschem and tclsh with tcltest. `.ci/run` installs the Debian packages that are missing and then calls `make test`.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, xschem, Magic, KLayout and tclsh with tcltest. `.ci/run` installs the Debian packages that are missing and then calls `make test`, whose last line reads `N passed, N failed`.
