@@ -45,7 +45,7 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout, tcl
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone on 2026-12-24 (its `signoff run signoff/gibcanal.toml`, verdict SIGNOFF OPEN with the model rows and the 1 kHz THD row open), which took 6.5 minutes on 8 cores. In that run the core and the output mirror are their Magic extractions, and the reference, trim array and input mirror are schematics. The tt schematic column comes from `signoff sim ... --schematic` runs of the same benches on the same day. The benches drive iin through 1 GOhm and 0.5 pF, feed the supply through 10 Ohm and the trim pins through 1 kOhm, and load iout with a second input mirror and reference on a supply of their own.
+The figures below come from one run of `.ci/run` on a clean clone on 2026-12-24 (its `signoff run signoff/gibcanal.toml`, verdict SIGNOFF OPEN with the model rows and the 1 kHz THD row open), which took 5.8 minutes on 8 cores. In that run the core and the output mirror are their Magic extractions, and the reference, trim array and input mirror are schematics. The tt schematic column comes from `signoff sim ... --schematic` runs of the same benches on the same day. The benches drive iin through 1 GOhm and 0.5 pF, feed the supply through 10 Ohm and the trim pins through 1 kOhm, and load iout with a second input mirror and reference on a supply of their own.
 
 | Row | Limit | tt, schematic | tt | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C | Bench |
 |---|---|---|---|---|---|---|
