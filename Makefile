@@ -82,10 +82,8 @@ sim: netlist stab layout
 trim: netlist stab layout
 	tclsh tools/sim.tcl $(CONFIG) trim $(CORNER) $(TEMP)
 
-# Extract the drawn leaves, then run the channel's ac and trim benches and the leaves' own benches on the extraction.
+# Run the channel's ac and trim benches and the drawn leaves' own benches, each on the extraction that signoff makes for it.
 extract: netlist stab layout
-	signoff extract signoff/core.toml core
-	signoff extract signoff/outmirror.toml outmirror
 	tclsh tools/sim.tcl $(CONFIG) ac $(CORNER) $(TEMP)
 	tclsh tools/sim.tcl $(CONFIG) trim $(CORNER) $(TEMP)
 	tclsh tools/sim.tcl signoff/core.toml core $(CORNER) $(TEMP)

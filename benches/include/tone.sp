@@ -22,7 +22,7 @@ let amplitude = tone_depth * $core_level / mirror_gain
 let frequency = tone_hz
 alter @isignal[sin] = [ 0 $&amplitude $&frequency 0 0 ]
 
-* Run eight periods at 200 points a period and judge the last two
+* Run eight periods at 200 points a period, and keep the last two for the swing and the last for the harmonics
 let step = 1 / (200 * tone_hz)
 let stop = 8 / tone_hz
 let start = 6 / tone_hz
