@@ -26,7 +26,7 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout, tcl
 | `make sim BENCH=ac CORNER=ss TEMP=70` | Runs one bench at one corner (tt, ss or ff) without mismatch samples and prints its figures, each tagged schematic or extracted. It exits 0 whenever the simulation ran. |
 | `make trim CORNER=ff TEMP=27` | Runs the production trim at one corner and prints the codes it chose with fc and Q before and after trim. |
 | `make layout` | Draws the core and the output mirror in Magic, into `build/layout`. |
-| `make extract` | Extracts both drawn leaves, then runs the channel's ac and trim benches and the leaves' own benches on the extraction at CORNER (tt by default). |
+| `make extract` | Runs the channel's ac and trim benches and the drawn leaves' own benches on their extractions at CORNER (tt by default). |
 | `make sensitivity` | Steps each device's VT by 1 mV at tt and writes each device's share of the untrimmed fc and Q spread to `doc/records/sensitivity_tt.txt`. |
 | `make record BENCH=trim CORNER=ss_cold SAMPLES=200 TEMP=27` | Records a long mismatch run of the trim or of the code sweep (`BENCH=trimsweep`) into `doc/records`, outside CI. |
 | `make test` | Runs everything that CI runs: the netlists and layouts, the Tcl tests, `signoff run` on each drawn leaf and on the channel, the core's wiring check, and the list of open items. |
