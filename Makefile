@@ -18,7 +18,7 @@ TEMP ?= 27
 SAMPLES ?= 200
 CORES ?= 6
 
-.PHONY: record extract netlist layout pictures check-wiring stab block sim trim sensitivity test signoff clean
+.PHONY: record extract netlist layout pictures check-wiring stab block sim trim model model-check model-record sensitivity test signoff clean
 
 netlist: $(NETLISTS)
 
@@ -88,6 +88,20 @@ extract: netlist stab layout
 	tclsh tools/sim.tcl $(CONFIG) trim $(CORNER) $(TEMP)
 	tclsh tools/sim.tcl signoff/core.toml core $(CORNER) $(TEMP)
 	tclsh tools/sim.tcl signoff/outmirror.toml outmirror $(CORNER) $(TEMP)
+
+# Fit the behavioural model from block runs at one corner and compare it with the channel's ac run.
+model: netlist stab layout
+	tclsh tools/sim.tcl $(CONFIG) model $(CORNER) $(TEMP)
+
+# Run the model's self-checking bench in Icarus.
+model-check:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/check.vvp model/gibcanal_model.sv model/model_check.sv
+	vvp -n build/model/check.vvp
+
+# Record the model's THD against modulation and a two-tone spectrum at one corner, outside CI.
+model-record: netlist stab layout
+	tclsh tools/model_record.tcl $(CORNER)
 
 # Print each device's share of the untrimmed fc and Q spread at tt.
 sensitivity: netlist

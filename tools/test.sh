@@ -34,6 +34,9 @@ else
     failed=$((failed + $(echo "$totals" | awk '{print $9}')))
 fi
 
+# Run the behavioural model's own bench
+step model_check make -s model-check
+
 # Sign off each drawn leaf alone, and check the core's wiring
 step signoff_outmirror signoff run signoff/outmirror.toml
 step signoff_core signoff run signoff/core.toml

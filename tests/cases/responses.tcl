@@ -48,3 +48,25 @@ proc loop_margin {a0 p1 p2} {
     }
     return [expr {180.0 - (atan($low / $p1) + atan($low / $p2)) * 180.0 / acos(-1)}]
 }
+
+# Write a block of DC gain `gain` behind one real pole, or behind a second-order pair of natural frequency `pole` and quality `quality`.
+proc write_pole {path pole {gain 1.0} {quality ""}} {
+    set handle [open $path w]
+    puts $handle " frequency       i(vmeasure)     i(vmeasure)"
+    for {set step 0} {$step <= 700} {incr step} {
+        set frequency [expr {pow(10.0, $step / 100.0)}]
+        set x [expr {$frequency / $pole}]
+        if {$quality eq ""} {
+            # H = gain / (1 + j x)
+            set real_part 1.0
+            set imaginary_part $x
+        } else {
+            # H = gain / (1 - x^2 + j x / Q)
+            set real_part [expr {1.0 - $x * $x}]
+            set imaginary_part [expr {$x / $quality}]
+        }
+        set scale [expr {$gain / ($real_part * $real_part + $imaginary_part * $imaginary_part)}]
+        puts $handle [format " %.8e %.8e %.8e" $frequency [expr {$scale * $real_part}] [expr {-$scale * $imaginary_part}]]
+    }
+    close $handle
+}
