@@ -135,3 +135,11 @@ Once the tails had headroom, the 1 kHz tone at 90% modulation still gave 1.7% at
 Every device passed ngspice's model check
 -----------------------------------------
 The sign-off's start-up file turns ngspice's model check off, which hid the broken ss bin of XMSENSE at 0.42 um. XMSENSE is now 2 um wide, and the whole channel's operating point was run once with the model check on at tt, ss, 1.62 V, 0 C and ff, 1.98 V, 70 C. Every device passed, and an aborted run would have printed no idd.
+
+A one-pole fit at 45 degrees missed the input mirror
+----------------------------------------------------
+The first fit of the behavioural model read each block's pole where its phase lags 45 degrees, as for an RC. The input mirror's local loop peaks by 20% near 40 kHz, so its 45 degree point lay at 63 kHz while its lag at 4 kHz was that of a 359 kHz pole. The model then read fc 3.7% low at tt. Each pole is now the real pole that gives its block's lag at the core's natural frequency, which a true one-pole block fits the same way, and the model reads fc within 0.11% at every corner.
+
+Instance arrays hide the trim units from ngspice's vectors
+----------------------------------------------------------
+xschem netlists an instance array such as MOUT[3:0] as separate instances, XMOUT[3] to XMOUT[0], and ngspice reads them and gives each its own mismatch draw. A vector such as @m.xmout[3].msky130_fd_pr__pfet_01v8[id] then fails, because ngspice takes the bracket as an index. The sensitivity run of ``make sensitivity`` reaches every unit through such a vector, so the trim array stays a schematic of named instances, typed out by ``xschem/trim_generate.tcl``, and says so on its sheet.
