@@ -18,7 +18,7 @@ TEMP ?= 27
 SAMPLES ?= 200
 CORES ?= 6
 
-.PHONY: record extract netlist layout pictures check-wiring stab block sim trim sensitivity test signoff clean
+.PHONY: curves record extract netlist layout pictures check-wiring stab block sim trim sensitivity test signoff clean
 
 netlist: $(NETLISTS)
 
@@ -96,6 +96,10 @@ sensitivity: netlist
 # Record a long mismatch run of the trim or the code sweep into doc/records, outside CI.
 record: netlist stab layout
 	tclsh tools/mismatch_record.tcl $(BENCH) $(CORNER) $(SAMPLES) $(TEMP) $(CORES)
+
+# Run the datasheet's main curves and draw them into doc.
+curves: netlist stab layout
+	tclsh tools/curves.tcl $(CORES)
 
 # Run everything that CI runs.
 test:

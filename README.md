@@ -29,6 +29,7 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout, tcl
 | `make extract` | Runs the channel's ac and trim benches and the drawn leaves' own benches on their extractions at CORNER (tt by default). |
 | `make sensitivity` | Steps each device's VT by 1 mV at tt and writes each device's share of the untrimmed fc and Q spread to `doc/records/sensitivity_tt.txt`. |
 | `make record BENCH=trim CORNER=ss_cold SAMPLES=200 TEMP=27` | Records a long mismatch run of the trim or of the code sweep (`BENCH=trimsweep`) into `doc/records`, outside CI. |
+| `make curves CORES=2` | Runs the ac, trimsweep, trim, startup and noise benches at tt, ss_cold and ff_hot through `signoff sim -j CORES` and draws the datasheet's main curves into `doc` (response.png, response_phase.png, fc_code.png, drift.png, startup.png, noise.png). `build/curves/runs.txt` gives each curve's run folder, command, date and netlist, with the figures worth quoting. It fails when a run fails or a curve comes out empty, and takes about 4 minutes with CORES=2. |
 | `make test` | Runs everything that CI runs: the netlists and layouts, the Tcl tests, `signoff run` on each drawn leaf and on the channel, the core's wiring check, and the list of open items. |
 
 `make block CELL=core` runs a leaf's own bench at tt. `make check-wiring` checks the wiring of the core's extraction against the layout's budgets, and `make pictures` draws a picture of each layout into `doc`. The guide Drawn leaves (doc/layout.rst) describes the layouts.
@@ -99,10 +100,10 @@ Records too long for CI are kept in `doc/records` with the command and date that
 | benches | The sign-off benches, their shared fixture in `include/`, the Tcl figures in `post/`, the production trim `trim.tcl`, and each leaf's own bench in `blocks/`. |
 | tcl | Response measurements, the trim search and the ngspice runner. |
 | tests | Tcl tests, their cases, and the planted faults. |
-| tools | The runner of one bench, the wire cutter for the loop probes, the test script, the mismatch sensitivity and record scripts, the core's wiring check and the layout pictures. |
+| tools | The runner of one bench, the wire cutter for the loop probes, the test script, the mismatch sensitivity and record scripts, the core's wiring check, the layout pictures, and the runner of the datasheet's curves with their gnuplot scripts in `plots/`. |
 | layout | The Magic script that draws the drawn leaves with the kit's generators. |
 | signoff | The configurations of the channel, the output mirror and the core, the copies of the locked limits, and `pending`, the list of open items. |
-| doc | The design review, the notes on design failures, the guide to the drawn leaves with their pictures, and the long records in `records/`. |
+| doc | The design review, the notes on design failures, the guide to the drawn leaves with their pictures, the datasheet's curves, and the long records in `records/`. |
 
 ## Tools
 
