@@ -107,4 +107,4 @@ Records too long for CI are kept in `doc/records` with the command and date that
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, xschem, Magic, KLayout and tclsh with tcltest. `.ci/run` installs the Debian packages that are missing and then calls `make test`, whose last line reads `N passed, N failed`.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, xschem, Magic, KLayout and tclsh with tcltest. `make curves` also needs gnuplot, which CI does not use. `.ci/run` installs the Debian packages that are missing and then calls `make test`, whose last line reads `N passed, N failed`.
