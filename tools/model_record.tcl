@@ -107,8 +107,8 @@ dict for {frequency magnitude} $spectrum {
 }
 close $data
 
-# Draw both
-foreach plot {thd_model twotone_model} {
+# Draw both, for the datasheet's corner alone
+foreach plot [expr {$corner eq "tt" ? {thd_model twotone_model} : {}}] {
     puts "drawing doc/$plot.png"
     exec gnuplot -e "data='$folder'; stamp='$stamp'; corner='$corner'; out='doc/$plot.png'; transistor_200=$transistor_200; transistor_1k=$transistor_1k" tools/plots/$plot.gp 2>@1
 }
