@@ -18,7 +18,7 @@ TEMP ?= 27
 SAMPLES ?= 200
 CORES ?= 6
 
-.PHONY: curves record extract netlist layout pictures check-wiring stab block sim trim model model-check model-record sensitivity test clean
+.PHONY: datasheet curves record extract netlist layout pictures check-wiring stab block sim trim model model-check model-record sensitivity test clean
 
 netlist: $(NETLISTS)
 
@@ -102,6 +102,10 @@ model-check:
 # Record the model's THD against modulation and a two-tone spectrum at one corner, outside CI.
 model-record: netlist stab layout
 	tclsh tools/model_record.tcl $(CORNER)
+
+# Run the sign-off, the schematic runs, the curves and the budget, and write doc/datasheet.md from them.
+datasheet: netlist stab layout
+	tclsh tools/datasheet.tcl run $(CORES)
 
 # Print each device's share of the untrimmed fc and Q spread at tt.
 sensitivity: netlist

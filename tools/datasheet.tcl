@@ -247,7 +247,96 @@ proc write_datasheet {} {
     lappend out "| outmirror | Gain at 100 Hz | -0.5 to +0.5 dB | [join [lmap corner $corners {with_unit [cell $mirror_values outmirror_gain $corner %+.2f] dB}] { | }] | [format %.0f [lindex [dict get $extracted outmirror_area/the] 0]] um2 | [dict get $leaves outmirror verdict] |"
     lappend out ""
     lappend out "Both leaves come from \`signoff run signoff/core.toml\` and \`signoff run signoff/outmirror.toml\` in the same pass, which run Magic's DRC, the kit's KLayout deck, LVS and the extraction before the row. The guide Drawn leaves (doc/layout.rst) describes the layouts." ""
-    lappend out "![core layout](core_layout.png)" ""
+    lappend out "!\[core layout\](core_layout.png)" ""
 
+    # Curves, each with the run that made it
+    lappend out "## Curves" ""
+    lappend out "\`make curves\` makes the runs below and draws each plot with gnuplot. Each plot names its command, date and netlist." ""
+    foreach block [curve_blocks build/curves/runs.txt] {
+        lassign $block title pictures lines
+        lappend out "### $title" ""
+        foreach picture $pictures {
+            lappend out "!\[$title\]([file tail $picture])" ""
+        }
+        foreach line $lines {
+            lappend out "- $line"
+        }
+        lappend out ""
+    }
+    lappend out "### THD against modulation and a two-tone spectrum, model" ""
+    lappend out "!\[THD against modulation\](thd_model.png)" "" "!\[two-tone spectrum\](twotone_model.png)" ""
+    lappend out "These come from \`make model-record CORNER=tt\` ([record_date doc/records/model_tt.txt]), which fits the model at tt through the model bench and runs it in Icarus. The model carries the large-signal form of the input and load nodes alone, and the core's integrators in their linear form, so it reads about a third of the transistors' THD at 1 kHz and a fifth at 200 Hz. The transistors' two points come from the thd and thd1k benches in the same record. The records at ss_cold and ff_hot are in doc/records." ""
+
+    # Budget and records
+    lappend out "## fc error budget" ""
+    lappend out "\`make budget\` ([run_date build/budget/budget.txt]) gives each source of fc error at each corner from a block run, and sums them worst case and root-sum-square against the specification's 5% and the channel's measured spreads." ""
+    lappend out "```" {*}[split [string trimright [read_file build/budget/budget.txt]] \n] "```" ""
+
+    lappend out "## Supply and crossings" ""
+    foreach {record caption} {
+        doc/records/supply_tt.txt "fc and Q against supply at tt, with the codes trimmed at 1.8 V"
+        doc/records/crossings.txt "The trim at the crossings of process, supply and temperature that the corners leave out"
+    } {
+        lappend out "$caption, from the record $record ([record_date $record])." ""
+        lappend out "```" {*}[split [string trimright [read_file $record]] \n] "```" ""
+    }
+    if {[file exists doc/supply_tt.png]} {
+        lappend out "!\[fc and Q against supply\](supply_tt.png)" ""
+    }
+
+    lappend out "## Open items" ""
+    lappend out "These stand in signoff/pending, and the sign-off run prints them." ""
+    lappend out "| Item | Reason |" "|---|---|"
+    foreach line [split [read_file signoff/pending] \n] {
+        if {[regexp {^(\S+)\s+(.+)$} $line -> key reason] && ![string match #* $key]} {
+            lappend out "| $key | $reason |"
+        }
+    }
+    lappend out ""
+
+    lappend out "## About this datasheet" ""
+    lappend out "tools/datasheet.tcl writes this file (\`make datasheet\`), and it is committed with its generator. Change the generator or rerun it, never this file. It quotes the sign-off runs in build/signoff, the schematic runs in $schematic_folder, the curves in build/curves, the budget in build/budget and the records in doc/records, each named where it is used."
     return $out
 }
+
+# Split the curves' run list into blocks of title, pictures and lines.
+proc curve_blocks {path} {
+    set blocks {}
+    set title ""
+    foreach line [lrange [split [string trim [read_file $path]] \n] 1 end] {
+        if {[regexp {^(\S.*) \(((?:doc/\S+\.png(?:, )?)+)\)$} $line -> heading pictures]} {
+            if {$title ne ""} {
+                lappend blocks [list $title $current_pictures $lines]
+            }
+            set title $heading
+            set current_pictures [split [string map {", " " "} $pictures]]
+            set lines {}
+        } elseif {$title ne "" && [string trim $line] ne ""} {
+            lappend lines [string map {` '} [string trim $line]]
+        }
+    }
+    if {$title eq ""} {
+        error "$path lists no curves"
+    }
+    lappend blocks [list $title $current_pictures $lines]
+    return $blocks
+}
+
+# Read the date from a record's second line, which every record gives.
+proc record_date {path} {
+    set text [read_file $path]
+    if {[regexp {(20\d\d-\d\d-\d\d(?: \d\d:\d\d(?: UTC)?)?)} $text date]} {
+        return $date
+    }
+    error "$path gives no date"
+}
+
+if {$mode eq "run"} {
+    make_runs
+}
+puts "writing doc/datasheet.md"
+set lines [write_datasheet]
+set handle [open doc/datasheet.md w]
+puts $handle [join $lines \n]
+close $handle
+puts "wrote doc/datasheet.md"
