@@ -18,7 +18,7 @@ TEMP ?= 27
 SAMPLES ?= 200
 CORES ?= 6
 
-.PHONY: record extract netlist layout pictures check-wiring stab block sim trim sensitivity test signoff clean
+.PHONY: budget record extract netlist layout pictures check-wiring stab block sim trim sensitivity test signoff clean
 
 netlist: $(NETLISTS)
 
@@ -92,6 +92,10 @@ extract: netlist stab layout
 # Print each device's share of the untrimmed fc and Q spread at tt.
 sensitivity: netlist
 	tclsh tools/sensitivity.tcl build/sensitivity
+
+# Print the fc error budget at tt, ss_cold and ff_hot from block runs, into build/budget/budget.txt.
+budget: netlist layout
+	tclsh tools/budget.tcl $(CORES)
 
 # Record a long mismatch run of the trim or the code sweep into doc/records, outside CI.
 record: netlist stab layout

@@ -28,6 +28,7 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout, tcl
 | `make layout` | Draws the core and the output mirror in Magic, into `build/layout`. |
 | `make extract` | Runs the channel's ac and trim benches and the drawn leaves' own benches on their extractions at CORNER (tt by default). |
 | `make sensitivity` | Steps each device's VT by 1 mV at tt and writes each device's share of the untrimmed fc and Q spread to `doc/records/sensitivity_tt.txt`. |
+| `make budget CORES=6` | Runs the fc error budget's block decks and the channel's benches through `signoff sim` at tt, ss_cold and ff_hot, all at 27 C, and prints the shift of fc from C, the reference's resistor, the rest of the reference, the trim array and the slope factor, the 3-sigma mismatch of the core, trim array and reference over 20 samples, and half the largest trim step, summed worst case and root-sum-square against the code range, the 5% row and the channel's measured spread, into `build/budget/budget.txt` (see doc/budget.rst). It exits non-zero when a run fails. |
 | `make record BENCH=trim CORNER=ss_cold SAMPLES=200 TEMP=27` | Records a long mismatch run of the trim or of the code sweep (`BENCH=trimsweep`) into `doc/records`, outside CI. |
 | `make test` | Runs everything that CI runs: the netlists and layouts, the Tcl tests, `signoff run` on each drawn leaf and on the channel, the core's wiring check, and the list of open items. |
 
@@ -88,6 +89,7 @@ Records too long for CI are kept in `doc/records` with the command and date that
 | Trim, 200 samples at ss_cold, 27 C | 200 inside 3.8 to 4.2 kHz, fc codes 21 to 31 (one sample pinned at 31), no Q code pinned |
 | Trim, 200 samples at ff_hot, 27 C | 200 inside 3.8 to 4.2 kHz, fc codes 1 to 6, one sample with its Q code pinned |
 | Code sweep, 200 samples at ss_cold, 0 C | 200 monotonic, largest step 3.48%, carry 1 to 2 at 2.87 to 3.48%, carry 3 to 4 at 2.43 to 3.44% |
+| fc error budget at tt, ss_cold and ff_hot, 27 C | Pre-trim worst case 2.7% (ss_cold) and 4.3% (ff_hot) past the code sweep's range, RSS inside at every corner; post-trim worst case 2.2% against 5% (doc/budget.rst) |
 | Sensitivity at tt | 3.0% of untrimmed fc spread in all (core 2.6%, reference 1.3%, trim array 0.6%), against 8.1% in the first cut |
 
 ## Layout of the project
@@ -96,13 +98,13 @@ Records too long for CI are kept in `doc/records` with the command and date that
 |---|---|
 | xschem | The five leaves: ref, trim (typed out by `trim_generate.tcl`), inmirror, core, outmirror. |
 | spice | The channel top `gibcanal`, hand-written above the leaves, and ngspice's start-up file. |
-| benches | The sign-off benches, their shared fixture in `include/`, the Tcl figures in `post/`, the production trim `trim.tcl`, and each leaf's own bench in `blocks/`. |
-| tcl | Response measurements, the trim search and the ngspice runner. |
+| benches | The sign-off benches, their shared fixture in `include/`, the Tcl figures in `post/`, the production trim `trim.tcl`, each leaf's own bench in `blocks/`, and the fc budget's decks with their configuration in `budget/`. |
+| tcl | Response measurements, the trim search, the ngspice runner, and the fc budget's readers and arithmetic. |
 | tests | Tcl tests, their cases, and the planted faults. |
-| tools | The runner of one bench, the wire cutter for the loop probes, the test script, the mismatch sensitivity and record scripts, the core's wiring check and the layout pictures. |
+| tools | The runner of one bench, the wire cutter for the loop probes, the test script, the mismatch sensitivity and record scripts, the fc budget's runner, the core's wiring check and the layout pictures. |
 | layout | The Magic script that draws the drawn leaves with the kit's generators. |
 | signoff | The configurations of the channel, the output mirror and the core, the copies of the locked limits, and `pending`, the list of open items. |
-| doc | The design review, the notes on design failures, the guide to the drawn leaves with their pictures, and the long records in `records/`. |
+| doc | The design review, the notes on design failures, the guide to the drawn leaves with their pictures, the fc error budget, and the long records in `records/`. |
 
 ## Tools
 
