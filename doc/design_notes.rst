@@ -53,7 +53,7 @@ The first array ran a metal 5 line for each net across each row, over the plates
 
 Magic counts a MIM's top plate twice
 ------------------------------------
-Extracted alone, one 24 um unit gives the kit's capacitor and another 51 fF from its metal 4 top plate to its metal 3 bottom plate, 4.6% of the unit's 1.166 pF. The MIM's own top plate lies between the two metals and screens them, so the 51 fF is an error of the kit's extraction rules for Magic, which count metal 4 over metal 3 there as if nothing lay between. It is not fixed here. It raises C1 and C2 alike, so their ratio holds, and the fc trim absorbs it, but a core simulated from its extraction will read fc about 4% low. The capacitor check therefore measures the array's routing against eight units as Magic extracts them, and reports the unit's error apart.
+Extracted alone, one 24 um unit gives the kit's capacitor and another 51 fF from its metal 4 top plate to its metal 3 bottom plate, 4.6% of the unit's 1.166 pF. The MIM's own top plate lies between the two metals and screens them, so the 51 fF is an error of the kit's extraction rules for Magic, which count metal 4 over metal 3 there as if nothing lay between. It is not fixed here. It raises C1 and C2 alike, so their ratio holds, and the fc trim absorbs it. In the drawn core it adds 408.7 fF to each of c1 and c2 and 13.4 fF (for a 12 um unit) to each of db and df, and the extraction reads fc at tt 3.5% lower than it does with these capacitors taken out (3673 Hz against 3804 Hz). The wiring check therefore judges c1 against c2, which the error raises alike, and not against the kit's model.
 
 The trim array's pfet mirror set the fc spread
 ----------------------------------------------
@@ -68,7 +68,6 @@ Trim array's share of the channel's fc spread  3.73%    0.60%
 Ifc at 90% after the supply ramp, ss_cold      0.34 ms  1.07 ms
 =============================================  =======  =======
 
-Extracted alone, one 24 um unit gives the kit's capacitor and another 51 fF from its metal 4 top plate to its metal 3 bottom plate, 4.6% of the unit's 1.166 pF. The MIM's own top plate lies between the two metals and screens them, so the 51 fF is an error of the kit's extraction rules for Magic, which count metal 4 over metal 3 there as if nothing lay between. It is not fixed here. It raises C1 and C2 alike, so their ratio holds, and the fc trim absorbs it. In the drawn core it adds 408.7 fF to each of c1 and c2 and 13.4 fF (for a 12 um unit) to each of db and df, and the extraction reads fc at tt 3.5% lower than it does with these capacitors taken out (3673 Hz against 3804 Hz). The wiring check therefore judges c1 against c2, which the error raises alike, and not against the kit's model.
 
 One substrate ring left the core's middle rows beyond a tap
 -----------------------------------------------------------

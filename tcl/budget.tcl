@@ -1,14 +1,11 @@
-# The fc error budget: readers of the block runs and the arithmetic of the rows
-#
-# A row is a dict of name, kind (shift or spread), value and source. The value is a fraction
-# of fc: a shift is the signed change of fc that a corner makes against tt, and a spread is
-# the half-width of a band about it (3 sigma over mean, half a trim step). Since
-# w0 = (Ifc/Iref) ln(K)/(n R C) is a product, rows combine as factors of fc, and sums are
-# taken over their logarithms.
+# fc error budget
 
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 source [file join [file dirname [file normalize [info script]]] response.tcl]
 
+# Rows are fractions of fc: a shift is the signed change that a corner makes against tt, and a
+# spread is the half-width of a band about it. Since w0 = (Ifc/Iref) ln(K)/(n R C) is a product,
+# rows combine as factors of fc, and the sums are taken over their logarithms.
 namespace eval budget {
     namespace export read_log figure table_fc run_folders read_record read_rows write_rows \
         row shift_of_denominator shift_of_numerator mean sigma spread require sums code_range \

@@ -2,7 +2,7 @@
 
 namespace eval spice {
     namespace export run values value
-    variable error_pattern {(?n)^\s*(Error|ERROR|Fatal|FATAL)\y(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|no such vector|is not available|Can't evaluate|Undefined parameter|Unable to open|could not find a valid modelname|Transient op finished}
+    variable error_pattern {(?n)^[ \t]*(Error|ERROR|Fatal|FATAL)\y(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|no such vector|is not available|Can't evaluate|Undefined parameter|Unable to open|could not find a valid modelname|Transient op finished}
 }
 
 # Run one deck in batch mode from its own folder, and return its log or fail on any sign that the run went wrong.
