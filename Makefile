@@ -18,7 +18,7 @@ TEMP ?= 27
 SAMPLES ?= 200
 CORES ?= 6
 
-.PHONY: budget datasheet curves record extract netlist layout pictures check-wiring stab block sim trim model model-check model-record sensitivity test clean
+.PHONY: supply budget datasheet curves record extract netlist layout pictures check-wiring stab block sim trim model model-check model-record sensitivity test clean
 
 netlist: $(NETLISTS)
 
@@ -122,6 +122,10 @@ record: netlist stab layout
 # Run the datasheet's main curves and draw them into doc.
 curves: netlist stab layout
 	tclsh tools/curves.tcl $(CORES)
+
+# Sweep vdd at the codes trimmed at 1.8 V, and each block alone, into doc/records/supply_tt.txt and doc/supply_tt.png.
+supply: netlist stab layout
+	tclsh tools/supply.tcl
 
 # Run everything that CI runs.
 test:

@@ -1,0 +1,70 @@
+# Supply sensitivity figures
+
+namespace eval supply {
+    namespace export figures slope percent_per_volt
+}
+
+# Collect the 'name=value' figures of one summary line of signoff sim, in order.
+proc supply::figures {line} {
+    set found [dict create]
+    foreach {whole name value} [regexp -all -inline {([A-Za-z_]\w*)=([^,:\s]+)} $line] {
+        dict set found $name $value
+    }
+    return $found
+}
+
+# Fit a straight line through x y pairs by least squares and return its slope.
+proc supply::slope {points} {
+    if {[llength $points] < 2} {
+        error "a slope needs two points or more, got [llength $points]"
+    }
+    set count 0
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach point $points {
+        if {[llength $point] != 2} {
+            error "'$point' is not an x y pair"
+        }
+        foreach number $point {
+            if {![string is double -strict $number] || [string match -nocase *nan* $number] || [string match -nocase *inf* $number]} {
+                error "'$number' is not a number"
+            }
+        }
+        lassign $point x y
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+        incr count
+    }
+    set mean_x [expr {$sum_x / $count}]
+    set mean_y [expr {$sum_y / $count}]
+    set spread 0.0
+    set product 0.0
+    foreach point $points {
+        lassign $point x y
+        set spread [expr {$spread + ($x - $mean_x) ** 2}]
+        set product [expr {$product + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    if {$spread == 0.0} {
+        error "every point has the same x, so there is no slope"
+    }
+    return [expr {$product / $spread}]
+}
+
+# Return the fitted slope in percent per unit of x, over the measured y at the reference x.
+proc supply::percent_per_volt {points reference} {
+    set base {}
+    foreach point $points {
+        lassign $point x y
+        if {[string is double -strict $x] && abs($x - $reference) < 1e-6} {
+            set base $y
+        }
+    }
+    if {$base eq ""} {
+        error "no point at $reference"
+    }
+    set slope [slope $points]
+    if {$base == 0.0} {
+        error "the value at $reference is zero"
+    }
+    return [expr {100.0 * $slope / $base}]
+}

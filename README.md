@@ -31,6 +31,7 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout, tcl
 | `make budget CORES=6` | Runs the fc error budget's block decks and the channel's benches through `signoff sim` at tt, ss_cold and ff_hot, all at 27 C, and prints the shift of fc from C, the reference's resistor, the rest of the reference, the trim array and the slope factor, the 3-sigma mismatch of the core, trim array and reference over 20 samples, and half the largest trim step, summed worst case and root-sum-square against the code range, the 5% row and the channel's measured spread, into `build/budget/budget.txt` (see doc/budget.rst). It exits non-zero when a run fails. |
 | `make record BENCH=trim CORNER=ss_cold SAMPLES=200 TEMP=27` | Records a long mismatch run of the trim or of the code sweep (`BENCH=trimsweep`) into `doc/records`, outside CI. |
 | `make curves CORES=2` | Runs the ac, trimsweep, trim, startup and noise benches at tt, ss_cold and ff_hot through `signoff sim -j CORES` and draws the datasheet's main curves into `doc` (response.png, response_phase.png, fc_code.png, drift.png, startup.png, noise.png). `build/curves/runs.txt` gives each curve's run folder, command, date and netlist, with the figures worth quoting. It fails when a run fails or a curve comes out empty, and takes about 4 minutes with CORES=2. |
+| `make supply` | Trims the channel at tt, 1.8 V, 27 C, holds those codes while vdd steps from 1.62 to 1.98 V, and prints fc and Q with their slopes in %/V. It then sweeps each block alone and prints each one's share of the fc slope. It writes `doc/records/supply_tt.txt` and draws `doc/supply_tt.png`. |
 | `make test` | Runs everything that CI runs: the netlists and layouts, the Tcl tests, `signoff run` on each drawn leaf and on the channel, the core's wiring check, and the list of open items. |
 
 `make block CELL=core` runs a leaf's own bench at tt. `make check-wiring` checks the wiring of the core's extraction against the layout's budgets, and `make pictures` draws a picture of each layout into `doc`. The guide Drawn leaves (doc/layout.rst) describes the layouts.
