@@ -142,3 +142,29 @@ The first fit of the behavioural model read each block's pole where its phase la
 Instance arrays hide the trim units from ngspice's vectors
 ----------------------------------------------------------
 xschem netlists an instance array such as MOUT[3:0] as separate instances, XMOUT[3] to XMOUT[0], and ngspice reads them and gives each its own mismatch draw. A vector such as @m.xmout[3].msky130_fd_pr__pfet_01v8[id] then fails, because ngspice takes the bracket as an index. The sensitivity run of ``make sensitivity`` reaches every unit through such a vector, so the trim array stays a schematic of named instances, typed out by ``xschem/trim_generate.tcl``, and says so on its sheet.
+The reference's current rose with the supply
+--------------------------------------------
+With the codes that the trim chose at 1.8 V held, fc rose by 3.05% from 1.62 to 1.98 V at tt, a slope of +8.5%/V. ``make supply`` sweeps each block alone, fed by bench currents, and put +6.5%/V in the reference, +1.9%/V in the trim array and +1.0%/V in the core. In the reference, MN2's drain sat on pgate, one pfet VSG below vdd, so its VDS followed the supply while MN1's stayed at its own VGS. The kit's nfet_01v8 in weak inversion carries about 10% more current per volt of drain voltage, whatever its length (7% from 0.42 to 1.1 V at L = 16 um, 9% at L = 4 um), so the drop across the resistor string rose by 3.7 mV/V and Iref with it.
+
+An lvt cascode, MKN2, now holds MN2's drain at ngate. Its gate sits on MKN1, a diode of the same size stacked on MN1, and MSTART injects into the top of that stack. MKN2 keeps 0.26 V of VDS at ss, 1.62 V, 0 C and MP1 keeps 0.76 V. The cascode alone took 3.1% off Iref at tt, because MN2 no longer gains from its drain voltage. That moved the trim to fcode 15 at tt and raised thd1k to 2.10% at tt, 2.77% at ss, 1.62 V, 0 C and 1.64% at ff, 1.98 V, 70 C, since every bias current fell with Iref. RX and RH are therefore 3% shorter (888 um and 9840 um), and the string of 16.3 MOhm with 64.7 mV across it brings Iref back to 7.97 nA. The table gives ``signoff sim`` runs of one bench at one corner each, on the extracted core and output mirror, with the trim at 27 C. The slopes come from ``make supply``.
+
+==============================  ========================  ========================  ========================
+Figure                          tt                        ss, 1.62 V, 0 C           ff, 1.98 V, 70 C
+==============================  ========================  ========================  ========================
+fc slope against vdd            +8.48 to +3.49 %/V
+Iref slope, reference alone     +6.50 to +1.27 %/V
+fc at the nominal codes         3936 to 3939 Hz           3023 to 3063 Hz           5286 to 5237 Hz
+fc after trim (fcode, qcode)    4023 (14, 3) to 4026      4003 (26, 4) to 3978      3957 (3, 3) to 4038
+                                (14, 3) Hz                (25, 4) Hz                (4, 3) Hz
+Q after trim, 0 to 70 C         0.704-0.720 to            0.691-0.709 to            0.695-0.705 to
+                                0.704-0.720               0.690-0.708               0.696-0.707
+Drift, 0 to 70 C                4.23 to 4.04%             4.85 to 4.52%             3.66 to 3.59%
+Tails' VDS                      220, 216 to 220, 216 mV   211, 208 to 211, 208 mV   234, 230 to 234, 229 mV
+Worst phase margin              65.8 to 65.8 deg          67.1 to 67.1 deg          64.2 to 64.2 deg
+Reference at 90%                0.121 to 0.155 ms         0.164 to 0.219 ms         0.095 to 0.115 ms
+Reference loop gain             0.330 to 0.339            0.333 to 0.340            0.327 to 0.338
+thd1k                           2.03 to 2.03%             2.71 to 2.67%             1.57 to 1.58%
+Supply power, idle              342.9 to 343.2 nW
+==============================  ========================  ========================  ========================
+
+The drift fell a little at every corner, because the string's drop no longer carries a part that follows the supply rather than temperature. The trim moved one code nearer the middle at ss and at ff, where the first cut used codes up to 31 and down to 1 under mismatch.
