@@ -168,3 +168,33 @@ Supply power, idle              342.9 to 343.2 nW
 ==============================  ========================  ========================  ========================
 
 The drift fell a little at every corner, because the string's drop no longer carries a part that follows the supply rather than temperature. The trim moved one code nearer the middle at ss and at ff, where the first cut used codes up to 31 and down to 1 under mismatch.
+
+The trim array's pfet copy and boosters followed the supply
+-----------------------------------------------------------
+Once the reference held still, the trim array gave the largest share of the fc slope, +1.87%/V of Ifc at a fixed Iref of 8 nA. Of that, +1.30%/V came from the pfet mirror that copies the DAC sum into the q mirror. The copy's drain sits on q_cascode, so its VSD followed vdd from 0.85 to 1.21 V while the load's stayed at its own VSG of 0.85 V. The other +0.57%/V came from the two start-up boosters, whose drains sat on vdd. A booster carries more current at a higher VDS, so the link beside it took a smaller share of Iref and the diode a larger one.
+
+Each load and copy unit now sits over a short cascode on the same gate (pfet_01v8, 4 um by 0.5 um, one per unit). The cascode's VSG is about 0.18 V below the unit's, which holds the VSD of every unit near 0.18 V on both sides, at least 0.178 V at every corner and temperature. The load line stays one VSG below vdd, so Mfc_cascode keeps its headroom. Each booster's drain now goes to vdd through an lvt cascode whose gate is on the booster's own gate, which leaves the booster 0.156 V of VDS at ss, 1.62 V, 0 C. The lower VDS moved more of Iref into the link and took 1.5% off Ifc, so the Iref diode is 31.96 unit widths against 32.45 before, and Ifc at fcode 13 is 9.21 nA as it was. The cascodes draw no current of their own, and the block's supply current is 21.16 nA against 21.14 nA.
+
+Ifc at a fixed Iref now moves by +0.29%/V. Ifc over the DAC sum also rises 0.2% more from 0 to 70 C than before, which adds about 0.15% to the drift at each corner. The trim block bench gives its own figures at tt below, and the channel's figures come from ``signoff sim`` runs of one bench at one corner each, after the reference's cascode.
+
+==============================  ========================  ========================  ========================
+Figure                          tt                        ss, 1.62 V, 0 C           ff, 1.98 V, 70 C
+==============================  ========================  ========================  ========================
+fc slope against vdd            +3.49 to +2.05 %/V
+Ifc slope, trim array alone     +1.87 to +0.29 %/V
+Ifc at fcode 13, block bench    9.207 to 9.211 nA
+Lowest headroom, block bench    0.254 to 0.163 V
+Ifc settled within 1%           719 to 775 us
+Largest, smallest step          3.55/1.71 to 3.55/1.72%
+fc at the nominal codes         3939 to 3941 Hz           3063 to 3072 Hz           5237 to 5231 Hz
+fc after trim (fcode, qcode)    4026 (14, 3) to 4027      3978 (25, 4) to 3994      4038 (4, 3) to 4026
+                                (14, 3) Hz                (25, 4) Hz                (4, 3) Hz
+Q after trim, 0 to 70 C         0.704-0.720 to            0.690-0.708 to            0.696-0.707 to
+                                0.704-0.720               0.691-0.708               0.696-0.707
+Drift, 0 to 70 C                4.04 to 4.18%             4.52 to 4.63%             3.59 to 3.77%
+Tails' VDS                      220, 216 to 220, 216 mV   211, 208 to 211, 208 mV   234, 229 to 234, 229 mV
+Worst phase margin              65.8 to 65.8 deg          67.1 to 67.1 deg          64.2 to 64.2 deg
+Reference at 90%                0.155 to 0.155 ms         0.219 to 0.219 ms         0.115 to 0.115 ms
+thd1k                           2.03 to 2.03%             2.67 to 2.66%             1.58 to 1.59%
+Supply power, idle              343.2 to 343.3 nW
+==============================  ========================  ========================  ========================

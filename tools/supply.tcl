@@ -169,7 +169,7 @@ say "Each block alone on its schematic at tt, 27 C, fed by bench currents (make 
 say [format "%-24s %11s %11s %11s %9s" figure 1.62_V 1.80_V 1.98_V %/V]
 foreach name {
     ref.iref_na ref.ibin_na ref.ibout_na ref.branch_na ref.resistor_mv ref.pgate_v
-    trim.ifc_na trim.sum_na trim.ifc_over_sum trim.iq_over_ifc trim.copy_vsd_v trim.load_vsg_v
+    trim.ifc_na trim.sum_na trim.ifc_over_sum trim.iq_over_ifc trim.load_unit_vsd_v trim.copy_unit_vsd_v
     inmirror.passed_na inmirror.gain_db inmirror.lag_4k_deg
     core.fc_hz core.q core.gain_db core.lag_4k_deg core.tail1_vds_mv core.tail3_vds_mv
     outmirror.gain_db outmirror.lag_4k_deg

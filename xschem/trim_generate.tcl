@@ -10,7 +10,7 @@ set unit_l 18
 # Iref / Iu to about 35.7, which gives Ifc = 9.2 nA at fcode 13 with Iref = 8 nA.
 # It centres the fc codes that the extracted channel takes at the ss and ff
 # corners at 27 C, in units of their mismatch spread.
-set diode_units 32.45
+set diode_units 31.96
 set bias_w 10
 set link_w 1.2
 set boost_w 2.4
@@ -22,6 +22,10 @@ set switch_l 3
 set load_w 4
 set load_l 20
 set load_units 10
+set load_cascode_w 4
+set load_cascode_l 0.5
+set boost_cascode_w 4
+set boost_cascode_l 1
 set q_w 8
 set q_l 18
 set q_bias_w 16
@@ -52,6 +56,10 @@ proc mosfet {kind name x y drain gate source w l reason} {
     set symbol sky130_fd_pr/nfet_01v8.sym
     set model nfet_01v8
     set body vss
+  } elseif {$kind eq "nfet_lvt"} {
+    set symbol sky130_fd_pr/nfet_01v8_lvt.sym
+    set model nfet_01v8_lvt
+    set body vss
   } else {
     set symbol sky130_fd_pr/pfet_01v8.sym
     set model pfet_01v8
@@ -66,7 +74,7 @@ proc mosfet {kind name x y drain gate source w l reason} {
   append attributes "sa=0 sb=0 sd=0\nmodel=$model\nspiceprefix=X\n"
   emit "C {$symbol} $x $y 0 0 {$attributes}"
   # Pfet drain and source sit mirrored against the nfet's
-  if {$kind eq "nfet"} {
+  if {$kind ne "pfet"} {
     label [expr {$x + 20}] [expr {$y - 30}] $drain
     label [expr {$x + 20}] [expr {$y + 30}] $source
   } else {
@@ -117,6 +125,9 @@ set dy 220
 # a diode from iref to the gate line, holds iref one link Vgs above the line.
 # While the line charges, the booster then adds twice the current in the link,
 # and at rest it only carries the bias less the link's share.
+# An lvt cascode under iref holds the booster's drain about 0.16 V above the
+# gate line. With its drain on vdd, the booster's current rose with the supply,
+# the link's share fell, and Ifc rose by 0.6%/V.
 set x 400
 set y -1900
 note $x [expr {$y - 90}] "Reference input. The booster follows iref and charges the gate line at three times Iref at start-up."
@@ -124,12 +135,14 @@ mosfet nfet Mreference_cascode $x $y iref iref diode $cascode_w $cascode_l \
   "cascode level, same as Mfc_cascode"
 mosfet nfet Mlink [expr {$x + $dx}] $y iref iref gate $link_w $starter_l \
   "start-up link, damps the booster loop, long so its share matches"
-mosfet nfet Mboost [expr {$x + 2 * $dx}] $y vdd iref gate $boost_w $starter_l \
+mosfet nfet Mboost [expr {$x + 2 * $dx}] $y boost_drain iref gate $boost_w $starter_l \
   "start-up booster, twice the link"
 mosfet nfet Mboost_bias [expr {$x + 3 * $dx}] $y gate gate vss $bias_w $unit_l \
   "booster bias, about 5 units"
 mosfet nfet Mfc_cascode [expr {$x + 4 * $dx}] $y load iref sum $cascode_w $cascode_l \
   "holds unit drains at the diode's level"
+mosfet nfet_lvt Mboost_cascode [expr {$x + (5 + 4 * $load_units) * $dx}] $y vdd iref boost_drain \
+  $boost_cascode_w $boost_cascode_l "booster cascode, keeps its drain off vdd"
 
 # Pfet mirror that copies the DAC sum into the q mirror.
 # Each half is ten 80 um2 units, because this pair set most of the Ifc spread.
@@ -138,12 +151,19 @@ mosfet nfet Mfc_cascode [expr {$x + 4 * $dx}] $y load iref sum $cascode_w $casco
 # to 0.6 V away from the load's.
 # The supply ramp lifts the 3.6 pF load line to vdd, and only the DAC current
 # pulls it down, which takes about 0.45 ms at ss_cold.
-note [expr {$x + 5 * $dx}] [expr {$y - 90}] "Pfet mirror. Load and copy are $load_units units each, sized for matching alone."
+# Each unit has a short cascode on the same gate, whose lower VSG holds the
+# unit's VSD near 0.18 V on both sides. Without them the copy's VSD followed
+# vdd while the load's stayed at its VSG, and Ifc rose by 1.3%/V.
+note [expr {$x + 5 * $dx}] [expr {$y - 90}] "Pfet mirror. Load and copy are $load_units units each, sized for matching alone, each over its own short cascode."
 for {set i 0} {$i < $load_units} {incr i} {
-  mosfet pfet Mfc_load_$i [expr {$x + (5 + 2 * $i) * $dx}] $y load load vdd $load_w $load_l \
+  mosfet pfet Mfc_load_$i [expr {$x + (5 + 4 * $i) * $dx}] $y load_drain load vdd $load_w $load_l \
     "load unit, ten give 0.37% a half"
-  mosfet pfet Mfc_copy_$i [expr {$x + (6 + 2 * $i) * $dx}] $y q_cascode load vdd $load_w $load_l \
+  mosfet pfet Mfc_load_cascode_$i [expr {$x + (6 + 4 * $i) * $dx}] $y load load load_drain \
+    $load_cascode_w $load_cascode_l "load cascode, VSG 0.18 V below the unit's"
+  mosfet pfet Mfc_copy_$i [expr {$x + (7 + 4 * $i) * $dx}] $y copy_drain load vdd $load_w $load_l \
     "copy unit, same as a load unit"
+  mosfet pfet Mfc_copy_cascode_$i [expr {$x + (8 + 4 * $i) * $dx}] $y q_cascode load copy_drain \
+    $load_cascode_w $load_cascode_l "copy cascode, same as a load cascode"
 }
 
 # Iref diode as whole units and one partial unit that sets the ratio.
@@ -197,8 +217,10 @@ mosfet nfet Mq_cascode 400 $y q_cascode q_cascode q_diode $cascode_w $cascode_l 
   "q cascode level, same as the output cascodes"
 mosfet nfet Mq_link 700 $y q_cascode q_cascode q_gate $link_w $starter_l \
   "start-up link, damps the booster loop, long so its share matches"
-mosfet nfet Mq_boost 1000 $y vdd q_cascode q_gate $boost_w $starter_l \
+mosfet nfet Mq_boost 1000 $y q_boost_drain q_cascode q_gate $boost_w $starter_l \
   "start-up booster, twice the link"
+mosfet nfet_lvt Mq_boost_cascode 2200 $y vdd q_cascode q_boost_drain $boost_cascode_w $boost_cascode_l \
+  "booster cascode, as at the reference input"
 mosfet nfet Mq_boost_bias 1300 $y q_gate q_gate vss $q_bias_w $q_l \
   "booster bias, about 2 q-units"
 mosfet nfet Mifc_cascode 1600 $y ifc q_cascode ifc_source $cascode_w $cascode_l \
@@ -250,6 +272,10 @@ foreach {name net value reason} {
   Cw_diode diode 12f "wire load, 100 um"
   Cw_iref iref 7f "wire load, 50 um"
   Cw_load load 22f "wire load, 200 um"
+  Cw_load_drain load_drain 12f "wire load, 100 um"
+  Cw_copy_drain copy_drain 12f "wire load, 100 um"
+  Cw_boost_drain boost_drain 4f "wire load, 20 um"
+  Cw_q_boost_drain q_boost_drain 4f "wire load, 20 um"
   Cw_q_cascode q_cascode 22f "wire load, 200 um"
   Cw_q_gate q_gate 62f "wire load, 600 um gate line"
   Cw_q_diode q_diode 17f "wire load, 150 um"

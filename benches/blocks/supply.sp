@@ -85,12 +85,12 @@ foreach level 1.62 1.71 1.8 1.89 1.98
   let ifc_na = i(vtrim_ifc) * 1e9
   let iq_na = i(vtrim_iq) * 1e9
   let sum_na = @m.xtrim.xmfc_cascode.msky130_fd_pr__nfet_01v8[id] * 1e9
-  let copy_vsd_v = v(vdd) - v(xtrim.q_cascode)
-  let load_vsg_v = v(vdd) - v(xtrim.load)
+  let load_unit_vsd_v = v(vdd) - v(xtrim.load_drain)
+  let copy_unit_vsd_v = v(vdd) - v(xtrim.copy_drain)
   if ifc_na < 2
     echo "error: the trim array carries no Ifc at $level V"
   end
-  echo "trim vdd=$level ifc_na=$&ifc_na iq_na=$&iq_na sum_na=$&sum_na copy_vsd_v=$&copy_vsd_v load_vsg_v=$&load_vsg_v"
+  echo "trim vdd=$level ifc_na=$&ifc_na iq_na=$&iq_na sum_na=$&sum_na load_unit_vsd_v=$&load_unit_vsd_v copy_unit_vsd_v=$&copy_unit_vsd_v"
 
   * Read the DC current that each mirror passes on
   let passed_na = i(vin_out) * 1e9

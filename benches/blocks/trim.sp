@@ -54,7 +54,7 @@ let sum_v = 0
 let diode_v = 0
 let iref_v = 0
 let load_v = 0
-let headroom_v = vector(7)
+let headroom_v = vector(11)
 let headroom_min_v = 0
 let settle_us = 0
 let overshoot_pct = 0
@@ -138,10 +138,14 @@ let const.load_v = v(xtrim.load)
 let const.headroom_v[0] = v(xtrim.load) - v(xtrim.sum)
 let const.headroom_v[1] = v(ifc) - v(xtrim.ifc_source)
 let const.headroom_v[2] = v(iq) - v(xtrim.iq_sum)
-let const.headroom_v[3] = v(vdd) - v(xtrim.q_cascode)
+let const.headroom_v[3] = v(xtrim.copy_drain) - v(xtrim.q_cascode)
 let const.headroom_v[4] = v(xtrim.fc_unit3_0)
 let const.headroom_v[5] = v(xtrim.ifc_source)
 let const.headroom_v[6] = v(xtrim.iq_sum)
+let const.headroom_v[7] = v(vdd) - v(xtrim.load_drain)
+let const.headroom_v[8] = v(vdd) - v(xtrim.copy_drain)
+let const.headroom_v[9] = v(xtrim.boost_drain) - v(xtrim.gate)
+let const.headroom_v[10] = v(xtrim.q_boost_drain) - v(xtrim.q_gate)
 
 * Time the gate lines after Iref steps on at 10 us
 echo "start-up transient"
@@ -189,7 +193,7 @@ print gate_v sum_v diode_v iref_v load_v
 echo
 echo "Headroom at fcode 13, qcode 3 (V)"
 let count = 0
-foreach name fc_cascode_v ifc_cascode_v iq_cascode_v pfet_copy_v fc_unit_v ifc_unit_v iq_unit_v
+foreach name fc_cascode_v ifc_cascode_v iq_cascode_v copy_cascode_v fc_unit_v ifc_unit_v iq_unit_v load_unit_v copy_unit_v booster_v q_booster_v
   set index = "$&count"
   let value = headroom_v[$index]
   echo "$name = $&value"
