@@ -18,7 +18,7 @@ TEMP ?= 27
 SAMPLES ?= 200
 CORES ?= 6
 
-.PHONY: supply budget datasheet curves record extract netlist layout pictures check-wiring stab block sim trim model model-check model-record sensitivity test clean
+.PHONY: crossings supply budget datasheet curves record extract netlist layout pictures check-wiring stab block sim trim model model-check model-record sensitivity test clean
 
 netlist: $(NETLISTS)
 
@@ -106,6 +106,10 @@ model-record: netlist stab layout
 # Run the sign-off, the schematic runs, the curves and the budget, and write doc/datasheet.md from them.
 datasheet: netlist stab layout
 	tclsh tools/datasheet.tcl run $(CORES)
+
+# Trim at ss and ff with vdd at 1.62 and 1.98 V, outside CI, into doc/records/crossings.txt.
+crossings: netlist stab layout
+	tclsh tools/crossings.tcl
 
 # Print each device's share of the untrimmed fc and Q spread at tt.
 sensitivity: netlist
