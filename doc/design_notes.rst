@@ -198,3 +198,7 @@ Reference at 90%                0.155 to 0.155 ms         0.219 to 0.219 ms     
 thd1k                           2.03 to 2.03%             2.67 to 2.66%             1.58 to 1.59%
 Supply power, idle              343.2 to 343.3 nW
 ==============================  ========================  ========================  ========================
+
+A cascode on each reference mirror unit gave a second operating point
+---------------------------------------------------------------------
+With the K branch and the trim array cascoded, Iref still moved by +1.27%/V. A further version put a pfet cascode under each unit of the reference's mirror, biased from pgate, and brought the channel's fc slope under 1%/V at tt. Its sign-off run then failed trim_step_mismatch and trim_monotonic_mismatch. At mismatch sample 19 at tt the code sweep read 84.8 Hz at code 26, between 5055 Hz at code 25 and 5226 Hz at code 27. The operating point at that code had settled with iref at 1.68 V, ifc at 0.18 V and c1 at vdd, which is the reference switched off, after ngspice's gmin stepping. The start-up device no longer pulled the reference out of that state in every sample, so the version was dropped, and the channel keeps the two cascodes that passed every row.

@@ -28,10 +28,15 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout, tcl
 | `make layout` | Draws the core and the output mirror in Magic, into `build/layout`. |
 | `make extract` | Runs the channel's ac and trim benches and the drawn leaves' own benches on their extractions at CORNER (tt by default). |
 | `make sensitivity` | Steps each device's VT by 1 mV at tt and writes each device's share of the untrimmed fc and Q spread to `doc/records/sensitivity_tt.txt`. |
+| `make model CORNER=tt` | Fits the behavioural model from block runs at one corner (the reference, trim array and input mirror for the bias currents and the input pole, the core alone for w0, Q and gain, the output mirror into the next section for the load pole), runs it in Icarus, and prints its fc and gain against the whole channel's ac run. |
+| `make model-check` | Runs the model's self-checking bench in Icarus, which fails on any miss or on a value that is not a number. |
+| `make model-record CORNER=tt` | Fits the model at one corner and records its THD against modulation at 200 Hz and 1 kHz and a 100 ms two-tone spectrum into `doc/records/model_CORNER.txt`, with the transistors' THD at the two rows' points beside them. At tt it also draws `doc/thd_model.png` and `doc/twotone_model.png`. |
 | `make budget CORES=6` | Runs the fc error budget's block decks and the channel's benches through `signoff sim` at tt, ss_cold and ff_hot, all at 27 C, and prints the shift of fc from C, the reference's resistor, the rest of the reference, the trim array and the slope factor, the 3-sigma mismatch of the core, trim array and reference over 20 samples, and half the largest trim step, summed worst case and root-sum-square against the code range, the 5% row and the channel's measured spread, into `build/budget/budget.txt` (see doc/budget.rst). It exits non-zero when a run fails. |
 | `make record BENCH=trim CORNER=ss_cold SAMPLES=200 TEMP=27` | Records a long mismatch run of the trim or of the code sweep (`BENCH=trimsweep`) into `doc/records`, outside CI. |
 | `make curves CORES=2` | Runs the ac, trimsweep, trim, startup and noise benches at tt, ss_cold and ff_hot through `signoff sim -j CORES` and draws the datasheet's main curves into `doc` (response.png, response_phase.png, fc_code.png, drift.png, startup.png, noise.png). `build/curves/runs.txt` gives each curve's run folder, command, date and netlist, with the figures worth quoting. It fails when a run fails or a curve comes out empty, and takes about 4 minutes with CORES=2. |
 | `make supply` | Trims the channel at tt, 1.8 V, 27 C, holds those codes while vdd steps from 1.62 to 1.98 V, and prints fc and Q with their slopes in %/V. It then sweeps each block alone and prints each one's share of the fc slope. It writes `doc/records/supply_tt.txt` and draws `doc/supply_tt.png`. |
+| `make crossings` | Runs the production trim at ss and at ff with vdd at 1.62 and at 1.98 V, trimmed at 27 C and measured at 0 and 70 C, into `doc/records/crossings.txt`. |
+| `make datasheet CORES=6` | Runs the three sign-off configurations, the schematic runs at tt, the curves and the budget, and writes `doc/datasheet.md` from them. It takes about 25 minutes. `tclsh tools/datasheet.tcl write` writes the datasheet again from the runs already in `build`. |
 | `make test` | Runs everything that CI runs: the netlists and layouts, the Tcl tests, `signoff run` on each drawn leaf and on the channel, the core's wiring check, and the list of open items. |
 
 `make block CELL=core` runs a leaf's own bench at tt. `make check-wiring` checks the wiring of the core's extraction against the layout's budgets, and `make pictures` draws a picture of each layout into `doc`. The guide Drawn leaves (doc/layout.rst) describes the layouts.
@@ -100,8 +105,9 @@ Records too long for CI are kept in `doc/records` with the command and date that
 |---|---|
 | xschem | The five leaves: ref, trim (typed out by `trim_generate.tcl`), inmirror, core, outmirror. |
 | spice | The channel top `gibcanal`, hand-written above the leaves, and ngspice's start-up file. |
-| benches | The sign-off benches, their shared fixture in `include/`, the Tcl figures in `post/`, the production trim `trim.tcl`, each leaf's own bench in `blocks/`, and the fc budget's decks with their configuration in `budget/`. |
-| tcl | Response measurements, the trim search, the ngspice runner, and the fc budget's readers and arithmetic. |
+| benches | The sign-off benches, their shared fixture in `include/`, the Tcl figures in `post/`, the production trim `trim.tcl`, the model bench `model.tcl`, each leaf's own bench in `blocks/`, and the fc budget's decks with their configuration in `budget/`. |
+| model | The real-number SystemVerilog model of the channel, its frequency-response and tone benches, and its self-checking bench. |
+| tcl | Response measurements, the trim search, the ngspice runner, the model's fit, the supply sweep's readers, and the fc budget's readers and arithmetic. |
 | tests | Tcl tests, their cases, and the planted faults. |
 | tools | The runner of one bench, the wire cutter for the loop probes, the test script, the mismatch sensitivity and record scripts, the fc budget's runner, the model's records, the datasheet writer, the core's wiring check, the layout pictures, and the runner of the datasheet's curves with their gnuplot scripts in `plots/`. |
 | layout | The Magic script that draws the drawn leaves with the kit's generators. |
@@ -110,4 +116,4 @@ Records too long for CI are kept in `doc/records` with the command and date that
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, xschem, Magic, KLayout and tclsh with tcltest. `make curves` also needs gnuplot, which CI does not use. `.ci/run` installs the Debian packages that are missing and then calls `make test`, whose last line reads `N passed, N failed`.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, xschem, Magic, KLayout, Icarus Verilog and tclsh with tcltest. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. `make curves`, `make supply`, `make model-record` and `make datasheet` also need gnuplot, which CI does not use. `.ci/run` installs the Debian packages that are missing and then calls `make test`, whose last line reads `N passed, N failed`.
