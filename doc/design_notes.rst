@@ -173,7 +173,7 @@ The trim array's pfet copy and boosters followed the supply
 -----------------------------------------------------------
 Once the reference held still, the trim array gave the largest share of the fc slope, +1.87%/V of Ifc at a fixed Iref of 8 nA. Of that, +1.30%/V came from the pfet mirror that copies the DAC sum into the q mirror. The copy's drain sits on q_cascode, so its VSD followed vdd from 0.85 to 1.21 V while the load's stayed at its own VSG of 0.85 V. The other +0.57%/V came from the two start-up boosters, whose drains sat on vdd. A booster carries more current at a higher VDS, so the link beside it took a smaller share of Iref and the diode a larger one.
 
-Each load and copy unit now sits over a short cascode on the same gate (pfet_01v8, 4 um by 0.5 um, one per unit). The cascode's VSG is about 0.18 V below the unit's, which holds the VSD of every unit near 0.18 V on both sides, at least 0.178 V at every corner and temperature. The load line stays one VSG below vdd, so Mfc_cascode keeps its headroom. Each booster's drain now goes to vdd through an lvt cascode whose gate is on the booster's own gate, which leaves the booster 0.156 V of VDS at ss, 1.62 V, 0 C. The lower VDS moved more of Iref into the link and took 1.5% off Ifc, so the Iref diode is 31.96 unit widths against 32.45 before, and Ifc at fcode 13 is 9.21 nA as it was. The cascodes draw no current of their own, and the block's supply current is 21.16 nA against 21.14 nA.
+Each load and copy unit now sits over a short cascode on the same gate (pfet_01v8, 4 um by 0.5 um, one per unit). The cascode's VSG is about 0.18 V below the unit's, which holds the VSD of every unit near 0.18 V on both sides, at least 0.178 V at every corner and temperature. The load line stays one VSG below vdd, so Mfc_cascode keeps its headroom. Each booster's drain now goes to vdd through an lvt cascode whose gate is on the booster's own gate, which leaves the booster 0.156 V of VDS at ss, 1.62 V, 0 C. The lower VDS moved more of Iref into the link and took 1.5% off Ifc, so the Iref diode is 31.96 unit widths against 32.45 before, and Ifc at fcode 13 is 9.21 nA as it was. The cascodes draw no current of their own, and the block's supply current is 21.16 nA against 21.14 nA. The channel's operating point was run once with ngspice's model check on at tt, ss, 1.62 V, 0 C and ff, 1.98 V, 70 C, and none of the new devices drew a warning.
 
 Ifc at a fixed Iref now moves by +0.29%/V. Ifc over the DAC sum also rises 0.2% more from 0 to 70 C than before, which adds about 0.15% to the drift at each corner. The trim block bench gives its own figures at tt below, and the channel's figures come from ``signoff sim`` runs of one bench at one corner each, after the reference's cascode.
 
@@ -199,6 +199,12 @@ thd1k                           2.03 to 2.03%             2.67 to 2.66%         
 Supply power, idle              343.2 to 343.3 nW
 ==============================  ========================  ========================  ========================
 
-A cascode on each reference mirror unit gave a second operating point
----------------------------------------------------------------------
-With the K branch and the trim array cascoded, Iref still moved by +1.27%/V. A further version put a pfet cascode under each unit of the reference's mirror, biased from pgate, and brought the channel's fc slope under 1%/V at tt. Its sign-off run then failed trim_step_mismatch and trim_monotonic_mismatch. At mismatch sample 19 at tt the code sweep read 84.8 Hz at code 26, between 5055 Hz at code 25 and 5226 Hz at code 27. The operating point at that code had settled with iref at 1.68 V, ifc at 0.18 V and c1 at vdd, which is the reference switched off, after ngspice's gmin stepping. The start-up device no longer pulled the reference out of that state in every sample, so the version was dropped, and the channel keeps the two cascodes that passed every row.
+The reference's pfet cascodes let the operating point fail
+----------------------------------------------------------
+After the two cascodes above, the reference alone still moves Iref by +1.27%/V. MP1's drain sits on ncascode and the outputs' drains on their receiving diodes, so their VSD follows vdd while MP2's stays at its VSG. MP1's share gives +0.51%/V through the loop and the outputs' own share +0.77%/V. A short cascode on pgate under each of the twenty pfet units (pfet_01v8, 4 um by 0.5 um, as in the trim array) was tried, with RX and RH at 882 um and 9776 um to keep Iref at 7.98 nA. It held every unit's VSD near 0.18 V, and near 0.15 V at the outputs, and brought the reference alone to +0.25%/V and the channel to +1.04%/V (0.37% from 1.62 to 1.98 V). The ac, trim, stab, startup, thd1k, thd, trimsweep and power benches held their figures at every corner within 0.5% of those after the trim array's cascodes, and the 20-sample trims at ss, 1.62 V, 0 C and ff, 1.98 V, 70 C all landed from 3950 to 4052 Hz.
+
+The 20-sample code sweep at tt then failed in samples 16 and 19. In sample 19 the operating point at fcode 26 put nmid, the node between RX and RH, at 14.4 kV and pgate at -0.6 V, and the channel read fc as 85 Hz. The operating point converged there from zero without gmin stepping, and again when run alone. The kit's res_xhigh_po body multiplies its resistance by a voltage term that turns negative at about 6 kV across the body, so the model has a false solution there, and the added nodes let Newton's iteration reach it. ``option noopiter`` or ``option rshunt = 1e15`` in that deck found the working state, but neither removes the false solution, so the benches were left alone. The cascodes are backed out, because they cost the rows trim_step_mismatch and trim_monotonic_mismatch, and the reference keeps the +1.27%/V above. With the two cascodes that stay, the same 20-sample sweep steps from 1.49 to 3.40% in every sample.
+
+Q falls with the supply in the core
+-----------------------------------
+At the codes trimmed at 1.8 V, the channel's Q falls from 0.722 to 0.704 between 1.62 and 1.98 V, -7.0%/V, before and after the cascodes above. The core alone at fixed Ifc and IQ gives -7.5%/V on its schematic and -7.0%/V on its extraction (the core bench at 1.62 and 1.98 V), while IQ over Ifc out of the trim array holds within 0.01%. The IQ mirror of the core (PQA to PQD and PQ2) is built of 8 um pfets, which fall in the kit's bin for 7 um and wider, where the current moves about 10% per volt of drain voltage. PQ2's drain sits on vk, which does not follow vdd, so the IQ that reaches NQ rises with the supply and Q falls. A copy of the core's schematic with each of these pfets split into two 4 um units, run by ``make supply``'s block deck on 2026-12-24, gave Q of 0.692, 0.693 and 0.695 at 1.62, 1.8 and 1.98 V (+0.7%/V) against 0.700, 0.691 and 0.682, and moved the core's fc slope from +1.0 to +1.4%/V. The core is drawn, so the change is not made here. The Q row keeps a wide margin, since the trimmed Q stays from 0.686 to 0.729 at every crossing and mismatch sample run.

@@ -32,7 +32,7 @@ proc signoff_sim {bench arguments} {
             lappend found $line
         }
         if {[regexp {^Not a sign-off\. Schematic of ([^;]*);} $line -> leaves]} {
-            set source "schematics of $leaves, extractions of the others"
+            set source "schematics of $leaves and the extractions of the other leaves"
         }
     }
     if {![llength $found]} {
