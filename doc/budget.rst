@@ -3,7 +3,7 @@ fc error budget
 
 ``make budget`` checks the plan's budgets for fc (architecture, Budgets, Pre-trim fc and Post-trim fc) against simulations, at tt, ss_cold and ff_hot, all at 27 C, the trim temperature. Before trim, the corners' shifts of fc and the spread under mismatch must stay inside the range that the fc code can correct. After trim, half a code step and the search's own error must stay inside the specification's 5% row. Since w0 = (Ifc/Iref) ln(K)/(n R C), each factor has a row of its own, taken from a small deck of that block. ``tools/budget.tcl`` runs the decks through ``signoff sim``, so that the sign-off supplies each corner's models, reads their logs and response tables with ``tcl/budget.tcl``, and writes the table to ``build/budget/budget.txt`` and the rows to ``build/budget/rows.txt``. CORES (default 6) sets signoff sim's -j. The run fails, and exits non-zero, when any run fails or a figure that a row needs is missing. A check that finds the budget exceeded prints OUTSIDE or OVER, and does not fail the run.
 
-The decks and their configuration, ``benches/budget/budget.toml``, sit outside ``signoff/``. That configuration takes its corners from the locked limits. ``signoff run`` runs no bench that no row names. A copy of a configuration with such a bench added showed it only as a note, "not run, as no row uses them". The budget therefore adds nothing to the sign-off's run. The run of 2026-12-24 is kept in ``doc/records/budget.txt``. It took 8.9 minutes on 2 cores, half of it in the 20 trims under mismatch at tt.
+The decks and their configuration, ``benches/budget/budget.toml``, sit outside ``signoff/``. That configuration takes its corners from the locked limits. ``signoff run`` runs no bench that no row names. A copy of a configuration with such a bench added showed it only as a note, "not run, as no row uses them". The budget therefore adds nothing to the sign-off's run. The first run took 8.9 minutes on 2 cores, half of it in the 20 trims under mismatch at tt, and the latest 4.8 minutes on 7 cores.
 
 .. list-table:: Rows
    :header-rows: 1
@@ -16,7 +16,7 @@ The decks and their configuration, ``benches/budget/budget.toml``, sit outside `
      - ``cap.sp``: the core's unit XC1A, one 24 um by 24 um cap_mim_m3_1, at the corner's cap setting.
      - C_tt/C - 1
    * - Resistor
-     - ``res.sp``: XRX and XRH as ``build/netlist/ref.spice`` holds them, the res_xhigh_po body and the res_high_po section, at the reference's 66.6 mV and the corner's res setting, with the res_xhigh_po coefficient restored as the benches do.
+     - ``res.sp``: XRX and XRH as ``build/netlist/ref.spice`` holds them, the res_xhigh_po body and the res_high_po section, at the reference's 64.7 mV and the corner's res setting, with the res_xhigh_po coefficient restored as the benches do.
      - R_tt/R - 1, since Iref goes as 1/R
    * - Reference apart from R
      - ``ref.sp``: the reference at its operating point, feeding nfet diodes.
@@ -44,90 +44,12 @@ The runner checks that each device deck holds the very instance line of the netl
 
 A shift row is the corner's own change, and it counts anywhere between tt and its corner, on its own side. A spread goes either way. Since fc is a product of the factors, the rows multiply: the worst case takes every row's factor on one side, and the root-sum-square (RSS) takes the root of the sum of the squares of their logarithms. Two checks are printed. The pre-trim worst case must lie inside the code range that the code sweep measures at the corner, from fc(13)/fc(highest) - 1 to fc(13)/fc(lowest) - 1. The post-trim worst case must stay within 5%. Beside them the table prints the channel's own figures: fc at the nominal codes and its change against tt (ac), its spread over 20 samples (ac), fc after trim (trim), and the trimmed fc under mismatch. That comes from 20 samples of the trim bench at 27 C where ``doc/records`` holds no record of the corner, and otherwise from the 200-sample record, which the table names.
 
-.. list-table:: Results of ``make budget CORES=2`` on 2026-12-24, in percent of fc (``doc/records/budget.txt``)
-   :header-rows: 1
-   :widths: 40 20 20 20
+The latest run is kept in ``doc/records/budget.txt``, and the datasheet quotes it whole.
 
-   * - Row
-     - tt
-     - ss_cold
-     - ff_hot
-   * - C
-     - 0
-     - -11.02
-     - +13.25
-   * - Resistor
-     - 0
-     - -10.78
-     - +15.05
-   * - Reference apart from R
-     - 0
-     - -1.80
-     - +1.84
-   * - Trim array, Ifc at code 13
-     - 0
-     - -0.44
-     - +0.42
-   * - Slope factor
-     - 0
-     - -0.03
-     - +0.03
-   * - Centring at tt against 4 kHz
-     - -1.59
-     - -1.59
-     - -1.59
-   * - Mismatch, 3 sigma (core, trim array, reference)
-     - 9.24 (7.45, 2.40, 4.91)
-     - 9.24 (7.42, 2.40, 4.96)
-     - 9.25 (7.49, 2.40, 4.86)
-   * - Pre-trim worst case
-     - -10.69 to +9.24
-     - -30.69 to +9.24
-     - -10.69 to +45.62
-   * - Pre-trim RSS
-     - -9.36 to +9.24
-     - -17.42 to +9.24
-     - -9.37 to +23.13
-   * - Code range, code sweep
-     - -27.79 to +41.72
-     - -28.01 to +42.11
-     - -27.55 to +41.30
-   * - Check: worst case inside the code range
-     - inside
-     - outside by 2.69
-     - outside by 4.32
-   * - Range of the trim array's Ifc
-     - -30.37 to +46.11
-     - -30.38 to +46.14
-     - -30.36 to +46.08
-   * - Trim step, half the largest
-     - 1.64
-     - 1.66
-     - 1.63
-   * - Post-trim worst case, with the search's 0.5%
-     - 2.15
-     - 2.16
-     - 2.14
-   * - Post-trim RSS
-     - 1.72
-     - 1.73
-     - 1.71
-   * - Check: worst case within 5%
-     - within
-     - within
-     - within
-   * - Measured: change of fc against tt, ac (block rows)
-     - 0
-     - -20.47 (-22.40)
-     - +29.42 (+33.29)
-   * - Measured: untrimmed spread, 20 samples, sigma over mean
-     - 2.51
-     - 2.52
-     - 2.51
-   * - Measured: largest error after trim under mismatch
-     - +1.10 (20 samples)
-     - +0.87 (200, record)
-     - +1.50 (200, record)
+.. literalinclude:: records/budget.txt
+   :language: text
+
+The paragraphs below discuss the first run, of 2026-12-24 08:25 UTC, made before the reference's K branch and the trim array's mirror were cascoded against the supply. The latest run differs in the reference's row (0.8% in place of 1.8%), the trim array's row (0.05% in place of 0.44%), and the checks of the code range, which the worst case now misses by 1.5% at ss_cold and 2.1% at ff_hot.
 
 C and the resistor carry the pre-trim budget. The slope factor moves by only 0.03% between the process corners at 27 C, against the plan's allowance of about 5%. The reference adds 1.8% beyond its resistor. The blocks' mismatch comes to 9.2% (3 sigma), the core's 7.4% the largest part. The channel's own 20 samples give 7.5% (2.5% sigma over mean, inside the 3% aim).
 

@@ -150,6 +150,9 @@ proc with_unit {text unit} {
     if {$text eq "" || $unit eq ""} {
         return $text
     }
+    if {$unit eq "%"} {
+        return "$text%"
+    }
     return "$text $unit"
 }
 
