@@ -26,7 +26,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -770 0 1 {name=l89 sig_type=std_logic lab=ncascode}
+C {lab_pin.sym} 220 -770 0 1 {name=l89 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 180 -800 0 0 {name=l90 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 220 -830 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -800 0 1 {name=l92 sig_type=std_logic lab=vdd}
@@ -48,7 +48,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 630 0 1 {name=l93 sig_type=std_logic lab=ncascode}
+C {lab_pin.sym} 220 630 0 1 {name=l93 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 180 600 0 0 {name=l94 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 220 570 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 600 0 1 {name=l96 sig_type=std_logic lab=vdd}
@@ -66,7 +66,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 580 630 0 1 {name=l97 sig_type=std_logic lab=ncascode}
+C {lab_pin.sym} 580 630 0 1 {name=l97 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 540 600 0 0 {name=l98 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 580 570 0 1 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 600 0 1 {name=l100 sig_type=std_logic lab=vdd}
@@ -84,7 +84,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 940 630 0 1 {name=l101 sig_type=std_logic lab=ncascode}
+C {lab_pin.sym} 940 630 0 1 {name=l101 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 900 600 0 0 {name=l102 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 940 570 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 600 0 1 {name=l104 sig_type=std_logic lab=vdd}
@@ -400,7 +400,8 @@ C {lab_pin.sym} 220 -530 0 1 {name=l21 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 180 -500 0 0 {name=l22 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 220 -470 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 -500 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {Diode unit, 4 nA in deep weak inversion, 64 um2 for matching.} 260 -550 0 0 0.15 0.15 {}
+T {Diode unit, 4 nA in deep weak inversion.
+L = 16 limits DIBL against MN2, 64 um2 for matching.} 260 -550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -500 0 0 {name=MN2A
 L=16
 W=4
@@ -415,7 +416,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 640 -530 0 1 {name=l25 sig_type=std_logic lab=ndrain}
+C {lab_pin.sym} 640 -530 0 1 {name=l25 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 600 -500 0 0 {name=l26 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 640 -470 0 1 {name=l27 sig_type=std_logic lab=nres}
 C {lab_pin.sym} 640 -500 0 1 {name=l28 sig_type=std_logic lab=vss}
@@ -436,7 +437,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 -530 0 1 {name=l29 sig_type=std_logic lab=ndrain}
+C {lab_pin.sym} 1060 -530 0 1 {name=l29 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1020 -500 0 0 {name=l30 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 1060 -470 0 1 {name=l31 sig_type=std_logic lab=nres}
 C {lab_pin.sym} 1060 -500 0 1 {name=l32 sig_type=std_logic lab=vss}
@@ -457,7 +458,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 -530 0 1 {name=l33 sig_type=std_logic lab=ndrain}
+C {lab_pin.sym} 1480 -530 0 1 {name=l33 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1440 -500 0 0 {name=l34 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 1480 -470 0 1 {name=l35 sig_type=std_logic lab=nres}
 C {lab_pin.sym} 1480 -500 0 1 {name=l36 sig_type=std_logic lab=vss}
@@ -478,7 +479,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1900 -530 0 1 {name=l37 sig_type=std_logic lab=ndrain}
+C {lab_pin.sym} 1900 -530 0 1 {name=l37 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1860 -500 0 0 {name=l38 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 1900 -470 0 1 {name=l39 sig_type=std_logic lab=nres}
 C {lab_pin.sym} 1900 -500 0 1 {name=l40 sig_type=std_logic lab=vss}
@@ -499,7 +500,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 640 -270 0 1 {name=l41 sig_type=std_logic lab=ndrain}
+C {lab_pin.sym} 640 -270 0 1 {name=l41 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 600 -240 0 0 {name=l42 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 640 -210 0 1 {name=l43 sig_type=std_logic lab=nres}
 C {lab_pin.sym} 640 -240 0 1 {name=l44 sig_type=std_logic lab=vss}
@@ -520,7 +521,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 -270 0 1 {name=l45 sig_type=std_logic lab=ndrain}
+C {lab_pin.sym} 1060 -270 0 1 {name=l45 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1020 -240 0 0 {name=l46 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 1060 -210 0 1 {name=l47 sig_type=std_logic lab=nres}
 C {lab_pin.sym} 1060 -240 0 1 {name=l48 sig_type=std_logic lab=vss}
@@ -541,7 +542,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 -270 0 1 {name=l49 sig_type=std_logic lab=ndrain}
+C {lab_pin.sym} 1480 -270 0 1 {name=l49 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1440 -240 0 0 {name=l50 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 1480 -210 0 1 {name=l51 sig_type=std_logic lab=nres}
 C {lab_pin.sym} 1480 -240 0 1 {name=l52 sig_type=std_logic lab=vss}
@@ -562,7 +563,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1900 -270 0 1 {name=l53 sig_type=std_logic lab=ndrain}
+C {lab_pin.sym} 1900 -270 0 1 {name=l53 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1860 -240 0 0 {name=l54 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 1900 -210 0 1 {name=l55 sig_type=std_logic lab=nres}
 C {lab_pin.sym} 1900 -240 0 1 {name=l56 sig_type=std_logic lab=vss}
@@ -571,26 +572,26 @@ T {One of eight units equal to MN1
 the ratio and the mismatch draws true.} 1940 -290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -100 0 0 {name=RX
 W=0.35
-L=888
+L=916
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 200 -130 0 1 {name=l57 sig_type=std_logic lab=nres}
 C {lab_pin.sym} 200 -70 0 1 {name=l58 sig_type=std_logic lab=nmid}
 C {lab_pin.sym} 180 -100 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {6.53 MOhm of xhigh poly, tc1 -2.47e-3/K.} 260 -150 0 0 0.15 0.15 {}
+T {6.74 MOhm of xhigh poly, tc1 -2.47e-3/K.} 260 -150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 100 0 0 {name=RH
 W=0.35
-L=9840
+L=10150
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 200 70 0 1 {name=l60 sig_type=std_logic lab=nmid}
 C {lab_pin.sym} 200 130 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 100 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {9.79 MOhm of high poly, 1.5 times RX, tc1 +0.51e-3/K.
-The string reads 16.3 MOhm and -0.66e-3/K.
-65 mV across it sets 4 nA a branch.} 260 50 0 0 0.15 0.15 {}
+T {10.1 MOhm of high poly, 1.5 times RX, tc1 +0.51e-3/K.
+The string reads 16.8 MOhm and -0.66e-3/K.
+67 mV across it sets 4 nA a branch.} 260 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MSENSE
 L=20
 W=2
@@ -646,11 +647,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1900 30 0 1 {name=l71 sig_type=std_logic lab=ncascode}
+C {lab_pin.sym} 1900 30 0 1 {name=l71 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 1860 0 0 0 {name=l72 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 1900 -30 0 1 {name=l73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 0 0 1 {name=l74 sig_type=std_logic lab=vdd}
-T {Injects into ncascode while kick is low.
+T {Injects into ngate while kick is low.
 L = 0.5 keeps its off current under 20 fA.} 1940 -50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 260 0 0 {name=MHOLD
 L=2
@@ -712,63 +713,3 @@ device="wire load"}
 C {lab_pin.sym} 3200 -530 0 1 {name=l87 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 3200 -470 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {wire load on kick} 3220 -460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -240 0 0 {name=MKN1
-L=4
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 2420 -270 0 1 {name=l169 sig_type=std_logic lab=ncascode}
-C {lab_pin.sym} 2380 -240 0 0 {name=l170 sig_type=std_logic lab=ncascode}
-C {lab_pin.sym} 2420 -210 0 1 {name=l171 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} 2420 -240 0 1 {name=l172 sig_type=std_logic lab=vss}
-T {Cascode diode over MN1. It sets the level
-that holds MN2's drain at MN1's, since the kit's nfet
-carries about 10% more current per volt of drain voltage
-in weak inversion, whatever its length. lvt keeps
-MKN2 0.26 V of VDS at ss, 1.62 V, 0 C.} 2460 -290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 20 0 0 {name=MKN2
-L=4
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 2420 -10 0 1 {name=l173 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 2380 20 0 0 {name=l174 sig_type=std_logic lab=ncascode}
-C {lab_pin.sym} 2420 50 0 1 {name=l175 sig_type=std_logic lab=ndrain}
-C {lab_pin.sym} 2420 20 0 1 {name=l176 sig_type=std_logic lab=vss}
-T {Cascode of MN2, equal to MKN1, so that
-the drain of MN2 stays at ngate while pgate
-follows vdd.} 2460 -30 0 0 0.15 0.15 {}
-C {capa.sym} 3400 -500 0 0 {name=Cwncascode
-m=1
-value=4f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 3400 -530 0 1 {name=l177 sig_type=std_logic lab=ncascode}
-C {lab_pin.sym} 3400 -470 0 1 {name=l178 sig_type=std_logic lab=vss}
-T {wire load on ncascode} 3420 -460 0 0 0.15 0.15 {}
-C {capa.sym} 3600 -500 0 0 {name=Cwndrain
-m=1
-value=6f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 3600 -530 0 1 {name=l179 sig_type=std_logic lab=ndrain}
-C {lab_pin.sym} 3600 -470 0 1 {name=l180 sig_type=std_logic lab=vss}
-T {wire load on ndrain} 3620 -460 0 0 0.15 0.15 {}
