@@ -169,9 +169,11 @@ Supply power, idle              342.9 to 343.2 nW
 
 The drift fell a little at every corner, because the string's drop no longer carries a part that follows the supply rather than temperature. The trim moved one code nearer the middle at ss and at ff, where the first cut used codes up to 31 and down to 1 under mismatch.
 
+The K-branch cascode was later backed out. In the datasheet's run of the trimmed channel against temperature (``make curves``, 2026-12-24), the ac bench at tt, 10 C, fcode 14 read fc as 81 Hz, because its operating point had settled in the same false state of the res_xhigh_po body that the note on the reference's pfet cascodes below describes. Without the cascode the same run reads 3945 Hz. The reference therefore keeps its first form, and Iref moves by +6.5%/V again. Its output resistance could only be raised by a change that keeps the false state out of reach of ngspice's operating point, which was not found here.
+
 The trim array's pfet copy and boosters followed the supply
 -----------------------------------------------------------
-Once the reference held still, the trim array gave the largest share of the fc slope, +1.87%/V of Ifc at a fixed Iref of 8 nA. Of that, +1.30%/V came from the pfet mirror that copies the DAC sum into the q mirror. The copy's drain sits on q_cascode, so its VSD followed vdd from 0.85 to 1.21 V while the load's stayed at its own VSG of 0.85 V. The other +0.57%/V came from the two start-up boosters, whose drains sat on vdd. A booster carries more current at a higher VDS, so the link beside it took a smaller share of Iref and the diode a larger one.
+With the reference cascoded, the trim array gave the largest share of the fc slope, +1.87%/V of Ifc at a fixed Iref of 8 nA. Of that, +1.30%/V came from the pfet mirror that copies the DAC sum into the q mirror. The copy's drain sits on q_cascode, so its VSD followed vdd from 0.85 to 1.21 V while the load's stayed at its own VSG of 0.85 V. The other +0.57%/V came from the two start-up boosters, whose drains sat on vdd. A booster carries more current at a higher VDS, so the link beside it took a smaller share of Iref and the diode a larger one.
 
 Each load and copy unit now sits over a short cascode on the same gate (pfet_01v8, 4 um by 0.5 um, one per unit). The cascode's VSG is about 0.18 V below the unit's, which holds the VSD of every unit near 0.18 V on both sides, at least 0.178 V at every corner and temperature. The load line stays one VSG below vdd, so Mfc_cascode keeps its headroom. Each booster's drain now goes to vdd through an lvt cascode whose gate is on the booster's own gate, which leaves the booster 0.156 V of VDS at ss, 1.62 V, 0 C. The lower VDS moved more of Iref into the link and took 1.5% off Ifc, so the Iref diode is 31.96 unit widths against 32.45 before, and Ifc at fcode 13 is 9.21 nA as it was. The cascodes draw no current of their own, and the block's supply current is 21.16 nA against 21.14 nA. The channel's operating point was run once with ngspice's model check on at tt, ss, 1.62 V, 0 C and ff, 1.98 V, 70 C, and none of the new devices drew a warning.
 
