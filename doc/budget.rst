@@ -49,7 +49,7 @@ The latest run is kept in ``doc/records/budget.txt``, and the datasheet quotes i
 .. literalinclude:: records/budget.txt
    :language: text
 
-The paragraphs below discuss the first run, of 2026-12-24 08:25 UTC, made before the reference's K branch and the trim array's mirror were cascoded against the supply. The latest run differs in the reference's row (0.8% in place of 1.8%), the trim array's row (0.05% in place of 0.44%), and the checks of the code range, which the worst case now misses by 1.5% at ss_cold and 2.1% at ff_hot.
+The paragraphs below discuss the first run, of 2026-12-24 08:25 UTC, made before the trim array's mirror was cascoded against the supply. The latest run differs in the trim array's row (0.05% in place of 0.44%) and in the checks of the code range, which the worst case now misses by 2.3% at ss_cold and 3.6% at ff_hot.
 
 C and the resistor carry the pre-trim budget. The slope factor moves by only 0.03% between the process corners at 27 C, against the plan's allowance of about 5%. The reference adds 1.8% beyond its resistor. The blocks' mismatch comes to 9.2% (3 sigma), the core's 7.4% the largest part. The channel's own 20 samples give 7.5% (2.5% sigma over mean, inside the 3% aim).
 

@@ -353,6 +353,10 @@ proc drift_curve {} {
             set worst [expr {max($worst, abs($change))}]
             lappend data [list $temperature [format %.1f $fc] [format %.3f $change]]
         }
+        # Fail on a point far off the curve, which a false operating point gives
+        if {$worst > 50.0} {
+            error [format "fc at %s moves %.1f%% from its 27 C value, so an operating point left the working state" $corner $worst]
+        }
         write_data drift_$corner.dat "temperature (C), fc (Hz), change from 27 C (%)" $data
         dict set variables title_$corner [format "%s, fcode %d, qcode %d, %.0f Hz at 27 C, drift %.1f%%" \
             [corner_title $corner 0] $fcode $qcode $middle $worst]

@@ -57,31 +57,31 @@ The figures below come from `make datasheet` on 2026-12-24, whose `signoff run s
 
 | Row | Limit | tt, schematic | tt | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C | Bench |
 |---|---|---|---|---|---|---|
-| fc at the nominal codes | 3.6 to 4.4 kHz at tt | 4214 Hz | 3940 Hz | | | ac |
+| fc at the nominal codes | 3.6 to 4.4 kHz at tt | 4210 Hz | 3938 Hz | | | ac |
 | Passband gain | -1 to +1 dB | +0.10 dB | +0.10 dB | -0.02 dB | +0.25 dB | ac |
-| fc after trim, 27 C | 3.8 to 4.2 kHz | 4026 Hz | 4027 Hz | 3994 Hz | 4026 Hz | trim |
-| fc after trim, 20 mismatch samples | 3.8 to 4.2 kHz | | 3960 to 4043 Hz | 3968 to 4031 Hz | 3956 to 4046 Hz | trim |
-| Q after trim, 0/27/70 C | 0.6 to 0.85 | 0.692 to 0.707 | 0.704 to 0.720 | 0.691 to 0.708 | 0.696 to 0.707 | trim |
-| fc drift, 0 to 70 C | 12% (stretch 5%) | 4.1% | 4.2% | 4.6% | 3.8% | trim |
-| Largest fc step | 4% | | 3.29% | 3.31% | 3.28% | trimsweep |
+| fc after trim, 27 C | 3.8 to 4.2 kHz | 4023 Hz | 4024 Hz | 4019 Hz | 3944 Hz | trim |
+| fc after trim, 20 mismatch samples | 3.8 to 4.2 kHz | | 3967 to 4040 Hz | 3972 to 4029 Hz | 3959 to 4059 Hz | trim |
+| Q after trim, 0/27/70 C | 0.6 to 0.85 | 0.692 to 0.707 | 0.704 to 0.720 | 0.692 to 0.709 | 0.695 to 0.705 | trim |
+| fc drift, 0 to 70 C | 12% (stretch 5%) | 4.3% | 4.4% | 5.0% | 3.8% | trim |
+| Largest fc step | 4% | | 3.29% | 3.30% | 3.28% | trimsweep |
 | Smallest fc step | 0% or more | | 1.52% | 1.53% | 1.51% | trimsweep |
-| Steps over 20 mismatch samples | 0 to 4% | | 1.49 to 3.40% | | | trimsweep |
-| Untrimmed fc spread, 20 samples | reported (aim 3%) | | 2.7% (sigma/mean) | | | trimsweep |
+| Steps over 20 mismatch samples | 0 to 4% | | 1.45 to 3.38% | | | trimsweep |
+| Untrimmed fc spread, 20 samples | reported (aim 3%) | | 2.2% (sigma/mean) | | | trimsweep |
 | THD, 200 Hz, half the core's DC current | 2% | 0.19% | 0.20% | 0.26% | 0.19% | thd |
-| THD, 1 kHz, 90% of the core's DC current | 2% (project row) | 1.72% | 2.03% | 2.66% | 1.59% | thd1k |
-| Tails' VDS, groups 1 and 3 | 200 mV (project row) | 220, 216 mV | 220, 216 mV | 211, 208 mV | 234, 229 mV | ac |
+| THD, 1 kHz, 90% of the core's DC current | 2% (project row) | 1.72% | 2.03% | 2.70% | 1.57% | thd1k |
+| Tails' VDS, groups 1 and 3 | 200 mV (project row) | 220, 216 mV | 220, 216 mV | 211, 208 mV | 235, 230 mV | ac |
 | iin above vdd under a 1.5 I_B push | 300 mV (project row) | -1305 mV | -1305 mV | -1090 mV | -1528 mV | overload |
-| Recovery after the push | 0.5 ms (project row) | 0.13 ms | 0.15 ms | 0.05 ms | 0.11 ms | overload |
-| Largest gain, 40 to 100 kHz | stretch -40 dB | -36.0 dB | -41.3 dB | -42.4 dB | -33.3 dB | ac |
-| Reference at 90% after a 100 us ramp | 2 ms | 0.155 ms | 0.155 ms | 0.219 ms | 0.115 ms | startup |
-| Reference loop gain | below 1 | 0.339 | 0.339 | 0.340 | 0.338 | startup |
+| Recovery after the push | 0.5 ms (project row) | 0.13 ms | 0.14 ms | 0.04 ms | 0.11 ms | overload |
+| Largest gain, 40 to 100 kHz | stretch -40 dB | -36.0 dB | -41.3 dB | -42.4 dB | -33.1 dB | ac |
+| Reference at 90% after a 100 us ramp | 2 ms | 0.121 ms | 0.121 ms | 0.164 ms | 0.095 ms | startup |
+| Reference loop gain | below 1 | 0.330 | 0.330 | 0.333 | 0.327 | startup |
 | Worst loop phase margin | 45 deg | 65.8 deg | 65.8 deg | 67.1 deg | 64.2 deg | stab |
-| Supply power, idle | 400 nW at tt (stretch 250 nW) | 343.3 nW | 343.3 nW | | | power |
-| Output noise, 100 Hz to 8 kHz | reported | 23.0 pA rms | 22.7 pA rms | 18.4 pA rms | 29.2 pA rms | noise |
+| Supply power, idle | 400 nW at tt (stretch 250 nW) | 343.0 nW | 343.0 nW | | | power |
+| Output noise, 100 Hz to 8 kHz | reported | 22.9 pA rms | 22.7 pA rms | 18.2 pA rms | 29.4 pA rms | noise |
 | Model fc against the transistors | 3% | 0.11% | 0.09% | 0.08% | 0.11% | model |
 | Model gain against the transistors | 0.5 dB | 0.09 dB | 0.09 dB | 0.11 dB | 0.07 dB | model |
 
-The extraction reads fc about 6% below the schematic, of which 3.5% is an over-count of the MIM capacitors by Magic's rules (see `signoff/pending`), and the fc codes are centred on the extraction. At ff, 1.98 V, 70 C the nominal codes put fc at 5.2 kHz, so 40 kHz is only 8 fc and the stopband stretch row misses there. The power stretch goal is missed and printed at every run. The 1 kHz THD row is over 2% at tt and at ss, 1.62 V, 0 C, and stands in `signoff/pending` with its attempts. With the codes trimmed at 1.8 V, fc moves by +2.05%/V and Q by -7.0%/V from 1.62 to 1.98 V at tt (`doc/records/supply_tt.txt`).
+The extraction reads fc about 6% below the schematic, of which 3.5% is an over-count of the MIM capacitors by Magic's rules (see `signoff/pending`), and the fc codes are centred on the extraction. At ff, 1.98 V, 70 C the nominal codes put fc at 5.3 kHz, so 40 kHz is only 8 fc and the stopband stretch row misses there. The power stretch goal is missed and printed at every run. The 1 kHz THD row is over 2% at tt and at ss, 1.62 V, 0 C, and stands in `signoff/pending` with its attempts. With the codes trimmed at 1.8 V, fc moves by +7.05%/V (2.5% over the range) and Q by -6.8%/V from 1.62 to 1.98 V at tt (`doc/records/supply_tt.txt`). The reference's mirror sets most of it, and two cascodes in the reference that cut it further let ngspice's operating point reach a false state, so they were backed out (see the design notes).
 
 The drawn leaves pass their own configurations with SIGNOFF PASS in the same pass.
 
@@ -90,7 +90,7 @@ The drawn leaves pass their own configurations with SIGNOFF PASS in the same pas
 | core | Q alone at its nominal currents | 0.6 to 0.85 | 0.724 | 0.735 | 0.717 | 50,574 um2 |
 | outmirror | Gain at 100 Hz | -0.5 to +0.5 dB | +0.13 dB | +0.08 dB | +0.22 dB | 910 um2 |
 
-Records too long for CI are kept in `doc/records` with the command and date that made each. The 200-sample trim and sweep records and the sensitivity record were made before the cascodes that now hold the reference and the trim array against the supply.
+Records too long for CI are kept in `doc/records` with the command and date that made each. The 200-sample trim and sweep records and the sensitivity record were made before the cascodes that now hold the trim array's mirror against the supply.
 
 | Record | Result |
 |---|---|
@@ -98,8 +98,8 @@ Records too long for CI are kept in `doc/records` with the command and date that
 | Trim, 200 samples at ff_hot, 27 C | 200 inside 3.8 to 4.2 kHz, fc codes 1 to 6, one sample with its Q code pinned |
 | Code sweep, 200 samples at ss_cold, 0 C | 200 monotonic, largest step 3.48%, carry 1 to 2 at 2.87 to 3.48%, carry 3 to 4 at 2.43 to 3.44% |
 | Sensitivity at tt | 3.0% of untrimmed fc spread in all (core 2.6%, reference 1.3%, trim array 0.6%), against 8.1% in the first cut |
-| Crossings, ss and ff at 1.62 and 1.98 V | every crossing inside 3.8 to 4.2 kHz after trim, drift 3.6 to 4.7%, Q 0.691 to 0.726 |
-| Supply sweep at tt | fc +2.05%/V (0.73% over the range), Q -7.0%/V, against +8.48%/V before the cascodes |
+| Crossings, ss and ff at 1.62 and 1.98 V | every crossing inside 3.8 to 4.2 kHz after trim, drift 3.9 to 5.0%, Q 0.692 to 0.726 |
+| Supply sweep at tt | fc +7.05%/V (2.53% over the range), Q -6.8%/V, against +8.48%/V before the trim array's cascodes |
 | Model at tt, ss_cold and ff_hot | THD against modulation and a two-tone spectrum; the model reads about a third of the transistors' THD at 1 kHz |
 | fc error budget | see doc/budget.rst |
 
