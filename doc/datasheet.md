@@ -318,7 +318,7 @@ These stand in signoff/pending, and the sign-off run prints them.
 
 | Item | Reason |
 |---|---|
-| gibcanal:spec:thd1k | unmet at tt (2.03%) and ss_cold (2.66%) on the extracted core, 1.59% at ff_hot, best 1.72% and 2.34% on the schematic. Three attempts are recorded in the design notes: regular-VT input and output diodes for tail headroom, an active input in the input mirror, and group 1 of the core cut to two units. What remains is set by the gate and wiring capacitance of the core's input node at the tone's trough |
+| gibcanal:spec:thd1k | unmet at tt (2.03%) and ss_cold (2.70%) on the extracted core, 1.57% at ff_hot, best 1.72% and 2.34% on the schematic. Three attempts are recorded in the design notes: regular-VT input and output diodes for tail headroom, an active input in the input mirror, and group 1 of the core cut to two units. What remains is set by the gate and wiring capacitance of the core's input node at the tone's trough |
 | mim_overcount | tool: Magic's extraction counts the metal 4 top plate of a cap_mim_m3_1 over its metal 3 bottom plate as wiring (51.1 fF for a 24 um unit, 13.4 fF for a 12 um unit), so the core's extraction carries 408.7 fF too much on each of c1 and c2 and reads fc 3.5% low at tt. make check-wiring judges c1 against c2 in its place |
 
 ## About this datasheet
