@@ -27,11 +27,7 @@ proc budget::read_log {path} {
     if {[string trim $text] eq ""} {
         error "the log $path is empty"
     }
-    if {[regexp $::spice::error_pattern $text found]} {
-        # The match may begin with the blank lines before the error, so skip them
-        set line [lindex [split [string trimleft [string range $text [string first $found $text] end]] \n] 0]
-        error "ngspice failed in $path: [string trim $line]"
-    }
+    spice::check $text "in $path"
     return $text
 }
 

@@ -1,7 +1,7 @@
 # ngspice runs and their printed figures
 
 namespace eval spice {
-    namespace export run values value
+    namespace export run check values value
     variable error_pattern {(?n)^[ \t]*(Error|ERROR|Fatal|FATAL)\y(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|no such vector|is not available|Can't evaluate|Undefined parameter|Unable to open|could not find a valid modelname|Transient op finished}
 }
 
@@ -24,14 +24,20 @@ proc spice::run {deck log} {
     } elseif {$status} {
         error "ngspice could not run $deck: $message"
     }
+    check $text "on $deck" "; see $log"
+    return $text
+}
+
+# Fail on any sign in a log that ngspice went wrong: an error line or a failed measure.
+proc spice::check {text where {tail ""}} {
+    variable error_pattern
     if {[regexp $error_pattern $text found]} {
         set line [lindex [split [string range $text [string first $found $text] end] \n] 0]
-        error "ngspice failed on $deck: [string trim $line]; see $log"
+        error "ngspice failed $where: [string trim $line]$tail"
     }
     if {[regexp -nocase {(?n)^\s*(\w+)\s*=\s*failed} $text -> name] || [regexp -nocase {(?n)meas\w*\s+\w+\s+(\w+).*failed} $text -> name]} {
-        error "the measure $name failed in $deck; see $log"
+        error "the measure $name failed $where$tail"
     }
-    return $text
 }
 
 # Collect every 'name = number' line of a log, in order.
