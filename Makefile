@@ -66,7 +66,7 @@ block: build/netlist/$(CELL).spice
 # Cut the core's loops and the input mirror's loop open for the Tian probes of the stab bench.
 build/stab/channel_probed.spice: build/netlist/core.spice build/netlist/inmirror.spice spice/gibcanal.spice tools/cut_wires.tcl
 	@mkdir -p build/stab
-	tclsh tools/cut_wires.tcl build/netlist/core.spice core spice/gibcanal.spice gibcanal xcore $@ XMT1:1 XMT3:1 XMC1:1 XMC2:1 \
+	tclsh tools/cut_wires.tcl build/netlist/core.spice core spice/gibcanal.spice gibcanal xcore $@ XMT1:1 XMT3:1 XMC1:1 XMC2:1 XMSINK_IN:1 XMSINK_OUT:1 \
 	  + build/netlist/inmirror.spice inmirror xin XMPASS:1
 
 # Cut the reference's loop open at the gate of its mirror, for the start-up bench's loop gain.

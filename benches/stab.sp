@@ -3,7 +3,7 @@
 .include ../build/stab/channel_probed.spice
 .include include/channel.sp
 
-xdut vdd 0 iin iout fc4 fc3 fc2 fc1 fc0 q2 q1 q0 db db_cut df df_cut c2 c2_cut drive drive_cut gibcanal_probed
+xdut vdd 0 iin iout fc4 fc3 fc2 fc1 fc0 q2 q1 q0 db db_cut df df_cut c2 c2_cut sink_in sink_in_cut sink_out sink_out_cut drive drive_cut gibcanal_probed
 
 * One probe in each loop, a series source towards the loop's input and a shunt current into it
 Vprobe_db db_cut db dc 0 ac 0
@@ -12,6 +12,10 @@ Vprobe_df df_cut df dc 0 ac 0
 Iprobe_df 0 df_cut dc 0 ac 0
 Vprobe_c2 c2_cut c2 dc 0 ac 0
 Iprobe_c2 0 c2_cut dc 0 ac 0
+Vprobe_sink_in sink_in_cut sink_in dc 0 ac 0
+Iprobe_sink_in 0 sink_in_cut dc 0 ac 0
+Vprobe_sink_out sink_out_cut sink_out dc 0 ac 0
+Iprobe_sink_out 0 sink_out_cut dc 0 ac 0
 Vprobe_drive drive_cut drive dc 0 ac 0
 Iprobe_drive 0 drive_cut dc 0 ac 0
 
@@ -23,14 +27,14 @@ set wr_vecnames
 alter isignal acmag = 0
 
 * Take T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)) from a voltage run (1) and a current run (2)
-foreach loop db df c2 drive
+foreach loop db df c2 sink_in sink_out drive
   alter vprobe_$loop acmag = 1
   alter iprobe_$loop acmag = 0
-  ac dec 20 1 100meg
+  ac dec 20 0.1 100meg
   set first = $curplot
   alter vprobe_$loop acmag = 0
   alter iprobe_$loop acmag = 1
-  ac dec 20 1 100meg
+  ac dec 20 0.1 100meg
   let v1 = {$first}.v({$loop}_cut)
   let i1 = {$first}.i(vprobe_{$loop})
   let v2 = v({$loop}_cut)

@@ -149,19 +149,27 @@ proc response::peak_db {rows low high {reference 100.0}} {
 }
 
 # Read the phase margin of a loop gain T (closed loop 1/(1+T)) at its first unity-gain crossing.
+# A loop around a lossless integrator may start at -180 degrees, because the opened loop has one
+# real pole in the right half plane. Such a loop is stable when |T| exceeds 1 at the start and the
+# phase rises from -180 towards -90 before the crossing (one counter-clockwise turn around -1).
 proc response::phase_margin {rows} {
     set magnitudes [magnitudes $rows]
     set phases [phases $rows]
+
+    if {[lindex $magnitudes 0] <= 1.0} {
+        error "the loop gain starts below 0 dB"
+    }
 
     # Bring the low-frequency phase of a negative-feedback loop to near zero.
     set start [lindex $phases 0]
     set turns [expr {round($start / 360.0)}]
     set shift [expr {-360.0 * $turns}]
     if {abs($start + $shift) > 90.0} {
-        error "the loop gain starts at [format %.1f $start] degrees, so the loop is not negative feedback"
-    }
-    if {[lindex $magnitudes 0] <= 1.0} {
-        error "the loop gain starts below 0 dB"
+        # Bring a start near 180 degrees to -180, and take it only if the phase then rises.
+        set shift [expr {-360.0 * round(($start + 180.0) / 360.0)}]
+        if {abs($start + $shift + 180.0) > 45.0 || ![rises_from_start $rows $phases $magnitudes]} {
+            error "the loop gain starts at [format %.1f $start] degrees, so the loop is not negative feedback"
+        }
     }
     for {set i 1} {$i < [llength $rows]} {incr i} {
         set above [lindex $magnitudes [expr {$i - 1}]]
@@ -178,4 +186,18 @@ proc response::phase_margin {rows} {
         }
     }
     error "the loop gain never falls to 0 dB"
+}
+
+# Tell whether the phase rises by more than 45 degrees from its start before |T| falls to 1.
+proc response::rises_from_start {rows phases magnitudes} {
+    set start [lindex $phases 0]
+    foreach phase $phases magnitude $magnitudes {
+        if {$magnitude <= 1.0} {
+            return 0
+        }
+        if {$phase - $start > 45.0} {
+            return 1
+        }
+    }
+    return 0
 }

@@ -34,4 +34,20 @@ test positive_feedback {a loop that starts at 180 degrees fails} -body {
     response::phase_margin [response::read_table $work/positive.table]
 } -returnCodes error -match glob -result {*not negative feedback}
 
+test integrator_loop {a loop that starts at -180 degrees and rises, as round a lossless integrator, gives its known margin} -body {
+    write_integrator_loop $work/integrator.table 1000.0 10.0 1e5
+    lassign [response::phase_margin [response::read_table $work/integrator.table]] margin
+    list [expr {abs($margin - [integrator_loop_margin 1000.0 10.0 1e5]) < 0.5}] [expr {$margin > 80.0}]
+} -result {1 1}
+
+test integrator_loop_weak {an integrator loop whose gain starts below 0 dB fails, since it cannot hold the open pole} -body {
+    write_integrator_loop $work/weak.table 0.5 10.0 1e5
+    response::phase_margin [response::read_table $work/weak.table]
+} -returnCodes error -match glob -result {*starts below 0 dB}
+
+test positive_feedback_falling {a loop that starts at 180 degrees and falls stays refused} -body {
+    write_loop $work/positive_high.table -1000.0 1.0 1e4
+    response::phase_margin [response::read_table $work/positive_high.table]
+} -returnCodes error -match glob -result {*not negative feedback}
+
 cleanupTests

@@ -70,3 +70,31 @@ proc write_pole {path pole {gain 1.0} {quality ""}} {
     }
     close $handle
 }
+
+# Write the loop gain a0 / ((s/p1 - 1)(1 + s/p2)), an integrator loop whose opened form has one right-half-plane pole.
+proc write_integrator_loop {path a0 p1 p2} {
+    set handle [open $path w]
+    puts $handle " frequency       loop_gain       loop_gain"
+    for {set step 0} {$step <= 800} {incr step} {
+        set frequency [expr {pow(10.0, $step / 100.0)}]
+        set a [expr {$frequency / $p1}]
+        set b [expr {$frequency / $p2}]
+        set real_part [expr {-1.0 - $a * $b}]
+        set imaginary_part [expr {$a - $b}]
+        set scale [expr {$a0 / ($real_part * $real_part + $imaginary_part * $imaginary_part)}]
+        puts $handle [format " %.8e %.8e %.8e" $frequency [expr {$scale * $real_part}] [expr {-$scale * $imaginary_part}]]
+    }
+    close $handle
+}
+
+# Return the known margin of that loop, 180 degrees less its phase lag at the unity crossing.
+proc integrator_loop_margin {a0 p1 p2} {
+    set low 1.0
+    set high 1e9
+    for {set i 0} {$i < 200} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        set magnitude [expr {$a0 / sqrt((1 + pow($middle / $p1, 2)) * (1 + pow($middle / $p2, 2)))}]
+        if {$magnitude > 1.0} { set low $middle } else { set high $middle }
+    }
+    return [expr {(atan($low / $p1) - atan($low / $p2)) * 180.0 / acos(-1)}]
+}
