@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] response.tcl]
 # spread is the half-width of a band about it. Since w0 = (Ifc/Iref) ln(K)/(n R C) is a product,
 # rows combine as factors of fc, and the sums are taken over their logarithms.
 namespace eval budget {
-    namespace export read_log figure table_fc run_folders read_record read_rows write_rows \
+    namespace export read_text read_log figure table_fc run_folders read_record read_rows write_rows \
         row shift_of_denominator shift_of_numerator mean sigma spread require sums code_range \
         array_range largest_step inside same_device pretrim_rows posttrim_rows pretrim_names \
         posttrim_names mismatch
@@ -16,17 +16,23 @@ namespace eval budget {
 
 # --- Readers of ngspice output ---
 
-# Read one run's log, and fail on any sign that ngspice went wrong.
-proc budget::read_log {path} {
+# Read a whole file that must be there and hold something, named in errors as what it is.
+proc budget::read_text {path what} {
     if {![file exists $path]} {
-        error "the log $path is missing"
+        error "the $what $path is missing"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
     if {[string trim $text] eq ""} {
-        error "the log $path is empty"
+        error "the $what $path is empty"
     }
+    return $text
+}
+
+# Read one run's log, and fail on any sign that ngspice went wrong.
+proc budget::read_log {path} {
+    set text [read_text $path log]
     spice::check $text "in $path"
     return $text
 }
@@ -82,12 +88,7 @@ proc budget::run_folders {spec bench corner samples} {
 
 # Read a trim record of tools/mismatch_record.tcl: samples, inside, low and high trimmed fc, and its date.
 proc budget::read_record {path} {
-    if {![file exists $path]} {
-        error "the record $path is missing"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path record]
     if {![regexp -line {^Run on (\S+ \S+ UTC), (\d+) samples at (\S+), 27 C} $text -> date samples corner]} {
         error "$path does not say when, at which corner and with how many samples at 27 C it ran"
     }

@@ -224,6 +224,15 @@ test record_garbled {a record without its range fails} -body {
     budget::read_record [file join $work record.txt]
 } -returnCodes error -match glob -result {*gives no range of trimmed fc}
 
+test record_missing {a record that is missing fails} -body {
+    budget::read_record [file join $work no_record.txt]
+} -returnCodes error -match glob -result {the record * is missing}
+
+test record_empty {an empty record fails} -body {
+    close [open [file join $work empty_record.txt] w]
+    budget::read_record [file join $work empty_record.txt]
+} -returnCodes error -match glob -result {the record * is empty}
+
 test same_device_joined {a deck holds a netlist's device, continuation lines joined} -body {
     budget::same_device [file join $cases budget_slope.sp] [file join $cases budget_netlist.spice] XMA1
 } -result 1

@@ -343,23 +343,21 @@ lappend lines [line "  fc after trim (Hz, fcode, qcode)" [each {
     format "%.1f (%d, %d)" [dict get $measured $corner trim_fc_hz] [expr {int([dict get $measured $corner trim_fcode])}] [expr {int([dict get $measured $corner trim_qcode])}]
 }] "trim, no mismatch"]
 lappend lines [line "  Error after trim" [each {percent [expr {[dict get $measured $corner trim_fc_hz] / $target - 1.0}]}] "trim, against 4 kHz"]
-set notes {}
-lappend lines [line "  Trimmed fc under mismatch (Hz)" [each {
+# Return the trimmed fc under mismatch at a corner: every sample of the trim run, or the record's lowest and highest
+proc trimmed_fcs {corner} {
+    global measured
     set values [dict get $measured $corner]
     if {[dict exists $values trim_samples]} {
-        set fcs [dict get $values trim_samples]
-        format "%.1f to %.1f" [tcl::mathfunc::min {*}$fcs] [tcl::mathfunc::max {*}$fcs]
-    } else {
-        format "%.1f to %.1f" [dict get $values record low] [dict get $values record high]
+        return [dict get $values trim_samples]
     }
+    return [list [dict get $values record low] [dict get $values record high]]
+}
+lappend lines [line "  Trimmed fc under mismatch (Hz)" [each {
+    set fcs [trimmed_fcs $corner]
+    format "%.1f to %.1f" [tcl::mathfunc::min {*}$fcs] [tcl::mathfunc::max {*}$fcs]
 }]]
 lappend lines [line "  Largest error after trim under mismatch" [each {
-    set values [dict get $measured $corner]
-    if {[dict exists $values trim_samples]} {
-        set fcs [dict get $values trim_samples]
-    } else {
-        set fcs [list [dict get $values record low] [dict get $values record high]]
-    }
+    set fcs [trimmed_fcs $corner]
     set worst 0.0
     foreach fc $fcs {
         if {abs($fc / $target - 1.0) > abs($worst)} {
@@ -369,12 +367,7 @@ lappend lines [line "  Largest error after trim under mismatch" [each {
     percent $worst
 }]]
 lappend lines [line "  Inside the post-trim worst case" [each {
-    set values [dict get $measured $corner]
-    if {[dict exists $values trim_samples]} {
-        set fcs [dict get $values trim_samples]
-    } else {
-        set fcs [list [dict get $values record low] [dict get $values record high]]
-    }
+    set fcs [trimmed_fcs $corner]
     set result [dict get $results $corner after]
     expr {[budget::inside [expr {[tcl::mathfunc::min {*}$fcs] / $target - 1.0}] [expr {[tcl::mathfunc::max {*}$fcs] / $target - 1.0}] \
         [dict get $result wc_low] [dict get $result wc_high]] ? "inside" : "OUTSIDE"}

@@ -43,9 +43,16 @@ set folder ""
 foreach line $lines {
     regexp {runs in (\S+)$} $line -> folder
 }
+# Print the trim's search steps, and leave its figures to the tagged list below
 if {$bench eq "trim" && $folder ne ""} {
     foreach log [glob -nocomplain [file join $folder trim * command.log]] {
-        puts [string trimright [exec cat $log]]
+        set handle [open $log r]
+        foreach line [split [string trimright [read $handle]] \n] {
+            if {![regexp {^\s*[A-Za-z_]\w*\s*=\s*\S+\s*$} $line]} {
+                puts $line
+            }
+        }
+        close $handle
     }
 }
 # Judge only whether the simulation ran, since the rows are the sign-off's to judge
