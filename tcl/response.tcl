@@ -1,7 +1,7 @@
 # Frequency-response measurements
 
 namespace eval response {
-    namespace export read_table corner_frequency q_factor gain_db peak_db phase_margin
+    namespace export read_table corner_frequency q_factor gain_db relative_gain_db peak_db phase_margin
 }
 
 # Read an ngspice wrdata table of one complex vector: frequency, real, imaginary.
@@ -126,6 +126,20 @@ proc response::gain_db {rows {frequency 100.0}} {
         error "the response is zero at $frequency Hz"
     }
     return [expr {20.0 * log10($magnitude)}]
+}
+
+# Return the gain at a frequency in dB against the gain at the reference frequency.
+proc response::relative_gain_db {rows frequency {reference 100.0}} {
+    set magnitudes [magnitudes $rows]
+    set base [at $rows $magnitudes $reference]
+    if {$base <= 0.0} {
+        error "the response is zero at $reference Hz"
+    }
+    set magnitude [at $rows $magnitudes $frequency]
+    if {$magnitude <= 0.0} {
+        error "the response is zero at $frequency Hz"
+    }
+    return [expr {20.0 * log10($magnitude / $base)}]
 }
 
 # Return the largest gain between two frequencies, in dB against the gain at the reference frequency.

@@ -61,6 +61,44 @@ test stopband_half_gain {the stopband is read against the passband, so a gain of
     format %.1f [response::peak_db [response::read_table $work/half.table] 40e3 100e3]
 } -result -40.0
 
+test gain_100k_biquad {an ideal second-order lowpass at 4 kHz reads -55.92 dB at 100 kHz against 100 Hz} -body {
+    format %.2f [response::relative_gain_db [response::read_table $work/biquad.table] 100e3 100.0]
+} -result -55.92
+
+test gain_100k_half_gain {the gain at 100 kHz is read against the passband, so a gain of 0.5 does not move it} -body {
+    format %.2f [response::relative_gain_db [response::read_table $work/half.table] 100e3 100.0]
+} -result -55.92
+
+test gain_100k_other_corner {a lowpass at 2 kHz reads 12 dB lower, so a halved fc is caught} -body {
+    format %.2f [response::relative_gain_db [response::read_table $work/low.table] 100e3 100.0]
+} -result -67.96
+
+test gain_100k_inverted {an inverting lowpass reads the same gain, since only magnitudes count} -body {
+    format %.2f [response::relative_gain_db [response::read_table $work/inverted.table] 100e3 100.0]
+} -result -55.92
+
+test gain_100k_feedthrough {a feedthrough that rises with frequency lifts the gain at 100 kHz} -body {
+    format %.1f [response::relative_gain_db [response::read_table $work/leaky.table] 100e3 100.0]
+} -result -34.7
+
+test gain_100k_outside {a frequency beyond the table fails} -body {
+    response::relative_gain_db [response::read_table $work/biquad.table] 200e3 100.0
+} -returnCodes error -match glob -result {*outside the table*}
+
+test gain_100k_post_script {the ac bench's post script prints gain_100k_db of an ideal lowpass at 4 kHz} -body {
+    set env(SIGNOFF_DIR) $work
+    set output [exec tclsh [file join $root benches post response.tcl] biquad.table]
+    unset env(SIGNOFF_DIR)
+    regexp -line -inline {^gain_100k_db = \S+$} $output
+} -result {{gain_100k_db = -55.92}}
+
+test gain_100k_post_garbled {the ac bench's post script fails on a garbled table} -body {
+    set env(SIGNOFF_DIR) [file join $root tests cases]
+    set status [catch {exec tclsh [file join $root benches post response.tcl] garbled.table} output]
+    unset env(SIGNOFF_DIR)
+    list $status [string match {*is not a number*} $output]
+} -result {1 1}
+
 test stopband_outside {a band beyond the table fails} -body {
     response::peak_db [response::read_table $work/biquad.table] 40e3 200e3
 } -returnCodes error -match glob -result {*outside the table*}
