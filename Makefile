@@ -26,7 +26,8 @@ layout: $(LAYOUTS)
 
 pictures: $(PICTURES)
 
-stab: build/stab/channel_probed.spice build/stab/ref_probed.spice
+# The generated copies of the channel top and the reference for the stab, startup and power benches
+stab: build/stab/channel_probed.spice build/stab/ref_probed.spice build/power/channel_metered.spice
 
 # Netlist one leaf, and restore the .subckt lines that xschem comments out on a top cell.
 build/netlist/%.spice: xschem/%.sch
@@ -73,6 +74,11 @@ build/stab/channel_probed.spice: build/netlist/core.spice build/netlist/inmirror
 build/stab/ref_probed.spice: build/netlist/ref.spice tools/cut_wires.tcl
 	@mkdir -p build/stab
 	tclsh tools/cut_wires.tcl build/netlist/ref.spice ref - - - $@ XMP1A:1 XMP1B:1 XMP1C:1 XMP1D:1
+
+# Give each leaf of a copy of the channel top a supply port of its own, for the power bench's breakdown.
+build/power/channel_metered.spice: spice/gibcanal.spice tools/meter_supplies.tcl
+	@mkdir -p build/power
+	tclsh tools/meter_supplies.tcl spice/gibcanal.spice gibcanal vdd $@
 
 # Run one bench at one corner (tt, ss or ff) through signoff's designing command.
 sim: netlist stab layout
