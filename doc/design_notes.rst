@@ -210,3 +210,22 @@ The 20-sample code sweep at tt then failed in samples 16 and 19. In sample 19 th
 Q falls with the supply in the core
 -----------------------------------
 At the codes trimmed at 1.8 V, the channel's Q falls from 0.722 to 0.704 between 1.62 and 1.98 V, -7.0%/V, before and after the cascodes above. The core alone at fixed Ifc and IQ gives -7.5%/V on its schematic and -7.0%/V on its extraction (the core bench at 1.62 and 1.98 V), while IQ over Ifc out of the trim array holds within 0.01%. The IQ mirror of the core (PQA to PQD and PQ2) is built of 8 um pfets, which fall in the kit's bin for 7 um and wider, where the current moves about 10% per volt of drain voltage. PQ2's drain sits on vk, which does not follow vdd, so the IQ that reaches NQ rises with the supply and Q falls. A copy of the core's schematic with each of these pfets split into two 4 um units, run by ``make supply``'s block deck on 2026-12-24, gave Q of 0.692, 0.693 and 0.695 at 1.62, 1.8 and 1.98 V (+0.7%/V) against 0.700, 0.691 and 0.682, and moved the core's fc slope from +1.0 to +1.4%/V. The core is drawn, so the change is not made here. The Q row keeps a wide margin, since the trimmed Q stays from 0.686 to 0.729 at every crossing and mismatch sample run.
+
+The supply rows miss at every corner
+------------------------------------
+The supply bench holds the nominal codes (fcode 13, qcode 3) and steps the channel's supply to 1.62, 1.8 and 1.98 V at the corner's process and temperature. The trim pins follow the supply, and the next section stays on its own. Its rows fc_supply_slope and q_supply_slope allow 1.5%/V either way, and they miss at every corner. The table gives ``signoff sim signoff/gibcanal.toml supply --corner X`` on 2026-12-24, with the core and the output mirror extracted and the other leaves as schematics.
+
+=========================  ==========  ==========  ==========
+Figure                     tt          ss_cold     ff_hot
+=========================  ==========  ==========  ==========
+fc at 1.62, 1.8, 1.98 V    3888 Hz     3032 Hz     5158 Hz
+                           3938 Hz     3074 Hz     5220 Hz
+                           3988 Hz     3117 Hz     5280 Hz
+Q at 1.62, 1.8, 1.98 V     0.720       0.718       0.724
+                           0.711       0.709       0.716
+                           0.702       0.699       0.709
+fc slope                   +7.06 %/V   +7.68 %/V   +6.51 %/V
+Q slope                    -6.82 %/V   -7.49 %/V   -5.82 %/V
+=========================  ==========  ==========  ==========
+
+The causes are those of the notes above. Iref follows the supply through the drain voltage of the reference's MN2 and of its pfet units, and the IQ that reaches the core follows it through the drain voltage of the core's 8 um IQ mirror pfets. The fix is the reference's K-branch and pfet unit cascodes, with an operating point that keeps ngspice out of the false state of the res_xhigh_po model, and the core's IQ mirror split into 4 um units. In the trials above these took fc to about +1%/V and Q to about +0.7%/V. Until both are in, the two rows stand in the open items.

@@ -1,7 +1,9 @@
 # Supply sensitivity figures
 
+source [file join [file dirname [file normalize [info script]]] response.tcl]
+
 namespace eval supply {
-    namespace export figures slope percent_per_volt
+    namespace export figures slope percent_per_volt responses slopes
 }
 
 # Collect the 'name=value' figures of one summary line of signoff sim, in order.
@@ -67,4 +69,39 @@ proc supply::percent_per_volt {points reference} {
         error "the value at $reference is zero"
     }
     return [expr {100.0 * $slope / $base}]
+}
+
+# Read fc and Q by the phase rule from the table supply_LEVEL.table of each supply level in a folder.
+proc supply::responses {folder levels} {
+    if {[llength $levels] < 2} {
+        error "a supply sweep needs two levels or more, got [llength $levels]"
+    }
+    set points {}
+    foreach level $levels {
+        if {![string is double -strict $level] || !($level > 0)} {
+            error "'$level' is not a supply level"
+        }
+        foreach point $points {
+            if {abs([lindex $point 0] - $level) < 1e-6} {
+                error "the level $level V is given twice"
+            }
+        }
+        set rows [response::read_table [file join $folder supply_$level.table]]
+        set corner [response::corner_frequency $rows 90.0]
+        lappend points [list $level $corner [response::q_factor $rows $corner]]
+    }
+    return $points
+}
+
+# Return the slopes of fc and Q in %/V over their values at the reference level.
+# Over three equally spaced levels the least-squares slope is the chord from the lowest level to the highest.
+proc supply::slopes {points reference} {
+    set fc_points {}
+    set q_points {}
+    foreach point $points {
+        lassign $point level fc q
+        lappend fc_points [list $level $fc]
+        lappend q_points [list $level $q]
+    }
+    return [list [percent_per_volt $fc_points $reference] [percent_per_volt $q_points $reference]]
 }

@@ -18,7 +18,7 @@ if {$cores eq ""} {
 
 set corners {tt ss_cold ff_hot}
 set corner_titles {tt "tt, 1.8 V, 27 C" ss_cold "ss, 1.62 V, 0 C" ff_hot "ff, 1.98 V, 70 C"}
-set schematic_benches {ac trim thd thd1k startup power noise stab overload model}
+set schematic_benches {ac trim thd thd1k startup power noise stab overload model supply}
 set schematic_folder build/datasheet/schematic
 
 # Runs
@@ -140,6 +140,8 @@ set result_rows {
     {"Reference at 90% after a 100 us ramp" startup %.3f ms 1 "2 ms" startup}
     {"Reference loop gain" ref_loop %.3f "" 1 "below 1 (project row)" startup}
     {"Worst loop phase margin" stability %.1f deg 1 "45 deg" stab}
+    {"fc slope against the supply, nominal codes" fc_supply_slope %+.2f %/V 1 "-1.5 to +1.5 %/V (project row)" supply}
+    {"Q slope against the supply, nominal codes" q_supply_slope %+.2f %/V 1 "-1.5 to +1.5 %/V (project row)" supply}
     {"Supply power, idle" power %.1f nW 1 "400 nW at tt (stretch 250 nW)" power}
     {"Output noise, 100 Hz to 8 kHz" noise %.1f "pA rms" 1 "reported" noise}
     {"Model fc against the transistors" model_fc %.2f % 1 "3%" model}

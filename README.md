@@ -83,6 +83,27 @@ The figures below come from `make datasheet` on 2026-12-24, whose `signoff run s
 
 The extraction reads fc about 6% below the schematic, of which 3.5% is an over-count of the MIM capacitors by Magic's rules (see `signoff/pending`), and the fc codes are centred on the extraction. At ff, 1.98 V, 70 C the nominal codes put fc at 5.3 kHz, so 40 kHz is only 8 fc and the stopband stretch row misses there. The power stretch goal is missed and printed at every run. The 1 kHz THD row is over 2% at tt and at ss, 1.62 V, 0 C, and stands in `signoff/pending` with its attempts. With the codes trimmed at 1.8 V, fc moves by +7.05%/V (2.5% over the range) and Q by -6.8%/V from 1.62 to 1.98 V at tt (`doc/records/supply_tt.txt`). The reference's mirror sets most of it, and two cascodes in the reference that cut it further let ngspice's operating point reach a false state, so they were backed out (see the design notes).
 
+The supply bench holds the nominal codes and steps the channel's supply to 1.62, 1.8 and 1.98 V at each corner's process and temperature, with the trim pins following the supply and the next section on its own. Its project rows fc_supply_slope and q_supply_slope hold the slope of fc and of Q within 1.5%/V either way, the supply budget of the gibcanal architecture (section "Revision after the drawn core"). They were added after the datasheet's run, and they miss at every corner, so they stand in `signoff/pending`. The table gives `signoff sim signoff/gibcanal.toml supply --corner X` on 2026-12-24, with the core and the output mirror extracted.
+
+| Figure | tt | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C |
+|---|---|---|---|
+| fc slope, 1.62 to 1.98 V | +7.06 %/V | +7.68 %/V | +6.51 %/V |
+| Q slope, 1.62 to 1.98 V | -6.82 %/V | -7.49 %/V | -5.82 %/V |
+
+The ac bench also prints gain_100k_db, the gain at 100 kHz against the gain at 100 Hz, which no row judges yet. An ideal second-order lowpass at 4 kHz reads -55.9 dB there. On 2026-12-24 `signoff sim signoff/gibcanal.toml ac --corner X` read -42.0 dB at tt, -42.8 dB at ss, 1.62 V, 0 C and -42.1 dB at ff, 1.98 V, 70 C on the extracted core, and the same runs with `--schematic` read -53.3, -57.3 and -47.5 dB.
+
+The power bench also prints the supply current of each leaf. It measures them in a second channel built from the same leaves by `tools/meter_supplies.tcl`, which gives each leaf a supply port of its own, on a supply of its own with an ammeter for each leaf, while the row power is judged on the channel top itself. The bench fails when the leaves' sum differs from the channel's own current by more than 0.01%. The copy draws mismatch of its own, so a run with mismatch samples fails too. The table gives `signoff sim signoff/gibcanal.toml power --corner tt` on 2026-12-24, with the core and the output mirror extracted, beside the budget of the gibcanal architecture (section "Blocks and ports").
+
+| Leaf | Supply current | Budget |
+|---|---|---|
+| ref | 31.79 nA | 32 nA |
+| trim | 21.02 nA | 25 nA |
+| inmirror | 22.00 nA | 16 nA |
+| core | 100.20 nA | 90 nA |
+| outmirror | 15.57 nA | 16 nA |
+| Sum of the leaves | 190.57 nA | 179 nA |
+| Channel | 190.57 nA, 343.0 nW | 322 nW |
+
 The drawn leaves pass their own configurations with SIGNOFF PASS in the same pass.
 
 | Leaf | Row | Limit | tt | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C | Area |
@@ -113,7 +134,7 @@ Records too long for CI are kept in `doc/records` with the command and date that
 | model | The real-number SystemVerilog model of the channel, its frequency-response and tone benches, and its self-checking bench. |
 | tcl | Response measurements, the trim search, the ngspice runner, the model's fit, the supply sweep's readers, and the fc budget's readers and arithmetic. |
 | tests | Tcl tests, their cases, and the planted faults. |
-| tools | The runner of one bench, the wire cutter for the loop probes, the test script, the mismatch sensitivity and record scripts, the fc budget's runner, the model's records, the datasheet writer, the core's wiring check, the layout pictures, and the runner of the datasheet's curves with their gnuplot scripts in `plots/`. |
+| tools | The runner of one bench, the wire cutter for the loop probes, the metered copy of the channel top for the power bench, the test script, the mismatch sensitivity and record scripts, the fc budget's runner, the model's records, the datasheet writer, the core's wiring check, the layout pictures, and the runner of the datasheet's curves with their gnuplot scripts in `plots/`. |
 | layout | The Magic script that draws the drawn leaves with the kit's generators. |
 | signoff | The configurations of the channel, the output mirror and the core, the copies of the locked limits, and `pending`, the list of open items. |
 | doc | The datasheet, the design review, the notes on design failures, the guide to the drawn leaves with their pictures, the fc error budget, the datasheet's curves, and the long records in `records/`. |
