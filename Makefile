@@ -107,7 +107,7 @@ model-record: netlist stab layout
 datasheet: netlist stab layout
 	tclsh tools/datasheet.tcl run $(CORES)
 
-# Trim at ss and ff with vdd at 1.62 and 1.98 V, outside CI, into doc/records/crossings.txt.
+# Trim the four crossings of process and passives once at 27 C and 1.8 V, hold the codes over supply and temperature, outside CI, into doc/records/crossings.txt.
 crossings: netlist stab layout
 	tclsh tools/crossings.tcl
 

@@ -1,113 +1,202 @@
-# Trim at the supply crossings
+# Crossings trimmed once and held in service
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root tcl crossings.tcl]
 
-# Process corners, each at both ends of the supply
-set cases {ss_cold 1.62 ss_cold 1.98 ff_hot 1.62 ff_hot 1.98}
+set config tools/crossings.toml
+set crossings {
+    ss_cold          {ss high}
+    ff_hot           {ff low}
+    ss_passives_low  {ss low}
+    ff_passives_high {ff high}
+}
+set trim_level 1.8
+set trim_temperature 27
+set levels {1.62 1.8 1.98}
+set temperatures {0 27 70}
+set out [file join build crossings]
 set record [file join doc records crossings.txt]
+set commands {}
+set sources {}
 set started [clock seconds]
 
-# Read every value printed under one name in a log, in order
-proc values {text name} {
-    set found {}
-    foreach {whole value} [regexp -all -inline -line "^$name = (\\S+)$" $text] {
-        if {![string is double -strict $value]} {
-            error "$name = $value is not a number"
-        }
-        lappend found $value
-    }
-    if {![llength $found]} {
-        error "the trim printed no $name"
-    }
-    return $found
+proc progress {text} {
+    puts [format "crossings %4d s: %s" [expr {[clock seconds] - $::started}] $text]
+    flush stdout
 }
 
-set source "netlists that signoff did not name"
-set lines {}
-set commands {}
-set misses {}
-foreach {corner level} $cases {
-    set out [file join build crossings ${corner}_$level]
-    set command [list signoff sim signoff/gibcanal.toml trim --corner $corner --at vdd=$level --at temp=27 --samples 0 -j 1 --out $out]
-    puts "crossings: [join $command]"
+# Run signoff sim into build/crossings/LABEL, keep its output beside it, and return the output.
+# signoff sim also exits 1 when a sign-off row misses at a point that the row does not name,
+# so its status alone does not tell a failed run.
+proc simulate {label arguments} {
+    global config out commands sources
+    set command [list signoff sim $config {*}$arguments --samples 0 --out [file join $out $label]]
+    progress [join $command]
     lappend commands [join $command]
-    catch {exec {*}$command 2>@1} output
-    if {[regexp -line {^Not a sign-off\. Schematic of ([^;]*);} $output -> leaves]} {
-        set source "the schematics of $leaves and the extractions of the other leaves"
+    set status [catch {exec {*}$command 2>@1} output]
+    set handle [open [file join $out $label.log] w]
+    puts $handle $output
+    close $handle
+    if {![regexp -line {^Not a sign-off\.(.*)$} $output -> tail]} {
+        error "signoff sim did not run (status $status); see [file join $out $label.log]"
     }
-    set logs [glob -nocomplain [file join $out spec trim * command.log]]
-    if {[llength $logs] != 1} {
-        puts stderr $output
-        error "the trim at $corner, $level V left [llength $logs] logs"
+    if {[regexp {Schematic of ([^;]*);} $tail -> leaves]} {
+        set leaves [lsort [lmap leaf [split $leaves ,] {string trim $leaf}]]
+        set source "the schematics of [join $leaves {, }] and the extractions of the other leaves"
+    } else {
+        set source [string trim $tail]
     }
-    set handle [open [lindex $logs 0] r]
+    if {$source ni $sources} {
+        lappend sources $source
+    }
+    return $output
+}
+
+proc read_file {path} {
+    set handle [open $path r]
     set text [read $handle]
     close $handle
+    return $text
+}
 
-    # Take the figures that the trim prints at 27 C, then at 0 and 70 C
-    set fcode [lindex [values $text fcode] end]
-    set qcode [lindex [values $text qcode] end]
-    set fc [lindex [values $text fc_hz] end]
-    set fc_cold [lindex [values $text fc_0c_hz] end]
-    set fc_hot [lindex [values $text fc_70c_hz] end]
-    set drift [lindex [values $text drift_pct] end]
-    set quality [values $text q]
-    if {[llength $quality] != 3} {
-        error "the trim printed [llength $quality] values of q, expected 3"
-    }
-    lassign $quality q_cold q_room q_hot
+proc at {level temperature} {
+    return [format "%.2f V, %g C" $level $temperature]
+}
 
-    # Hold each figure to its row
-    set missed {}
-    if {$fc < 3800 || $fc > 4200} {
-        lappend missed [format "trimmed fc %.1f Hz outside 3800 to 4200 Hz" $fc]
+set status [catch {
+    file delete -force $out
+    file mkdir $out
+    set corners [dict keys $crossings]
+
+    # Trim every crossing once, at 27 C and 1.8 V
+    progress "trimming [join $corners {, }] at $trim_temperature C and $trim_level V"
+    simulate trim [list trim --corner [join $corners ,] --at vdd=$trim_level --at temp=$trim_temperature -j 2]
+    foreach corner $corners {
+        set logs [glob -nocomplain [file join $out trim spec trim ${corner}_temp_* command.log]]
+        if {[llength $logs] != 1} {
+            error "the trim at $corner left [llength $logs] logs"
+        }
+        if {[catch {crossings::trim_figures [read_file [lindex $logs 0]]} figures]} {
+            error "$corner: $figures (log [lindex $logs 0])"
+        }
+        dict set trimmed $corner $figures
+        progress [format "%s: fcode %d, qcode %d, fc %.1f Hz" $corner [dict get $figures fcode] [dict get $figures qcode] [dict get $figures fc_hz]]
     }
-    if {$drift >= 12} {
-        lappend missed [format "drift %.2f%% not under 12%%" $drift]
+
+    # Hold each crossing's codes over the supply and temperature range
+    foreach corner $corners {
+        set fcode [dict get $trimmed $corner fcode]
+        set qcode [dict get $trimmed $corner qcode]
+        set output [simulate held_$corner [list ac --corner $corner --at vdd=[join $levels ,] --at temp=[join $temperatures ,] --at fcode=$fcode --at qcode=$qcode -j 2]]
+        set points [crossings::held_points $output $corner $fcode $qcode]
+        foreach level $levels {
+            foreach temperature $temperatures {
+                crossings::point $points $level $temperature
+            }
+        }
+        if {[llength $points] != [llength $levels] * [llength $temperatures]} {
+            error "$corner: [llength $points] ac points, expected [expr {[llength $levels] * [llength $temperatures]}]"
+        }
+
+        # Check the held runs against the trim's own runs at 1.8 V
+        # Both read the channel's fixture by the same phase rule, so they must agree to the
+        # five digits of signoff sim's summary lines, about 0.002%.
+        lassign [dict get $trimmed $corner q] q_cold q_room q_hot
+        foreach {temperature name q} [list 0 fc_0c_hz $q_cold $trim_temperature fc_hz $q_room 70 fc_70c_hz $q_hot] {
+            set point [crossings::point $points $trim_level $temperature]
+            crossings::agree "$corner: fc at [at $trim_level $temperature]" [dict get $point fc_hz] [dict get $trimmed $corner $name] 0.05
+            crossings::agree "$corner: Q at [at $trim_level $temperature]" [dict get $point q] $q 0.05
+        }
+        dict set held $corner $points
+        progress "$corner: [llength $points] points at fcode $fcode, qcode $qcode, agreeing with the trim at $trim_level V"
     }
-    foreach value $quality temperature {0 27 70} {
-        if {$value < 0.6 || $value > 0.85} {
-            lappend missed [format "Q %.4f at %d C outside 0.6 to 0.85" $value $temperature]
+} message]
+if {$status} {
+    puts stderr "crossings failed: $message"
+    puts stderr "crossings: $record was left as it was"
+    exit 1
+}
+
+# Judge each crossing
+set lines {}
+set summary {}
+set misses {}
+foreach corner [dict keys $crossings] {
+    lassign [dict get $crossings $corner] process passives
+    set figures [dict get $trimmed $corner]
+    set points [dict get $held $corner]
+    set fc [dict get $figures fc_hz]
+    set worst [crossings::drift $fc $points]
+    lassign [crossings::q_span $points] low high
+    set verdicts [crossings::rows $fc [dict get $low q] [dict get $high q] [dict get $worst change]]
+
+    lappend lines "$process, res and cap $passives (corner $corner): fcode [dict get $figures fcode], qcode [dict get $figures qcode], trimmed at $trim_temperature C and $trim_level V to [format %.1f $fc] Hz"
+    lappend lines [format "  %-6s %6s %9s %9s %8s" vdd_v temp_c fc_hz change_% q]
+    foreach level $levels {
+        foreach temperature $temperatures {
+            set point [crossings::point $points $level $temperature]
+            # Print a change that rounds to zero without a sign
+            set change [format %+.2f [expr {100.0 * ([dict get $point fc_hz] - $fc) / $fc}]]
+            if {abs($change) < 0.005} {
+                set change 0.00
+            }
+            lappend lines [format "  %-6.2f %6g %9.1f %9s %8.4f" $level $temperature [dict get $point fc_hz] $change [dict get $point q]]
         }
     }
-    set verdict [expr {[llength $missed] ? "MISSES: [join $missed {, }]" : "meets every row"}]
+    lappend lines [format "  Drift in service %+.2f%% at %s. Q from %.4f (%s) to %.4f (%s)." [dict get $worst change] \
+        [at [dict get $worst vdd] [dict get $worst temp]] [dict get $low q] [at [dict get $low vdd] [dict get $low temp]] \
+        [dict get $high q] [at [dict get $high vdd] [dict get $high temp]]]
+    lappend lines ""
 
-    # Flag a code at the end of its range, which leaves no room for mismatch
-    if {$fcode == 0 || $fcode == 31} {
-        append verdict ", fc code at the end of its range"
+    if {[dict get $verdicts fc_trimmed] eq "missed" || [dict get $verdicts q_trimmed] eq "missed" || [dict get $verdicts drift] eq "missed"} {
+        lappend misses $corner
     }
-    if {[llength $missed]} {
-        lappend misses "$corner at $level V: [join $missed {, }]"
+    set code_note ""
+    if {[dict get $figures fcode] in {0 31}} {
+        set code_note ", fc code at the end of its range"
     }
-    set process [string range $corner 0 1]
-    lappend lines [format "%-4s %5.2f %5d %5d %8.1f %8.1f %8.1f %7.4f %7.4f %7.4f %7.2f  %s" \
-        $process $level $fcode $qcode $fc_cold $fc $fc_hot $q_cold $q_room $q_hot $drift $verdict]
-    puts [lindex $lines end]
+    lappend summary [format "%-4s %-7s %5d %5d %8.1f %+8.2f %-15s %6.4f %6.4f  %-6s %-6s %-6s %s%s" \
+        $process $passives [dict get $figures fcode] [dict get $figures qcode] $fc [dict get $worst change] \
+        [format "%.2f V, %g C" [dict get $worst vdd] [dict get $worst temp]] [dict get $low q] [dict get $high q] \
+        [dict get $verdicts fc_trimmed] [dict get $verdicts q_trimmed] [dict get $verdicts drift] [dict get $verdicts drift_stretch] $code_note]
 }
+set wall [expr {[clock seconds] - $started}]
 
 # Write the record
 set handle [open $record w]
-puts $handle "Trim at the supply crossings, generated by tools/crossings.tcl (make crossings)"
-puts $handle "Run on [clock format $started -format {%Y-%m-%d %H:%M} -gmt 1] UTC, on $source"
-puts $handle "Each run trims at 27 C with the corner's process, res and cap at the given vdd, then measures at 0 and 70 C with the codes held."
+puts $handle "Crossings trimmed once and held in service, generated by tools/crossings.tcl (make crossings)"
+puts $handle "Run on [clock format $started -format {%Y-%m-%d %H:%M} -gmt 1] UTC in [expr {$wall / 60}] min [expr {$wall % 60}] s, on [join $sources {; }]"
+puts $handle "Each crossing is trimmed once by the production trim at $trim_temperature C and $trim_level V, then measured by the ac bench at the held codes at [join $levels {, }] V and [join $temperatures {, }] C."
+puts $handle "The drift in service is the largest change of fc from the trimmed fc over every point."
 foreach command $commands {
     puts $handle "Command: $command"
 }
 puts $handle ""
-puts $handle [format "%-4s %5s %5s %5s %8s %8s %8s %7s %7s %7s %7s  %s" \
-    proc vdd_v fcode qcode fc_0c fc_27c fc_70c q_0c q_27c q_70c drift_% rows]
-foreach line $lines {
+puts $handle [format "%-4s %-7s %5s %5s %8s %8s %-15s %6s %6s  %-6s %-6s %-6s %s" \
+    proc res_cap fcode qcode fc_hz drift_% worst_point q_min q_max fc Q drift 5%]
+foreach line $summary {
     puts $handle $line
 }
 puts $handle ""
+puts $handle [format "Rows: fc is the trimmed fc within %g to %g Hz, Q is every point within %g to %g, drift is the drift in service under %g%%, and %g%% is the stretch." \
+    $crossings::fc_low $crossings::fc_high $crossings::q_low $crossings::q_high $crossings::drift_max $crossings::stretch_max]
+puts $handle ""
+foreach line $lines {
+    puts $handle $line
+}
 if {[llength $misses]} {
-    puts $handle "Crossings that miss a row:"
-    foreach miss $misses {
-        puts $handle "  $miss"
-    }
+    puts $handle "Crossings that miss a binding row: [join $misses {, }]"
 } else {
-    puts $handle "Every crossing meets the rows: trimmed fc 3800 to 4200 Hz, drift under 12%, Q 0.6 to 0.85 at 0, 27 and 70 C."
+    puts $handle "Every crossing meets the binding rows (fc, Q and drift)."
 }
 close $handle
-puts "crossings: wrote $record"
+
+foreach line $summary {
+    puts $line
+}
+progress "wrote $record"
+if {[llength $misses]} {
+    puts stderr "crossings: [join $misses {, }] miss a binding row"
+    exit 1
+}

@@ -35,7 +35,7 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout, tcl
 | `make record BENCH=trim CORNER=ss_cold SAMPLES=200 TEMP=27` | Records a long mismatch run of the trim or of the code sweep (`BENCH=trimsweep`) into `doc/records`, outside CI. |
 | `make curves CORES=2` | Runs the ac, trimsweep, trim, startup and noise benches at tt, ss_cold and ff_hot through `signoff sim -j CORES` and draws the datasheet's main curves into `doc` (response.png, response_phase.png, fc_code.png, drift.png, startup.png, noise.png). `build/curves/runs.txt` gives each curve's run folder, command, date and netlist, with the figures worth quoting. It fails when a run fails or a curve comes out empty, and takes about 4 minutes with CORES=2. |
 | `make supply` | Trims the channel at tt, 1.8 V, 27 C, holds those codes while vdd steps from 1.62 to 1.98 V, and prints fc and Q with their slopes in %/V. It then sweeps each block alone and prints each one's share of the fc slope. It writes `doc/records/supply_tt.txt` and draws `doc/supply_tt.png`. |
-| `make crossings` | Runs the production trim at ss and at ff with vdd at 1.62 and at 1.98 V, trimmed at 27 C and measured at 0 and 70 C, into `doc/records/crossings.txt`. |
+| `make crossings` | Trims the channel once, at 27 C and 1.8 V, with the production trim at four crossings of process and passives (ss and ff, each with res and cap high and low), then holds the chosen codes while the ac bench measures fc and Q at 1.62, 1.8 and 1.98 V and at 0, 27 and 70 C. It writes each crossing's codes, points and drift in service (the largest change of fc from the trimmed fc) and the rows that it meets into `doc/records/crossings.txt`. The two crossings of passives against transistors, which the sign-off's corners leave out, are corners of `tools/crossings.toml`. It takes about 3 minutes, runs outside CI, and exits non-zero when a run fails or a crossing misses a binding row. |
 | `make datasheet CORES=6` | Runs the three sign-off configurations, the schematic runs at tt, the curves and the budget, and writes `doc/datasheet.md` from them. It takes about 25 minutes. `tclsh tools/datasheet.tcl write` writes the datasheet again from the runs already in `build`. |
 | `make test` | Runs everything that CI runs: the netlists and layouts, the Tcl tests, `signoff run` on each drawn leaf and on the channel, the core's wiring check, and the list of open items. |
 
@@ -111,9 +111,9 @@ Records too long for CI are kept in `doc/records` with the command and date that
 | spice | The channel top `gibcanal`, hand-written above the leaves, and ngspice's start-up file. |
 | benches | The sign-off benches, their shared fixture in `include/`, the Tcl figures in `post/`, the production trim `trim.tcl`, the model bench `model.tcl`, each leaf's own bench in `blocks/`, and the fc budget's decks with their configuration in `budget/`. |
 | model | The real-number SystemVerilog model of the channel, its frequency-response and tone benches, and its self-checking bench. |
-| tcl | Response measurements, the trim search, the ngspice runner, the model's fit, the supply sweep's readers, and the fc budget's readers and arithmetic. |
+| tcl | Response measurements, the trim search, the ngspice runner, the model's fit, the supply sweep's readers, the fc budget's readers and arithmetic, and the crossings' readers and arithmetic. |
 | tests | Tcl tests, their cases, and the planted faults. |
-| tools | The runner of one bench, the wire cutter for the loop probes, the test script, the mismatch sensitivity and record scripts, the fc budget's runner, the model's records, the datasheet writer, the core's wiring check, the layout pictures, and the runner of the datasheet's curves with their gnuplot scripts in `plots/`. |
+| tools | The runner of one bench, the wire cutter for the loop probes, the test script, the mismatch sensitivity and record scripts, the fc budget's runner, the model's records, the datasheet writer, the core's wiring check, the layout pictures, and the runner of the datasheet's curves with their gnuplot scripts in `plots/`, and the crossings record with its configuration of corners. |
 | layout | The Magic script that draws the drawn leaves with the kit's generators. |
 | signoff | The configurations of the channel, the output mirror and the core, the copies of the locked limits, and `pending`, the list of open items. |
 | doc | The datasheet, the design review, the notes on design failures, the guide to the drawn leaves with their pictures, the fc error budget, the datasheet's curves, and the long records in `records/`. |
