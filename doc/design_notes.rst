@@ -210,3 +210,18 @@ The 20-sample code sweep at tt then failed in samples 16 and 19. In sample 19 th
 Q falls with the supply in the core
 -----------------------------------
 At the codes trimmed at 1.8 V, the channel's Q falls from 0.722 to 0.704 between 1.62 and 1.98 V, -7.0%/V, before and after the cascodes above. The core alone at fixed Ifc and IQ gives -7.5%/V on its schematic and -7.0%/V on its extraction (the core bench at 1.62 and 1.98 V), while IQ over Ifc out of the trim array holds within 0.01%. The IQ mirror of the core (PQA to PQD and PQ2) is built of 8 um pfets, which fall in the kit's bin for 7 um and wider, where the current moves about 10% per volt of drain voltage. PQ2's drain sits on vk, which does not follow vdd, so the IQ that reaches NQ rises with the supply and Q falls. A copy of the core's schematic with each of these pfets split into two 4 um units, run by ``make supply``'s block deck on 2026-12-24, gave Q of 0.692, 0.693 and 0.695 at 1.62, 1.8 and 1.98 V (+0.7%/V) against 0.700, 0.691 and 0.682, and moved the core's fc slope from +1.0 to +1.4%/V. The core is drawn, so the change is not made here. The Q row keeps a wide margin, since the trimmed Q stays from 0.686 to 0.729 at every crossing and mismatch sample run.
+
+The crossings record hid the drift in service
+---------------------------------------------
+``make crossings`` trimmed each crossing at its own supply and read fc only at that supply, so it never measured a part trimmed at 1.8 V and run at either end of the supply, and it never ran the crossings of passives against transistors. It read 3.85 to 4.96% of drift, inside the 5% stretch. The tool now trims each crossing once at 27 C and 1.8 V with the production trim, then holds the codes in the ac bench at 1.62, 1.8 and 1.98 V and at 0, 27 and 70 C, and adds ss with res and cap low and ff with res and cap high as corners of a configuration of its own. Its run of 2026-12-24 16:31 UTC, on the extracted core and output mirror and the other leaves' schematics, gives the drift in service below. Each worst point is at 1.98 V and 70 C, where the rise of fc with temperature and with the supply add up.
+
+===========================  =====  =====  ================  ===============
+Crossing                     fcode  qcode  Drift in service  Q over 9 points
+===========================  =====  =====  ================  ===============
+ss, res and cap high         25     3      +6.10%            0.701 to 0.735
+ff, res and cap low          4      3      +5.20%            0.696 to 0.726
+ss, res and cap low          3      3      +5.37%            0.697 to 0.731
+ff, res and cap high         27     3      +5.80%            0.698 to 0.729
+===========================  =====  =====  ================  ===============
+
+Every crossing meets the 12% row and misses the 5% stretch. At 1.8 V alone the ss crossing with res and cap high already drifts +4.89% at 70 C, so a supply slope held to the 1.5%/V of the architecture's Supply budget (Revision after the drawn core) would leave its drift in service near 5.2% by arithmetic (not run), still above the stretch.

@@ -98,7 +98,7 @@ Records too long for CI are kept in `doc/records` with the command and date that
 | Trim, 200 samples at ff_hot, 27 C | 200 inside 3.8 to 4.2 kHz, fc codes 1 to 6, one sample with its Q code pinned |
 | Code sweep, 200 samples at ss_cold, 0 C | 200 monotonic, largest step 3.48%, carry 1 to 2 at 2.87 to 3.48%, carry 3 to 4 at 2.43 to 3.44% |
 | Sensitivity at tt | 3.0% of untrimmed fc spread in all (core 2.6%, reference 1.3%, trim array 0.6%), against 8.1% in the first cut |
-| Crossings, ss and ff at 1.62 and 1.98 V | every crossing inside 3.8 to 4.2 kHz after trim, drift 3.9 to 5.0%, Q 0.692 to 0.726 |
+| Crossings in service, ss and ff with res and cap high and low, trimmed at 27 C and 1.8 V | every crossing meets the fc, Q and 12% drift rows, with drift in service from +5.20 to +6.10% at 1.98 V and 70 C, so every crossing misses the 5% stretch, and Q from 0.696 to 0.735 |
 | Supply sweep at tt | fc +7.05%/V (2.53% over the range), Q -6.8%/V, against +8.48%/V before the trim array's cascodes |
 | Model at tt, ss_cold and ff_hot | THD against modulation and a two-tone spectrum; the model reads about a third of the transistors' THD at 1 kHz |
 | fc error budget | see doc/budget.rst |
