@@ -13,14 +13,14 @@ Rin in in_hold 1G
 Cin in in_hold 0.5p
 Vin_hold in_hold 0 dc 0.5
 
-* Trim array's Ifc sink at 9.2 nA at the nominal fc code, through the same impedance
-Iifc ifc ifc_hold dc 9.2n
+* Trim array's ifc sink at half of Ifc, 4.6 nA at the nominal fc code, through the same impedance
+Iifc ifc ifc_hold dc 4.6n
 Rifc ifc ifc_hold 1G
 Cifc ifc ifc_hold 0.5p
 Vifc_hold ifc_hold 0 dc {vdd - 0.6}
 
-* IQ sink at 15.7 nA, the nominal Q code's (24/14 Ifc)
-Iiq iq iq_hold dc 15.7n
+* iq sink at a quarter of IQ, 3.78 nA at the nominal Q code (IQ = 23/14 Ifc)
+Iiq iq iq_hold dc 3.78n
 Riq iq iq_hold 1G
 Ciq iq iq_hold 0.5p
 Viq_hold iq_hold 0 dc {vdd - 0.6}

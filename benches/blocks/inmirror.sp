@@ -19,12 +19,11 @@ csource iin 0 0.5p
 
 xin vdd 0 iin ib out inmirror
 
-* Core input, two lvt diodes as in the core, behind a 0 V ammeter
+* Core input, the core's lvt 8/4 diode on its 0.22 V level, behind a 0 V ammeter
 vcore out core_in 0
-xcoreupper core_in core_in core_middle 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58
-+ pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
-xcorelower core_middle core_middle 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58
-+ pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
+xcorediode core_in core_in core_level 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32
++ pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1
+vcore_level core_level 0 0.22
 
 .control
 echo "inmirror: operating point"

@@ -23,25 +23,22 @@ Vtrim_ifc vdd trim_ifc_load 0
 Vtrim_iq vdd trim_iq_load 0
 Xtrim_ifc_a trim_ifc trim_ifc trim_ifc_load vdd sky130_fd_pr__pfet_01v8 L=16 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xtrim_ifc_b trim_ifc trim_ifc trim_ifc_load vdd sky130_fd_pr__pfet_01v8 L=16 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtrim_ifc_c trim_ifc trim_ifc trim_ifc_load vdd sky130_fd_pr__pfet_01v8 L=16 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtrim_ifc_d trim_ifc trim_ifc trim_ifc_load vdd sky130_fd_pr__pfet_01v8 L=16 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtrim_iq_a trim_iq trim_iq trim_iq_load vdd sky130_fd_pr__pfet_01v8 L=16 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xtrim_iq_b trim_iq trim_iq trim_iq_load vdd sky130_fd_pr__pfet_01v8 L=16 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xtrim_iq_c trim_iq trim_iq trim_iq_load vdd sky130_fd_pr__pfet_01v8 L=16 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xtrim_iq_d trim_iq trim_iq trim_iq_load vdd sky130_fd_pr__pfet_01v8 L=16 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xtrim_iq_a trim_iq trim_iq trim_iq_load vdd sky130_fd_pr__pfet_01v8 L=16 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtrim_iq_b trim_iq trim_iq trim_iq_load vdd sky130_fd_pr__pfet_01v8 L=16 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Input mirror fed 8 nA of I_B, with 0.5 pF on iin, its output into a copy of the core's input diode
+* Input mirror fed 8 nA of I_B, with 0.5 pF on iin, its output into a copy of the core's input diode on its 0.22 V level
 Iin_ib vdd in_ib dc 8n
 Iin_signal 0 in_iin dc 0 ac 1
 Cin_source in_iin 0 0.5p
 xin vdd 0 in_iin in_ib in_out inmirror
 Vin_out in_out in_diode 0
-Xin_diode in_diode in_diode 0 0 sky130_fd_pr__nfet_01v8 L=12 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xin_diode in_diode in_diode in_level 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Vin_level in_level 0 0.22
 
-* Core fed 7.7 nA at its input, 9.2 nA of Ifc and 15.7 nA of IQ, its output into an output mirror on the steady supply
+* Core fed 7.7 nA at its input, 4.6 nA at ifc and 3.78 nA at iq (half of Ifc and a quarter of IQ), its output into an output mirror on the steady supply
 Icore_in vdd core_in dc 7.7n ac 1
-Icore_ifc core_ifc 0 dc 9.2n
-Icore_iq core_iq 0 dc 15.7n
+Icore_ifc core_ifc 0 dc 4.6n
+Icore_iq core_iq 0 dc 3.78n
 xcore vdd 0 core_in core_ifc core_iq core_out core
 Vcore_out core_out core_load 0
 xcore_load steady 0 core_load core_load_ib core_load_out outmirror

@@ -1,7 +1,7 @@
 * Trim array's Ifc at the nominal codes, for the mismatch of the fc budget
 * The fixture is the trim array's own bench (benches/blocks/trim.sp) at fcode 13 and qcode 3,
 * with its operating points alone, there and at fcode 0 and 31: Iref 8 nA, trim pins through 1 kOhm,
-* pfet diodes as the core's loads.
+* pfet diodes as the core's loads (the core's Ifc diode takes half of Ifc, its IQ diode a quarter of IQ).
 .param vdd=1.8
 .csparam supply_level = {vdd}
 
