@@ -16,6 +16,7 @@ CORNER ?= tt
 TEMP ?= 27
 
 SAMPLES ?= 200
+VIEW ?= signoff
 CORES ?= 6
 
 .PHONY: crossings supply budget datasheet curves record extract netlist layout pictures check-wiring stab block sim trim model model-check model-record sensitivity test clean
@@ -126,8 +127,13 @@ budget: netlist layout
 	tclsh tools/budget.tcl $(CORES)
 
 # Record a long mismatch run of the trim or the code sweep into doc/records, outside CI.
-record: netlist stab layout
-	tclsh tools/mismatch_record.tcl $(BENCH) $(CORNER) $(SAMPLES) $(TEMP) $(CORES)
+record: netlist stab layout $(if $(filter silicon,$(VIEW)),build/silicon/core.spice)
+	tclsh tools/mismatch_record.tcl $(BENCH) $(CORNER) $(SAMPLES) $(TEMP) $(CORES) $(VIEW)
+
+# Extract the core and take Magic's MIM over-count out, for the records of silicon.
+build/silicon/core.spice: build/layout/core.gds build/netlist/core.spice tools/silicon_core.tcl tcl/silicon.tcl
+	signoff extract signoff/core.toml
+	PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) tclsh tools/silicon_core.tcl build/extracted/core.spice $@
 
 # Run the datasheet's main curves and draw them into doc.
 curves: netlist stab layout
