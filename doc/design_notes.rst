@@ -244,3 +244,21 @@ ff, res and cap high         27     3      +5.80%            0.698 to 0.729
 ===========================  =====  =====  ================  ===============
 
 Every crossing meets the 12% row and misses the 5% stretch. At 1.8 V alone the ss crossing with res and cap high already drifts +4.89% at 70 C, so a supply slope held to the 1.5%/V of the architecture's Supply budget (Revision after the drawn core) would leave its drift in service near 5.2% by arithmetic (not run), still above the stretch.
+
+The input diode and the output reader had the wrong slope
+---------------------------------------------------------
+MIN and MOUT were regular-VT nfet_01v8 of 1 um by 12 um, in moderate inversion with a slope factor near 1.73, while the translinear groups run near 1.25. The slopes cancel at DC but not through the filter's phase at 1 kHz, and the row thd1k stayed at 2.03% at tt and 2.70% at ss, 1.62 V, 0 C on the extraction. Both are now the groups' own nfet_01v8_lvt unit of 8 um by 4 um. An lvt diode at vss would leave the states one lvt VGS up and the tails with about 50 mV, so each device sits on a level of its own, level_in under MIN and level_out under MOUT, about 0.22 V above vss. Each level is a flipped voltage follower (the CDTA paper, Section 2.1): MFOLLOW, an lvt unit at the groups' current density, holds its source one lvt VGS below bias, the top of a stack of four regular 1 um by 20 um diodes, and MSINK takes whatever current the level receives. A level therefore sits one regular VGS less one lvt VGS above vss and follows the tails' own VGS across the corners. The tails keep 246 to 276 mV on the schematic.
+
+Three forms failed on the way. One level shared by MIN and MOUT passed the input current straight into the reader's source above the follower's bandwidth, and the response came back up to -9 dB at 100 kHz. Two levels on one bias diode coupled through the followers' gates and reached -25 dB at 100 kHz with 0.47 pF on the bias node. Two levels with their own diodes but an input follower fed 4.6 nA held level_in so loosely at 100 kHz that the input node moved 2.4 times as far as MIN's diode alone, and the ff, 1.98 V, 70 C corner read -44.8 dB at 100 kHz. The input follower now runs at Ifc (four feed units), and the output follower at Ifc / 2. Left alone the input follower's loop had 20 degrees of margin, since level_in carries the input node's capacitance through MIN. A shunt capacitor on sink_in that gave 50 degrees cost 0.3% of THD at ss, 1.62 V, 0 C, and a Miller capacitor from sink_in to level_in (CMILLER_IN, 10 um) gives 62 to 66 degrees with less loss.
+
+The levels sit on separate devices, so their offsets add to the gain's spread. Over 60 mismatch samples at tt the passband gain spreads by 0.87 dB (sigma) against 0.82 dB before, since the lvt reader no longer attenuates the offset between MA and MC by 1.25/1.73 as the regular one did. Larger bias stacks (four series devices of 1 um by 20 um against two of 0.5 um by 20 um) changed it by less than the estimate's own scatter.
+
+The IC sink ran through two mirrors
+-----------------------------------
+MC's current reached c1 through the pfet diode PC, the copy PC2, the nfet diode NR and the copy NR2. Every one of those nodes runs at the current of MC, which falls to about a tenth at the trough of a 90% tone, and their poles then fall into the band. MKC's drain now sits on c1, so MC sinks IC from c1 itself and PC, PC2, NR and NR2 are gone, which also saves about 10.7 nA. On the schematic with the other changes of this revision, thd1k fell from 1.49, 1.84 and 1.24% to 1.21, 1.49 and 1.00% at tt, ss, 1.62 V, 0 C and ff, 1.98 V, 70 C. MKC keeps 126 to 134 mV of VDS. The measured Q at the nominal codes fell from about 0.73 to 0.69, since two poles inside the loop went, and the Q trim's fixed part went from 21 to 20 units.
+
+The integrator loop's opened form then has no DC operating point of its own, because c1 integrates IA less IC with no mirror's output conductance to load it. Its loop gain, read by the Tian probe at MC's gates, starts at -180 degrees at 0.1 Hz with 60 dB of gain and rises towards -90 degrees, the mark of one real pole in the right half plane. The closed loop is stable, since the gain exceeds 1 at the start and the curve turns once counter-clockwise round -1, and the margin at the 2.7 kHz crossing is 69 degrees. The margin reader now accepts a loop that starts within 45 degrees of -180 only when its gain exceeds 1 there and its phase rises by more than 45 degrees before the crossing, and refuses every other start away from 0 degrees as before.
+
+The Ifc and IQ diodes carried their full currents
+-------------------------------------------------
+PFC and PQA to PQD only turn the trim array's sinks into sources. The trim array now sends half of Ifc into two PFC units and a quarter of IQ into two PQ units, and the core's mirrors restore both. The q mirror of the trim array has 56 units of 2 um by 18 um in its diode, 28 at ifc and 20 + qcode at iq, so its switched units carry a quarter of their old current. Each still leaks under 0.4% of its own current at ff, 1.98 V, 70 C, and no fc unit changes. Ifc was fed at half and not a quarter, because one PFC unit against four PB units raised the untrimmed fc spread over 60 samples at tt from 2.7% to 3.4%. Two units of each diode made of series pairs would have kept the area, but the pair's current differed from the parallel units' by 17%. The IQ mirror is built of 4 um units, which keeps it out of the kit's bin for pfets 7 um and wider, and the channel's Q now moves by +0.87%/V with the supply at the nominal codes at tt on the schematic, against -6.8%/V. The channel draws 324.3 nW at tt on the schematic (``signoff sim signoff/gibcanal.toml power --corner tt --schematic``), of which the core takes 89.6 nA, against 343 nW and 100.2 nA before. The two followers take 18.4 nA of what the other changes give back.
