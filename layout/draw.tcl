@@ -297,8 +297,8 @@ proc capacitor_array {x y} {
 # spines. A row owns its tracks, so stubs of two rows never share a stretch
 # of metal 2. Each row sits in a guard ring of its own, a substrate ring on
 # vss for nfets and an n-well ring on vdd for pfets, whose sides take the
-# rail tracks. The capacitor array lies below the rows, with CDB and CDF
-# between.
+# rail tracks. The capacitor array lies below the rows, with CDB, CDF,
+# CSINK_OUT and CMILLER_IN between.
 
 set track_pitch 0.9
 set device_gap 1.5
@@ -318,8 +318,9 @@ proc stub {x y track_y} {
 # source drain}, or D for a dummy whose terminals all sit on the rail.
 # Above and below name the row's tracks, nearest first. A track reaches the
 # spine of its net, the cell's edge for a port, and the ring's sides for
-# the rail. Rows stack with their rings' sides shared, so that no diffusion
-# lies farther than the latch-up rules allow from a tap.
+# the rail. A track named shield is a further rail track between two others.
+# Rows stack with their rings' sides shared, so that no diffusion lies
+# farther than the latch-up rules allow from a tap.
 proc row {bottom rail segments above below} {
     global track_pitch device_gap tracks dummies spine_x port_x port_y ring_x
 
@@ -332,15 +333,18 @@ proc row {bottom rail segments above below} {
     set margin 1.0
     set y [expr {$bottom + $margin + $half + $clearance * ([llength $below] > 0)}]
     set y [expr {$y + max(0, [llength $below] - 1) * $track_pitch}]
-    set step 0
-    foreach net $above {
-        set level($net) [expr {$y + $half + $clearance + $step * $track_pitch}]
-        incr step
-    }
-    set step 0
-    foreach net $below {
-        set level($net) [expr {$y - $half - $clearance - $step * $track_pitch}]
-        incr step
+    set shields {}
+    foreach side {1 -1} names [list $above $below] {
+        set step 0
+        foreach net $names {
+            set track_y [expr {$y + $side * ($half + $clearance + $step * $track_pitch)}]
+            if {$net eq "shield"} {
+                lappend shields $track_y
+            } else {
+                set level($net) $track_y
+            }
+            incr step
+        }
     }
     set top [expr {$y + $half + $margin + $clearance * ([llength $above] > 0)}]
     set top [expr {$top + max(0, [llength $above] - 1) * $track_pitch}]
@@ -396,6 +400,16 @@ proc row {bottom rail segments above below} {
             }
         }
     }
+
+    # Draw the shields, rail tracks from side to side that carry no stub
+    lassign $ring_x($rail) left right
+    foreach track_y $shields {
+        wire m3 $left $track_y $right $track_y 0.4
+        foreach rx [list $left $right] {
+            via1 $rx $track_y
+            via2 $rx $track_y
+        }
+    }
     return $top
 }
 
@@ -427,55 +441,86 @@ proc core {} {
     lassign [capacitor_array 0 0] trunk_c1 trunk_c2 left bottom right top
     set unit_height [expr {($top - $bottom) / [llength $capacitor_pattern]}]
 
-    # Set the spines, the port edges and the ring sides
-    array set spine_x [list c1 $trunk_c1 c2 $trunk_c2 pa -30 da -26 dc -22 nr -16 db -12 \
-        ifc -8 pc -4 nq -1 vk 3 in 7 de 12 pe 16 df 20]
-    set edge_left [expr {$trunk_c1 - 0.5}]
-    set edge_right [expr {$trunk_c2 + 0.5}]
-    array set port_x [list in $edge_right out $edge_right ifc $edge_left iq $edge_left]
-    array set ring_x {vss {-74 74} vdd {-63 63}}
+    # Set the spines, the port edges and the ring sides. No spine of c1, c2,
+    # out, level_out or sink_out crosses the input's track, which runs from
+    # x = -18 to 24 in the row of the translinear groups.
+    array set spine_x [list c1 $trunk_c1 c2 $trunk_c2 df -50 pe -56 de -47 nq -36 db -25 \
+        pa -20 ifc -10 da -8 dc -2 vk 20 x 29 sink_out 57.5 level_out 61 bias_out 64.5 \
+        sink_in 75 bias_in 85]
+    set ring 108.5
+    set edge_left [expr {-$ring - 0.8}]
+    set edge_right [expr {$ring + 0.8}]
+    array set port_x [list in -17.5 out $edge_right ifc $edge_left iq $edge_left]
+    array set ring_x [list vss [list -$ring $ring] vdd [list -$ring $ring]]
 
-    # Place CDB and CDF on their spines, between the array and the rings
+    # Place CDB, CDF, CSINK_OUT and CMILLER_IN between the array and the rings.
+    # CMILLER_IN takes level_in on the kit's bottom plate contact, a metal 4
+    # strip 5.67 um right of the unit's origin, which lies 0.73 um right of
+    # the top plate's middle.
+    set spine_x(level_in) [expr {$spine_x(sink_in) + 6.4}]
     set compensation_y [expr {$top + 9.2}]
     device CDB sky130_fd_pr__cap_mim_m3_1 $spine_x(db) $compensation_y w 12 l 12
     device CDF sky130_fd_pr__cap_mim_m3_1 $spine_x(df) $compensation_y w 12 l 12
+    set sink_centre [expr {$spine_x(sink_out) + 0.73}]
+    device CSINK_OUT sky130_fd_pr__cap_mim_m3_1 $sink_centre $compensation_y w 10 l 10
+    device CMILLER_IN sky130_fd_pr__cap_mim_m3_1 [expr {$spine_x(sink_in) + 0.73}] $compensation_y w 10 l 10
 
     # Nfet rows in substrate rings
     set ring_bottom [expr {$compensation_y + 9.0}]
     set cursor [row $ring_bottom vss {
-        {-52.5 sky130_fd_pr__nfet_01v8 4 16 {D {NQ2A nq vss c2} {NQ2B nq vss c2} {NQ nq vss nq} {NQ2C nq vss c2} {NQ2D nq vss c2} D}}
-    } {vss nq c2} {}]
+        {-72.5 sky130_fd_pr__nfet_01v8 4 16 {D {NQ2A nq vss c2} {NQ2B nq vss c2} {NQ nq vss nq} {NQ2C nq vss c2} {NQ2D nq vss c2} D}}
+        {44 sky130_fd_pr__nfet_01v8 4 4 {D {MSINK_IN sink_in vss level_in} D {MSINK_OUT sink_out vss level_out} D}}
+    } {c2 nq level_out sink_out shield level_in sink_in vss} {}]
+
+    # Set MIN and MOUT beside group 1, same row and same orientation, and the
+    # three followers together beside them. A dummy between MIN and MOUT keeps
+    # the input's drain strip off level_out. The input's track lies below the
+    # vss track, so that the bottom gate contacts of MB, MC and MOUT face
+    # grounded metal, and no other track overlaps it.
     set cursor [row $cursor vss {
-        {-43 sky130_fd_pr__nfet_01v8_lvt 8 4 {D {MA1 in s1 da} {MB1 c1 s1 db} {MC1 c2 s1 dc} {MC2 c2 s1 dc} {MB2 c1 s1 db} {MA2 in s1 da} D}}
-        {5 sky130_fd_pr__nfet_01v8 4 1 {{MT1 db vss s1}}}
-        {11 sky130_fd_pr__nfet_01v8 4 1 {{MT3 df vss s3}}}
-        {15 sky130_fd_pr__nfet_01v8_lvt 8 4 {D {ME1 c1 s3 de} {MF1 c2 s3 df} {MF2 c2 s3 df} {ME2 c1 s3 de} {ME3 c1 s3 de} {MF3 c2 s3 df} D}}
-    } {s1 s3 da dc de db df c1} {in vss c2}]
+        {-74 sky130_fd_pr__nfet_01v8_lvt 8 4 {D {ME1 c1 s3 de} {MF1 c2 s3 df} {MF2 c2 s3 df} {ME2 c1 s3 de} {ME3 c1 s3 de} {MF3 c2 s3 df} D}}
+        {-31 sky130_fd_pr__nfet_01v8 2 2 {{MT3 df vss s3} {MT1 db vss s1}}}
+        {-23 sky130_fd_pr__nfet_01v8_lvt 8 4 {D {MA1 in s1 da} {MB1 c1 s1 db} {MC1 c2 s1 dc} {MC2 c2 s1 dc} {MB2 c1 s1 db} {MA2 in s1 da} D
+            {MIN in level_in in} D {MOUT c2 level_out x} D
+            {MFOLLOW_IN0 bias_in level_in sink_in} D {MFOLLOW_OUT0 bias_out level_out sink_out} D {MFOLLOW_IN1 bias_in level_in sink_in} D}}
+    } {s1 s3 da dc de db df level_in shield x level_out c1 c2} {vss in sink_in bias_in shield sink_out bias_out}]
     set cursor [row $cursor vss {
-        {-63.5 sky130_fd_pr__nfet_01v8 4 12 {D {NR nr vss nr} {NR2 nr vss c1} D}}
-        {-13.5 sky130_fd_pr__nfet_01v8_lvt 0.5 1 {D {MKA vk da pa} {MKC vk dc pc} D}}
-        {2 sky130_fd_pr__nfet_01v8_lvt 1 10 {{MK vk nq vk}}}
-        {10 sky130_fd_pr__nfet_01v8_lvt 1 1 {{MKE vk de pe}}}
-        {14 sky130_fd_pr__nfet_01v8_lvt 4 2 {{MOC vk x out}}}
-        {23.5 sky130_fd_pr__nfet_01v8 1 12 {D {MOUT c2 vss x} {MIN in vss in} D}}
-    } {pa pc pe nr vk c1 c2} {vss da dc de nq out x in}]
+        {-45 sky130_fd_pr__nfet_01v8_lvt 1 1 {{MKE vk de pe}}}
+        {-30 sky130_fd_pr__nfet_01v8_lvt 1 10 {{MK vk nq vk}}}
+        {-5 sky130_fd_pr__nfet_01v8_lvt 0.5 1 {D {MKA vk da pa} {MKC vk dc c1} D}}
+        {30 sky130_fd_pr__nfet_01v8_lvt 4 2 {{MOC vk x out}}}
+    } {pa pe c1 vk} {vss da dc de nq x out}]
+
+    # Interleave the two bias strings, each four units in series. The
+    # bias_in string takes its tracks above the row and bias_out's below, so
+    # that no stub of one string crosses a track of the other.
+    set cursor [row $cursor vss {
+        {-96.75 sky130_fd_pr__nfet_01v8 1 20 {D {MDIODE_IN0 bias_in bias_in1 bias_in} {MDIODE_OUT0 bias_out bias_out1 bias_out}
+            {MDIODE_OUT1 bias_out bias_out2 bias_out1} {MDIODE_IN1 bias_in bias_in2 bias_in1}
+            {MDIODE_IN2 bias_in bias_in3 bias_in2} {MDIODE_OUT2 bias_out bias_out3 bias_out2}
+            {MDIODE_OUT3 bias_out vss bias_out3} {MDIODE_IN3 bias_in vss bias_in3} D}}
+    } {bias_in bias_in1 bias_in2 bias_in3} {vss bias_out bias_out1 bias_out2 bias_out3}]
 
     # Pfet rows in n-well rings
     set cursor [row [expr {$cursor + 3.0}] vdd {
-        {-50 sky130_fd_pr__pfet_01v8 2 4 {D {PA pa vdd pa} {PA2 pa vdd c1} D}}
-        {-23 sky130_fd_pr__pfet_01v8 4 12 {D {PC pc vdd pc} {PC2 pc vdd nr} {PE2 pe vdd c2} {PE pe vdd pe} D}}
-    } {vdd} {pa pc pe nr c1 c2}]
-    # Set PFC, PB and PF in a 3 by 4 common-centroid block of units
+        {-99 sky130_fd_pr__pfet_01v8 4 12 {D {PE2 pe vdd c2} {PE pe vdd pe} D}}
+        {-47 sky130_fd_pr__pfet_01v8 2 4 {D {PA pa vdd pa} {PA2 pa vdd c1} D}}
+        {-17 sky130_fd_pr__pfet_01v8 4 16 {D {PQA iq vdd iq} {PQ2A iq vdd vk} {PQ2B iq vdd vk} {PQB iq vdd iq} D}}
+    } {vdd} {pe pa c1 c2 iq vk}]
+
+    # Set PFC, PB and PF in a 2 by 5 common-centroid block of units, with the
+    # feeds of the two levels on either side of it. Each group's units are
+    # point-symmetric about the block's middle.
     foreach units {
-        {{PFC1 ifc vdd ifc} {PB1 ifc vdd db} {PF1 ifc vdd df} {PFC2 ifc vdd ifc}}
-        {{PB2 ifc vdd db} {PF2 ifc vdd df} {PF3 ifc vdd df} {PB3 ifc vdd db}}
-        {{PFC3 ifc vdd ifc} {PF4 ifc vdd df} {PB4 ifc vdd db} {PFC4 ifc vdd ifc}}
-    } {
-        set cursor [row $cursor vdd [list [list -43.75 sky130_fd_pr__pfet_01v8 4 16 [concat D $units D]]] {vdd} {ifc db df}]
+        {{PFEED_IN0 ifc vdd sink_in} {PDIODE_IN ifc vdd bias_in} {PB1 ifc vdd db} {PF1 ifc vdd df} {PFC1 ifc vdd ifc}
+         {PF2 ifc vdd df} {PB2 ifc vdd db} {PFEED_OUT0 ifc vdd sink_out} {PFEED_IN1 ifc vdd sink_in}}
+        {{PFEED_IN2 ifc vdd sink_in} {PFEED_OUT1 ifc vdd sink_out} {PB3 ifc vdd db} {PF3 ifc vdd df} {PFC2 ifc vdd ifc}
+         {PF4 ifc vdd df} {PB4 ifc vdd db} {PDIODE_OUT ifc vdd bias_out} {PFEED_IN3 ifc vdd sink_in}}
+    } below {{ifc bias_in db df} {ifc db df bias_out}} {
+        set cursor [row $cursor vdd [list [list -87.5 sky130_fd_pr__pfet_01v8 4 16 [concat D $units D]]] \
+            {vdd sink_in shield sink_out} $below]
     }
-    set well_top [row $cursor vdd {
-        {-52.5 sky130_fd_pr__pfet_01v8 8 16 {D {PQA iq vdd iq} {PQB iq vdd iq} {PQ2 iq vdd vk} {PQC iq vdd iq} {PQD iq vdd iq} D}}
-    } {vdd} {iq vk}]
+    set well_top $cursor
 
     # Bring c1 and c2 up from the trunks, which end at most two units below the array's top
     set landing [expr {$top + 2.2}]
@@ -487,16 +532,16 @@ proc core {} {
         spine $net $tx $landing
     }
 
-    # Join the rows on their spines, db and df down to CDB and CDF
-    spine db $spine_x(db) $compensation_y
-    spine df $spine_x(df) $compensation_y
-    foreach net {pa da dc nr ifc pc nq vk in de pe} {
+    # Join the rows on their spines, and the capacitors' nets down to their plates
+    foreach net {db df sink_out sink_in level_in} {
+        spine $net $spine_x($net) $compensation_y
+    }
+    foreach net {pa da dc de nq vk x pe ifc level_out bias_in bias_out} {
         spine $net $spine_x($net)
     }
 
-    # Tie the bottom plates of the array, CDB and CDF to the lowest ring
-    foreach net {db df} {
-        set sx [expr {$spine_x($net) - 4.0}]
+    # Tie the bottom plates of the array, CDB, CDF and CSINK_OUT to the lowest ring
+    foreach sx [list [expr {$spine_x(db) - 4.0}] [expr {$spine_x(df) - 4.0}] [expr {$sink_centre - 4.0}]] {
         wire m3 $sx [expr {$top - 1.0}] $sx $ring_bottom 2.0
         via2 $sx $ring_bottom
         via1 $sx $ring_bottom
