@@ -244,3 +244,13 @@ ff, res and cap high         27     3      +5.80%            0.698 to 0.729
 ===========================  =====  =====  ================  ===============
 
 Every crossing meets the 12% row and misses the 5% stretch. At 1.8 V alone the ss crossing with res and cap high already drifts +4.89% at 70 C, so a supply slope held to the 1.5%/V of the architecture's Supply budget (Revision after the drawn core) would leave its drift in service near 5.2% by arithmetic (not run), still above the stretch.
+
+The two levels of the drawn core coupled the input to the output
+----------------------------------------------------------------
+The first drawing of the core with its two flipped-follower levels read the gain at 100 kHz at -38.2 dB at tt on the extraction, against -54.4 dB with every wiring capacitor taken out. The input's own track was clean (no coupling to out, x, level_out or sink_out, and under 0.1 fF to c1 and c2). Trial decks at tt that took single couplings out of the extraction found the path between the levels instead. sink_in, which carries the input's logarithm, coupled to sink_out by 10.8 fF where their tracks ran side by side in the rows of the sinks, the followers and the level feeds, and without that pair the gain read -53.3 dB. level_in coupled to level_out by 4.5 fF, and the bias strings' tracks by 19.6 fF along the whole row.
+
+The tracks of the input level and of the output level now lie apart, with a shield (a rail track that carries no stub) between them in every row that holds both. The spines of the output level stand 10 um from those of the input level, a dummy separates MSINK_IN from MSINK_OUT and each follower from the next, and in the row of the bias strings the bias_in string takes its tracks above the row and the bias_out string below it. The couplings fell to 0.48, 0.36 and 3.2 fF, and the gain at 100 kHz at tt to -54.6 dB. A later order of the feed rows put the sink_in track beside the ifc gate contacts of every feed unit (16.4 fF), and the gain rose again to -52.7 dB, because ifc also biases the output level's feeds. The sink tracks of those rows now lie above the row beyond the vdd track, which left 3.2 fF from sink_in to ifc and -53.8 dB. ``signoff sim signoff/gibcanal.toml ac --corner tt,ss_cold,ff_hot -j 2`` then read -53.8, -57.2 and -49.6 dB, against -54.1, -58.9 and -48.5 dB on the schematic.
+
+The core bench's schematic run at tt settles off its working state
+--------------------------------------------------------------------
+``signoff sim signoff/core.toml core --corner tt --schematic`` stops with "operating point is not in the working state". Dynamic gmin, true gmin and source stepping all fail, and ngspice's transient operating point then settles with the core sinking -98 nA at out where about 7.7 nA is expected. The same bench on the extraction reaches the working state at tt through the same transient fallback (7.68 nA), and the schematic reaches it at ss_cold and ff_hot. The bench and the schematic are outside the drawing, so this is not fixed here. Until the bench takes its operating point in a way that lands in the working state at every corner, the core's schematic column at tt stays empty.

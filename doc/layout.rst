@@ -78,7 +78,7 @@ Core
 
 .. image:: core_layout.png
 
-The core holds its 72 devices in a cell of 180.4 um by 280.4 um, 50,574 um2, of which the capacitor array takes 27,430 um2. The array lies at the bottom, CDB and CDF sit above it, and eight rows of transistors stack above them, three nfet rows in substrate rings and five pfet rows in n-well rings.
+The core holds its 65 transistors and 20 capacitors in a cell of 219.6 um by 284.9 um, 62,570 um2, of which the capacitor array takes 27,430 um2. The array lies at the bottom. CDF, CDB, CSINK_OUT and CMILLER_IN sit in a band above it, and seven rows of transistors stack above them, four nfet rows in substrate rings and three pfet rows in n-well rings. Every row's ring spans the same 217 um, set by the row of the two bias strings, whose ten 20 um long units need 215 um.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -92,24 +92,26 @@ The core holds its 72 devices in a cell of 180.4 um by 280.4 um, 50,574 um2, of 
      - Top side of the highest n-well ring.
    * - vss
      - metal 1
-     - Bottom side of the lowest substrate ring, just above CDB and CDF.
+     - Bottom side of the lowest substrate ring, just above the band of small capacitors.
    * - in
      - metal 3
-     - Right edge, the lower of the two lines.
+     - Left end of the input's track, under MA1 in the row of the translinear groups, inside the cell.
    * - ifc
      - metal 3
-     - Left edge, the lower of the two lines.
+     - Left edge, the upper of the two lines.
    * - iq
      - metal 3
-     - Left edge, the upper line.
+     - Left edge, the line below the two ifc lines.
    * - out
      - metal 3
-     - Right edge, the upper of the two lines.
+     - Right edge, in the row of the cascodes.
+
+The input's port lies inside the cell, because a track that ran to an edge would cross the c1 or c2 spine and add to the input's capacitance. You reach it from above on metal 4.
 
 Rows and wiring
 ~~~~~~~~~~~~~~~
 
-Every transistor is one kit device of one finger, as the schematic has it, so the extraction holds each unit with its own size. The devices of a row sit at a pitch of their length plus 1.5 um. Each terminal runs on a metal 2 stub to a metal 3 track of its net beside the row, and metal 4 spines join the tracks of different rows. A row owns its tracks, so the stubs of two rows never meet. Each row has a guard ring of its own, and the rings of neighbouring rows share a side, because one ring around all the rows left diffusion farther than 15 um from a tap (the latch-up rules LU.2 and LU.3). The rail tracks end on the rings' sides.
+Every transistor is one kit device of one finger, as the schematic has it, so the extraction holds each unit with its own size. The devices of a row sit at a pitch of their length plus 1.5 um. Each terminal runs on a metal 2 stub to a metal 3 track of its net beside the row, and metal 4 spines join the tracks of different rows. A row owns its tracks, so the stubs of two rows never meet. Each row has a guard ring of its own, and the rings of neighbouring rows share a side, so that no diffusion lies farther than 15 um from a tap (the latch-up rules LU.2 and LU.3). The rail tracks end on the rings' sides. A shield is a further rail track that carries no stub and runs from one ring side to the other, between the tracks of the input level and those of the output level.
 
 .. list-table:: Rows, bottom first
    :header-rows: 1
@@ -118,26 +120,28 @@ Every transistor is one kit device of one finger, as the schematic has it, so th
    * - Row
      - Devices in order
      - Matching
-   * - N3
-     - D NQ2A NQ2B NQ NQ2C NQ2D D
-     - The diode NQ sits at the centre of its four copies.
-   * - N2
-     - D MA1 MB1 MC1 MC2 MB2 MA2 D, MT1, MT3, D ME1 MF1 MF2 ME2 ME3 MF3 D
-     - Group 1 reads A B C C B A, which puts the centroids of MA, MB and MC all at the middle of the row. Group 3 reads E F F E E F, the closest that six units in a row come to a common centroid.
    * - N1
-     - D NR NR2 D, D MKA MKC D, MK, MKE, MOC, D MOUT MIN D
-     - Each pair is interdigitated between two dummies. MK, MKE and MOC are cascodes and stand alone.
+     - D NQ2A NQ2B NQ NQ2C NQ2D D, D MSINK_IN D MSINK_OUT D
+     - The diode NQ sits at the centre of its four copies. A dummy keeps the two sinks apart.
+   * - N2
+     - D ME1 MF1 MF2 ME2 ME3 MF3 D, MT3, MT1, D MA1 MB1 MC1 MC2 MB2 MA2 D MIN D MOUT D MFOLLOW_IN0 D MFOLLOW_OUT0 D MFOLLOW_IN1 D
+     - Group 1 reads A B C C B A, which puts the centroids of MA, MB and MC at the middle of the group. Group 3 reads E F F E E F, the closest that six units in a row come to a common centroid. MIN and MOUT are the groups' own unit in the same row and orientation, each between dummies. The three followers read I O I, so both levels' followers share a centroid.
+   * - N3
+     - MKE, MK, D MKA MKC D, MOC
+     - MKA and MKC are interdigitated between two dummies. MK, MKE and MOC are cascodes and stand alone.
+   * - N4
+     - D MDIODE_IN0 MDIODE_OUT0 MDIODE_OUT1 MDIODE_IN1 MDIODE_IN2 MDIODE_OUT2 MDIODE_OUT3 MDIODE_IN3 D
+     - The two strings read I O O I I O O I, so both have their centroid at the middle of the row.
    * - P1
-     - D PA PA2 D, D PC PC2 PE2 PE D
-     - Each pair lies side by side, and every active device has a neighbour of its own size on both sides.
-   * - P2 to P4
-     - D PFC1 PB1 PF1 PFC2 D, D PB2 PF2 PF3 PB3 D, D PFC3 PF4 PB4 PFC4 D
-     - The twelve 4 um units of PFC, PB and PF form a 3 by 4 block in which each device's four units have their centroid at the block's middle.
-   * - P5
-     - D PQA PQB PQ2 PQC PQD D
-     - The copy PQ2 sits at the centre of the four diode units.
+     - D PE2 PE D, D PA PA2 D, D PQA PQ2A PQ2B PQB D
+     - Each pair lies side by side between dummies. PQ2A and PQ2B sit between the two diode units PQA and PQB.
+   * - P2, P3
+     - D PFEED_IN0 PDIODE_IN PB1 PF1 PFC1 PF2 PB2 PFEED_OUT0 PFEED_IN1 D, D PFEED_IN2 PFEED_OUT1 PB3 PF3 PFC2 PF4 PB4 PDIODE_OUT PFEED_IN3 D
+     - The ten units of PFC, PB and PF form a 2 by 5 block in the middle, with the level feeds on either side. Every unit has its mirror image through the block's centre in a unit of the same group, so each group's centroid lies at the centre. PDIODE_IN and PDIODE_OUT are each other's image.
 
-A dummy (D) has its gate, source and drain on the rail of its ring, so the LVS drops it as a shorted dummy. The translinear units take their drains and sources on stubs that rise alike from every unit, and only their gates differ in side.
+A dummy (D) has its gate, source and drain on the rail of its ring, so the LVS drops it as a shorted dummy. The translinear units take their drains and sources on stubs that rise alike from every unit, and only their gates differ in side. MIN's drain goes down to the input's track while MOUT's goes up to x, so the two units differ only in their stubs.
+
+The input's track runs from MA1 to MIN, 41 um, below the row of the translinear groups. The vss track of that row lies between it and the devices, so that the lower gate contacts of MB, MC and MOUT face grounded metal, and the ring's side lies below it. No other track of that row reaches the input's span, and no spine crosses it. The spines of the level nets stand right of the input at x = 57 to 85 um, the out-level's group (sink_out, level_out, bias_out) 10 um apart from the in-level's (sink_in, level_in, bias_in). In every row that carries both levels a shield separates their tracks, and in N4 the bias_in string takes its tracks above the row and the bias_out string below it.
 
 Capacitor array
 ~~~~~~~~~~~~~~~
@@ -188,58 +192,93 @@ Both centroids lie at the middle, and both capacitors have the same second momen
 
 The top plates join on metal 5 lines that run in the gaps between rows and never over a plate. A plate in the left half reaches the gap above it, and a plate in the right half the gap below, on a metal 4 tab with a via4 beside the plate. Each net has a trunk on both sides of the array, with C1 outermost on the left and C2 outermost on the right, so that no line crosses a trunk of the other net. The core takes c1 from the left trunk and c2 from the right trunk, which rise on metal 4 to the rows.
 
-CDB and CDF, 12 um by 12 um each, sit on the metal 4 spines of db and df between the array and the rows. Two metal 3 straps tie the array's sheet and the bottom plates of CDB and CDF to the lowest substrate ring.
+CDB and CDF (12 um) and CSINK_OUT and CMILLER_IN (10 um) sit on the metal 4 spines of their top plates in the band between the array and the rows. CMILLER_IN's bottom plate reaches the level_in spine through the kit's bottom plate contact at its right side. Three metal 3 straps tie the array's sheet and the bottom plates of CDB, CDF and CSINK_OUT to the lowest substrate ring.
 
 Core wiring
 ~~~~~~~~~~~
 
-The nodes inside the integrator loop set Q through their poles, so each keeps its wiring under 100 fF, and so does the input. The difference between the wiring of c1 and that of c2, and the coupling between them, each stay under 1% of C1, so that the ratio of the two capacitors holds. ``make check-wiring`` checks these budgets on Magic's extraction.
+The nodes inside the integrator loop set Q through their poles, so each keeps its wiring under 100 fF, and so does the input. The difference between the wiring of c1 and that of c2, and the coupling between them, each stay under 1% of C1, so that the ratio of the two capacitors holds. The input's coupling to out, x, c1, c2, level_out and sink_out stays under 0.5 fF in all. The signal nets of the input level (in, level_in, sink_in) couple to those of the output side (out, x, level_out, sink_out) by under 2 fF in all, because about 2 fF between the two sides alone floors the stopband near -45 dB. ``make check-wiring`` checks these budgets on Magic's extraction and prints the coupling of the bias lines, which it does not judge. The levels and the bias lines lie outside the integrator loop, so their wiring is printed and not judged.
 
-.. list-table:: Wiring of ``build/extracted/core.spice``, to all other nets
+.. list-table:: Wiring of ``build/extracted/core.spice`` from ``make check-wiring`` on 2026-12-24, to all other nets
    :header-rows: 1
    :widths: 25 25 50
 
    * - Node
      - Wiring
      - Largest share
-   * - pa, pc, pe
-     - 10.6, 17.8, 18.3 fF
+   * - pa, pe
+     - 12.8, 21.3 fF
      - vdd
-   * - nr
-     - 20.7 fF
-     - vss
    * - da, dc, de
-     - 11.9, 8.5, 12.0 fF
+     - 10.2, 7.4, 11.3 fF
      - vss and the neighbouring tracks
    * - s1, s3
-     - 17.3, 16.2 fF
+     - 15.7, 16.8 fF
      - vss
    * - db, df
-     - 54.0, 50.1 fF
-     - vss, of which 13.4 fF is the over-count of CDB or CDF below, and 11 fF from db to the quiet ifc line
+     - 65.0, 63.6 fF
+     - vss, of which 13.4 fF is the over-count of CDB or CDF below
    * - in
-     - 45.1 fF
-     - vss, 30 fF
+     - 17.0 fF
+     - vss, 12.9 fF
+   * - level_in, sink_in, bias_in
+     - 39.7, 94.9, 96.3 fF
+     - vss and vdd, and 13.1 fF from level_in to sink_in
+   * - level_out, sink_out, bias_out
+     - 14.0, 47.0, 71.0 fF
+     - vss and vdd
    * - c1, c2
-     - 581.3, 599.4 fF
+     - 592.4, 635.3 fF
      - vss, of which 408.7 fF is the over-count of the eight units below
    * - c1 to c2
-     - 27.8 fF, 0.30% of C1
+     - 37.9 fF, 0.41% of C1
      - the array's lines
    * - c1 less c2
-     - -18.1 fF, -0.19% of C1
-     - the drains of NQ2A to NQ2D on c2
+     - -42.8 fF, -0.46% of C1
+     - the tracks of c2 to PE2 and to the drains of NQ2A to NQ2D
 
-A vss track runs between the input's track and the c2 track in the row of the translinear groups, which cuts the coupling from in to c2 from 12.7 fF to under 2 fF.
+.. list-table:: Couplings of the input and of the two levels, same run
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Pair
+     - Coupling
+     - Budget
+   * - in to out
+     - 0.000 fF
+     -
+   * - in to x
+     - 0.000 fF
+     -
+   * - in to c1
+     - 0.085 fF
+     -
+   * - in to c2
+     - 0.030 fF
+     -
+   * - in to level_out, sink_out
+     - 0.000 fF
+     -
+   * - in to the six nets above, in all
+     - 0.115 fF
+     - 0.5 fF
+   * - in, level_in, sink_in to out, x, level_out, sink_out
+     - 1.478 fF
+     - 2 fF
+   * - bias_in to bias_out
+     - 3.160 fF
+     - printed only
+
+The coupling between bias_in and bias_out comes from the gates of the interleaved bias units, which face each other across their contacts. In a trial deck at tt, taking it alone out of the extraction moved the gain at 100 kHz from -53.8 to -52.1 dB, because its path partly cancels another, so it is printed and not judged.
 
 Magic counts the metal 4 top plate of a cap_mim_m3_1 over its metal 3 bottom plate as wiring, although the MIM's own top plate lies between them and screens them. Extracted alone, a 24 um unit carries 51.1 fF of it and a 12 um unit 13.4 fF. In the core that adds 408.7 fF to each of c1 and c2, 4.4% of the kit's 9.33 pF, and 13.4 fF to each of db and df. In a trial on the first drawn core, taking these capacitors out of the extraction moved fc at tt from 3673 to 3804 Hz (3.5%) and Q from 0.727 to 0.732. The error raises C1 and C2 alike, so their ratio holds, and the fc trim absorbs it. It stays in the extraction that the sign-off simulates.
 
 Core results
 ~~~~~~~~~~~~
 
-The bench ``benches/core.sp`` feeds in with 7.7 nA and the AC stimulus, sinks 9.2 nA from ifc and 15.7 nA from iq, each source beside 1 GOhm and 0.5 pF returned to a source held at the node's operating voltage. These are the currents that the channel gives the core at tt at the nominal codes, with IQ = 24/14 Ifc at qcode 3. The bench loads out with the output mirror (the ``outmirror`` leaf's schematic), whose ib takes 8 nA through the same impedance and whose out is held at 0.9 V, and it measures the current into the mirror's in through a 0 V source. ``benches/post/response.tcl`` reads fc, Q and the passband gain from the AC table with the project's phase rule.
+The bench ``benches/core.sp`` feeds in with 7.7 nA and the AC stimulus, sinks 4.6 nA from ifc (half of Ifc at the nominal fc code) and 3.78 nA from iq (a quarter of IQ at the nominal Q code), each source beside 1 GOhm and 0.5 pF returned to a source held at the node's operating voltage. The bench loads out with the output mirror (the ``outmirror`` leaf's schematic), whose ib takes 8 nA through the same impedance and whose out is held at 0.9 V, and it measures the current into the mirror's in through a 0 V source. ``benches/post/response.tcl`` reads fc, Q and the passband gain from the AC table with the project's phase rule.
 
-.. list-table:: Results of ``signoff run signoff/core.toml`` in the CI run of 2026-12-24, with the schematic for comparison
+.. list-table:: Results of ``signoff run signoff/core.toml -j 2`` on 2026-12-24 on the extracted core, with ``signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot -j 2 --schematic`` for comparison
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -248,28 +287,72 @@ The bench ``benches/core.sp`` feeds in with 7.7 nA and the AC stimulus, sinks 9.
      - ss_cold
      - ff_hot
    * - q, extracted (limit 0.6 to 0.85)
-     - 0.724
-     - 0.735
+     - 0.715
+     - 0.708
      - 0.717
    * - q, schematic
-     - 0.718
-     - 0.730
-     - 0.712
+     - no working state
+     - 0.701
+     - 0.710
    * - fc_hz, extracted
-     - 3835
-     - 3769
-     - 3766
+     - 3925
+     - 3842
+     - 3800
    * - fc_hz, schematic
-     - 4077
-     - 3984
-     - 4029
+     - no working state
+     - 4062
+     - 4066
    * - gain_db, extracted
-     - -0.196
-     - -0.216
      - -0.183
-   * - gain_db, schematic
-     - -0.196
-     - -0.216
-     - -0.183
+     - -0.234
+     - -0.134
+   * - gain_100k_db, extracted
+     - -58.8
+     - -58.8
+     - -59.2
 
-The verdict is SIGNOFF PASS, with both DRC decks clean, 72 devices and 6 ports matched, and the planted fault caught by the LVS. The extraction reads fc 6% below the schematic, of which the MIM's over-count gives about 3.5% and the real wiring the rest. You get the schematic's figures with ``signoff sim signoff/core.toml core --corner tt --schematic``.
+The verdict is SIGNOFF PASS, with both DRC decks clean, the LVS matched with 6 ports, and the planted fault caught by the LVS. The extraction reads fc about 6% below the schematic, of which the MIM's over-count gives about 3.5% and the real wiring the rest. At tt the schematic's run stops with "operating point is not in the working state", because its operating point falls back to ngspice's transient one and settles with the core sinking -98 nA at out, while the extraction's run reaches the working state (7.68 nA) through the same fallback. See the design notes.
+
+Channel with the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives the channel's rows that the core's drawing sets, from ``signoff sim signoff/gibcanal.toml ac --corner tt,ss_cold,ff_hot -j 2`` and ``signoff sim signoff/gibcanal.toml thd1k --corner tt,ss_cold,ff_hot -j 2`` on 2026-12-24. In these runs the core and the output mirror are their extractions, and the reference, trim array and input mirror are schematics. The schematic lines come from the same commands with ``--schematic``.
+
+.. list-table:: Channel at the nominal codes, extracted core
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - fc_hz
+     - 3959
+     - 3027
+     - 5283
+   * - q
+     - 0.708
+     - 0.698
+     - 0.714
+   * - gain_db
+     - +0.091
+     - -0.048
+     - +0.263
+   * - gain_100k_db (at most -45 dB)
+     - -53.8
+     - -57.2
+     - -49.6
+   * - gain_100k_db, schematic
+     - -54.1
+     - -58.9
+     - -48.5
+   * - thd_pct, thd1k (at most 2%)
+     - 1.39
+     - 1.72
+     - 1.12
+   * - thd_pct, thd1k, schematic
+     - 1.21
+     - 1.49
+     - 1.00
+
+The fc row at the nominal codes is judged at tt alone, and the stopband stretch row (-40 dB from 40 to 100 kHz) misses at tt and ff_hot on the schematic as well as on the extraction, so neither is a figure of the drawing. The extraction reads thd1k 0.12 to 0.23 points above the schematic, the cost of the input's 17 fF of wiring and of the levels' wiring.
