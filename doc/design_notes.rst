@@ -229,7 +229,6 @@ Q slope                    -6.82 %/V   -7.49 %/V   -5.82 %/V
 =========================  ==========  ==========  ==========
 
 The causes are those of the notes above. Iref follows the supply through the drain voltage of the reference's MN2 and of its pfet units, and the IQ that reaches the core follows it through the drain voltage of the core's 8 um IQ mirror pfets. The fix is the reference's K-branch and pfet unit cascodes, with an operating point that keeps ngspice out of the false state of the res_xhigh_po model, and the core's IQ mirror split into 4 um units. In the trials above these took fc to about +1%/V and Q to about +0.7%/V. Until both are in, the two rows stand in the open items.
-=======
 The crossings record hid the drift in service
 ---------------------------------------------
 ``make crossings`` trimmed each crossing at its own supply and read fc only at that supply, so it never measured a part trimmed at 1.8 V and run at either end of the supply, and it never ran the crossings of passives against transistors. It read 3.85 to 4.96% of drift, inside the 5% stretch. The tool now trims each crossing once at 27 C and 1.8 V with the production trim, then holds the codes in the ac bench at 1.62, 1.8 and 1.98 V and at 0, 27 and 70 C, and adds ss with res and cap low and ff with res and cap high as corners of a configuration of its own. Its run of 2026-12-24 16:31 UTC, on the extracted core and output mirror and the other leaves' schematics, gives the drift in service below. Each worst point is at 1.98 V and 70 C, where the rise of fc with temperature and with the supply add up.
@@ -262,3 +261,13 @@ The integrator loop's opened form then has no DC operating point of its own, bec
 The Ifc and IQ diodes carried their full currents
 -------------------------------------------------
 PFC and PQA to PQD only turn the trim array's sinks into sources. The trim array now sends half of Ifc into two PFC units and a quarter of IQ into two PQ units, and the core's mirrors restore both. The q mirror of the trim array has 56 units of 2 um by 18 um in its diode, 28 at ifc and 20 + qcode at iq, so its switched units carry a quarter of their old current. Each still leaks under 0.4% of its own current at ff, 1.98 V, 70 C, and no fc unit changes. Ifc was fed at half and not a quarter, because one PFC unit against four PB units raised the untrimmed fc spread over 60 samples at tt from 2.7% to 3.4%. Two units of each diode made of series pairs would have kept the area, but the pair's current differed from the parallel units' by 17%. The IQ mirror is built of 4 um units, which keeps it out of the kit's bin for pfets 7 um and wider, and the channel's Q now moves by +0.87%/V with the supply at the nominal codes at tt on the schematic, against -6.8%/V. The channel draws 324.3 nW at tt on the schematic (``signoff sim signoff/gibcanal.toml power --corner tt --schematic``), of which the core takes 89.6 nA, against 343 nW and 100.2 nA before. The two followers take 18.4 nA of what the other changes give back.
+
+The two levels of the drawn core coupled the input to the output
+----------------------------------------------------------------
+The first drawing of the core with its two flipped-follower levels read the gain at 100 kHz at -38.2 dB at tt on the extraction, against -54.4 dB with every wiring capacitor taken out. The input's own track was clean (no coupling to out, x, level_out or sink_out, and under 0.1 fF to c1 and c2). Trial decks at tt that took single couplings out of the extraction found the path between the levels instead. sink_in, which carries the input's logarithm, coupled to sink_out by 10.8 fF where their tracks ran side by side in the rows of the sinks, the followers and the level feeds, and without that pair the gain read -53.3 dB. level_in coupled to level_out by 4.5 fF, and the bias strings' tracks by 19.6 fF along the whole row.
+
+The tracks of the input level and of the output level now lie apart, with a shield (a rail track that carries no stub) between them in every row that holds both. The spines of the output level stand 10 um from those of the input level, a dummy separates MSINK_IN from MSINK_OUT and each follower from the next, and in the row of the bias strings the bias_in string takes its tracks above the row and the bias_out string below it. The couplings fell to 0.48, 0.36 and 3.2 fF, and the gain at 100 kHz at tt to -54.6 dB. A later order of the feed rows put the sink_in track beside the ifc gate contacts of every feed unit (16.4 fF), and the gain rose again to -52.7 dB, because ifc also biases the output level's feeds. The sink tracks of those rows now lie above the row beyond the vdd track, which left 3.2 fF from sink_in to ifc and -53.8 dB. ``signoff sim signoff/gibcanal.toml ac --corner tt,ss_cold,ff_hot -j 2`` then read -53.8, -57.2 and -49.6 dB, against -54.1, -58.9 and -48.5 dB on the schematic.
+
+The core bench's schematic run at tt settles off its working state
+--------------------------------------------------------------------
+``signoff sim signoff/core.toml core --corner tt --schematic`` stops with "operating point is not in the working state". Dynamic gmin, true gmin and source stepping all fail, and ngspice's transient operating point then settles with the core sinking -98 nA at out where about 7.7 nA is expected. The same bench on the extraction reaches the working state at tt through the same transient fallback (7.68 nA), and the schematic reaches it at ss_cold and ff_hot. The bench and the schematic are outside the drawing, so this is not fixed here. Until the bench takes its operating point in a way that lands in the working state at every corner, the core's schematic column at tt stays empty.
