@@ -229,6 +229,7 @@ Q slope                    -6.82 %/V   -7.49 %/V   -5.82 %/V
 =========================  ==========  ==========  ==========
 
 The causes are those of the notes above. Iref follows the supply through the drain voltage of the reference's MN2 and of its pfet units, and the IQ that reaches the core follows it through the drain voltage of the core's 8 um IQ mirror pfets. The fix is the reference's K-branch and pfet unit cascodes, with an operating point that keeps ngspice out of the false state of the res_xhigh_po model, and the core's IQ mirror split into 4 um units. In the trials above these took fc to about +1%/V and Q to about +0.7%/V. Until both are in, the two rows stand in the open items.
+
 The crossings record hid the drift in service
 ---------------------------------------------
 ``make crossings`` trimmed each crossing at its own supply and read fc only at that supply, so it never measured a part trimmed at 1.8 V and run at either end of the supply, and it never ran the crossings of passives against transistors. It read 3.85 to 4.96% of drift, inside the 5% stretch. The tool now trims each crossing once at 27 C and 1.8 V with the production trim, then holds the codes in the ac bench at 1.62, 1.8 and 1.98 V and at 0, 27 and 70 C, and adds ss with res and cap low and ff with res and cap high as corners of a configuration of its own. Its run of 2026-12-24 16:31 UTC, on the extracted core and output mirror and the other leaves' schematics, gives the drift in service below. Each worst point is at 1.98 V and 70 C, where the rise of fc with temperature and with the supply add up.
