@@ -37,6 +37,11 @@ Vload_out load_out 0 dc 0.9
 .control
 echo "core bench: response of the core at its nominal currents"
 
+* Start every operating point from gmin stepping, since Newton's direct iteration from zero
+* leaves the core off its working state at tt on the schematic, and the short transient that
+* ngspice then falls back on does not bring it back.
+option noopiter
+
 * Hold each source's return at its node's voltage, so that no DC leaks away.
 * Two passes, since each hold moves its node a little.
 op
