@@ -269,6 +269,6 @@ The first drawing of the core with its two flipped-follower levels read the gain
 
 The tracks of the input level and of the output level now lie apart, with a shield (a rail track that carries no stub) between them in every row that holds both. The spines of the output level stand 10 um from those of the input level, a dummy separates MSINK_IN from MSINK_OUT and each follower from the next, and in the row of the bias strings the bias_in string takes its tracks above the row and the bias_out string below it. The couplings fell to 0.48, 0.36 and 3.2 fF, and the gain at 100 kHz at tt to -54.6 dB. A later order of the feed rows put the sink_in track beside the ifc gate contacts of every feed unit (16.4 fF), and the gain rose again to -52.7 dB, because ifc also biases the output level's feeds. The sink tracks of those rows now lie above the row beyond the vdd track, which left 3.2 fF from sink_in to ifc and -53.8 dB. ``signoff sim signoff/gibcanal.toml ac --corner tt,ss_cold,ff_hot -j 2`` then read -53.8, -57.2 and -49.6 dB, against -54.1, -58.9 and -48.5 dB on the schematic.
 
-The core bench's schematic run at tt settles off its working state
+The core bench's schematic run at tt settled off its working state
 --------------------------------------------------------------------
-``signoff sim signoff/core.toml core --corner tt --schematic`` stops with "operating point is not in the working state". Dynamic gmin, true gmin and source stepping all fail, and ngspice's transient operating point then settles with the core sinking -98 nA at out where about 7.7 nA is expected. The same bench on the extraction reaches the working state at tt through the same transient fallback (7.68 nA), and the schematic reaches it at ss_cold and ff_hot. The bench and the schematic are outside the drawing, so this is not fixed here. Until the bench takes its operating point in a way that lands in the working state at every corner, the core's schematic column at tt stays empty.
+``signoff sim signoff/core.toml core --corner tt --schematic`` stopped with "operating point is not in the working state". Newton's direct iteration from zero left the core off its working state, dynamic gmin, true gmin and source stepping from there failed, and ngspice's short transient fallback then settled with the core sinking -98 nA at out where about 7.7 nA is expected. The extraction reached the working state at tt only through the same fallback. The bench now sets ``option noopiter``, so every operating point starts from gmin stepping, and it converges by true gmin or source stepping with no fallback at every corner, on the schematic and on the extraction (Q 0.708, 0.701 and 0.710 on the schematic, 0.715, 0.708 and 0.717 on the extraction, at tt, ss_cold and ff_hot). A start-up transient as the operating point (``optran``, 2 ms after a 200 us ramp of every source) was tried first and settled off the working state too, since the bench's 1 GOhm holds are still moving then.
