@@ -16,7 +16,7 @@ The decks and their configuration, ``benches/budget/budget.toml``, sit outside `
      - ``cap.sp``: the core's unit XC1A, one 24 um by 24 um cap_mim_m3_1, at the corner's cap setting.
      - C_tt/C - 1
    * - Resistor
-     - ``res.sp``: XRX and XRH as ``build/netlist/ref.spice`` holds them, the res_xhigh_po body and the res_high_po section, at the reference's 66.6 mV and the corner's res setting, with the res_xhigh_po coefficient restored as the benches do.
+     - ``res.sp``: XRX and XRH as ``build/netlist/ref.spice`` holds them, the res_xhigh_po body and the res_high_po section, at the reference's 64.7 mV and the corner's res setting, with the res_xhigh_po coefficient restored as the benches do.
      - R_tt/R - 1, since Iref goes as 1/R
    * - Reference apart from R
      - ``ref.sp``: the reference at its operating point, feeding nfet diodes.

@@ -1,14 +1,14 @@
 * The reference's resistor string
 * The lines of XRX and XRH are the ones that build/netlist/ref.spice holds: the res_xhigh_po body
 * from nres to nmid and the res_high_po section from nmid to vss.
-* The string carries the reference's operating level, 66.6 mV at tt (v(xref.nres) in the ac bench).
+* The string carries the reference's operating level, 64.7 mV at tt (vr_mv of the reference's block bench).
 .param xhigh_tc1=-2.47e-3
 .csparam tc1x = {xhigh_tc1}
 
-Vres nres 0 dc 66.6m
+Vres nres 0 dc 64.7m
 Vss vss 0 dc 0
-XRX nmid nres vss sky130_fd_pr__res_xhigh_po_0p35 L=916 mult=1 m=1
-XRH vss nmid vss sky130_fd_pr__res_high_po_0p35 L=10150 mult=1 m=1
+XRX nmid nres vss sky130_fd_pr__res_xhigh_po_0p35 L=882 mult=1 m=1
+XRH vss nmid vss sky130_fd_pr__res_high_po_0p35 L=9776 mult=1 m=1
 
 .control
 * Restore the res_xhigh_po temperature coefficient, which ngspice drops, as every bench does
