@@ -59,7 +59,7 @@ block: build/netlist/$(CELL).spice
 	@{ echo "* $(CELL) block bench"; \
 	  echo ".lib $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice tt"; \
 	  for file in build/netlist/*.spice; do echo ".include $(CURDIR)/$$file"; done; \
-	  tail -n +2 benches/blocks/$(CELL).sp; } > build/blocks/$(CELL)/run.sp
+	  tail -n +2 benches/blocks/$(CELL).sp | sed 's|^\.include \.\./include/|.include $(CURDIR)/benches/include/|'; } > build/blocks/$(CELL)/run.sp
 	@cp spice/spiceinit build/blocks/$(CELL)/.spiceinit
 	cd build/blocks/$(CELL) && ngspice -b run.sp 2>&1 | tee run.log
 

@@ -16,7 +16,9 @@ print tail1_vds_mv tail3_vds_mv
 * Write the response for the phase rule
 set wr_singlescale
 set wr_vecnames
-ac dec 100 1 100k
+alias take_analysis ac dec 100 1 100k
+set analysis_depth = 1
+.include include/analysis.ctl
 wrdata ac.table i(vmeasure)
 .endc
 .end

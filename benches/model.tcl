@@ -56,7 +56,10 @@ let level_ibout = v(xdut.ibout)
 print level_ifc level_iq level_in level_out level_ibout
 set wr_singlescale
 set wr_vecnames
-ac dec 100 1 100k
+* Take the AC analysis at a checked operating point
+alias take_analysis ac dec 100 1 100k
+set analysis_depth = 1
+.include ROOT/benches/include/analysis.ctl
 wrdata channel.table i(vmeasure)
 .endc
 }]]
@@ -104,13 +107,22 @@ Csource iin hold 0.5p
 Vhold hold 0 dc 0.9
 
 .csparam tc1x = {xhigh_tc1}
+.csparam sheet_xhigh = {sw_sky130_fd_pr__res_xhigh_po_rs}
+.csparam sheet_high = {sw_sky130_fd_pr__res_high_po_rs}
 .control
+* Take each operating point at a checked start-up transient, as the channel's fixture does
+option keepopinfo
+set references = ( xref )
+set reference_supplies = ( vdd )
+set reference_outputs = ( iref ibin ibout )
+alias take_analysis op
+set analysis_depth = 0
 alter @b.xref.xrx.x0.brbody[tc1] = tc1x
 alter @b.xref.xrx.x0.brbody[tc2] = 2.7e-6
-op
+.include ROOT/benches/include/analysis.ctl
 let iin_level = v(iin)
 alter vhold dc = iin_level
-op
+.include ROOT/benches/include/analysis.ctl
 let bias_ifc_a = i(vifc)
 let bias_iq_a = i(viq)
 let bias_in_a = i(vcore)
@@ -119,11 +131,14 @@ let bias_ibin_a = @m.xref.xmibina.msky130_fd_pr__pfet_01v8[id] + @m.xref.xmibinb
 print bias_ifc_a bias_iq_a bias_in_a bias_ibout_a bias_ibin_a
 set wr_singlescale
 set wr_vecnames
-ac dec 50 1 10meg
+alias take_analysis ac dec 50 1 10meg
+set analysis_depth = 1
+.include ROOT/benches/include/analysis.ctl
 wrdata input.table i(vcore)
 .endc
 }
-    set body [string map [list LEVEL_IFC [dict get $levels ifc] LEVEL_IQ [dict get $levels iq] \
+    global root
+    set body [string map [list ROOT $root LEVEL_IFC [dict get $levels ifc] LEVEL_IQ [dict get $levels iq] \
         LEVEL_IN [dict get $levels in] LEVEL_IBOUT [dict get $levels ibout]] $body]
     set log [simulate bias $body]
     set currents {}

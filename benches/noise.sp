@@ -10,8 +10,10 @@ Rsense sense 0 1 noisy=0
 
 .control
 * The res_xhigh_po body is a behavioural source and makes no noise here; it reaches the output only through the bias.
-noise v(sense) isignal dec 50 100 8k
-setplot noise2
+* Its operating point lies two plots before the integrated noise
+alias take_analysis noise v(sense) isignal dec 50 100 8k
+set analysis_depth = 2
+.include include/analysis.ctl
 let out_pa_rms = onoise_total * 1e12
 print out_pa_rms
 .endc

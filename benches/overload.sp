@@ -6,7 +6,9 @@ xdut vdd 0 iin iout fc4 fc3 fc2 fc1 fc0 q2 q1 q0 gibcanal
 
 .control
 * Read I_B as the DC current that enters the core once the source's return holds iin, kept in a variable because each analysis starts a new plot
-op
+alias take_analysis op
+set analysis_depth = 0
+.include include/analysis.ctl
 let bias = abs(@m.xdut.xin.xmout.msky130_fd_pr__pfet_01v8[id])
 set bias_level = $&bias
 let bias_na = bias * 1e9

@@ -5,6 +5,11 @@
 xdut vdd 0 iin iout fc4 fc3 fc2 fc1 fc0 q2 q1 q0 gibcanal
 
 .control
+* Check the operating point that the transient starts from, which it takes again the same way
+alias take_analysis op
+set analysis_depth = 0
+.include include/analysis.ctl
+
 * Average the supplies over the last millisecond of an idle transient
 save i(vdd) i(vload)
 tran 10u 4m

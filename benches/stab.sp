@@ -23,14 +23,18 @@ set wr_vecnames
 alter isignal acmag = 0
 
 * Take T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)) from a voltage run (1) and a current run (2)
+alias take_analysis ac dec 20 1 100meg
+set analysis_depth = 1
 foreach loop db df c2 drive
   alter vprobe_$loop acmag = 1
   alter iprobe_$loop acmag = 0
-  ac dec 20 1 100meg
+
+  * Take each run at a checked operating point
+.include include/analysis.ctl
   set first = $curplot
   alter vprobe_$loop acmag = 0
   alter iprobe_$loop acmag = 1
-  ac dec 20 1 100meg
+.include include/analysis.ctl
   let v1 = {$first}.v({$loop}_cut)
   let i1 = {$first}.i(vprobe_{$loop})
   let v2 = v({$loop}_cut)

@@ -24,11 +24,18 @@ alter @b.xrefprobe.xrx.x0.brbody[tc1] = tc1x
 alter @b.xrefprobe.xrx.x0.brbody[tc2] = 2.7e-6
 alter isignal acmag = 0
 alter vprobe acmag = 1
-ac lin 1 1 1
+* Check the working state of all three references at each run's own operating point
+set references = ( xdut.xref xloadref xrefprobe )
+set reference_supplies = ( vdd load_supply load_supply )
+set reference_outputs = ( xdut.iref xdut.ibin xdut.ibout load_iref load_ibin load_ibout probe_iref probe_ibin probe_ibout )
+set reference_pgates = ( xdut.xref.pgate xloadref.pgate pgate )
+alias take_analysis ac lin 1 1 1
+set analysis_depth = 1
+.include include/analysis.ctl
 set first = $curplot
 alter vprobe acmag = 0
 alter iprobe acmag = 1
-ac lin 1 1 1
+.include include/analysis.ctl
 let v1 = {$first}.v(pgate_cut)
 let i1 = {$first}.i(vprobe)
 let loop_gain = -1 / (1 - 1 / (2 * (i1 * v(pgate_cut) - v1 * i(vprobe)) + v1 + i(vprobe)))

@@ -32,7 +32,10 @@ proc measure {fcode qcode temperature} {
     puts $handle ".control"
     puts $handle "set wr_singlescale"
     puts $handle "set wr_vecnames"
-    puts $handle "ac dec 100 1 100k"
+    # Take the AC analysis at a checked operating point
+    puts $handle "alias take_analysis ac dec 100 1 100k"
+    puts $handle "set analysis_depth = 1"
+    puts $handle ".include [file join $root benches include analysis.ctl]"
     puts $handle "wrdata $name.table i(vmeasure)"
     puts $handle ".endc"
     puts $handle ".end"

@@ -1,8 +1,10 @@
 # ngspice runs and their printed figures
 
+# The benches take their operating points from a start-up transient, so a transient op is no sign of
+# trouble by itself. A failed Newton iteration falls back to one only after source stepping fails.
 namespace eval spice {
     namespace export run check values value
-    variable error_pattern {(?n)^[ \t]*(Error|ERROR|Fatal|FATAL)\y(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|no such vector|is not available|Can't evaluate|Undefined parameter|Unable to open|could not find a valid modelname|Transient op finished}
+    variable error_pattern {(?n)^[ \t]*(Error|ERROR|Fatal|FATAL)\y(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|no such vector|is not available|Can't evaluate|Undefined parameter|Unable to open|could not find a valid modelname|source stepping failed}
 }
 
 # Run one deck in batch mode from its own folder, and return its log or fail on any sign that the run went wrong.
@@ -11,7 +13,8 @@ proc spice::run {deck log} {
     set here [pwd]
     set log [file normalize $log]
     cd [file dirname $deck]
-    set status [catch {exec ngspice -b [file tail $deck] >& $log} message]
+    set status [catch {exec ngspice -b [file tail $deck] >& $log} message options]
+    set code [expr {$status ? [dict get $options -errorcode] : ""}]
     cd $here
     if {![file exists $log]} {
         error "ngspice left no log for $deck: $message"
@@ -19,8 +22,13 @@ proc spice::run {deck log} {
     set handle [open $log r]
     set text [read $handle]
     close $handle
-    if {$status && [lindex $::errorCode 0] eq "CHILDSTATUS"} {
-        error "ngspice exited with code [lindex $::errorCode 2] on $deck; see $log"
+
+    # Name the log's own error first, since a deck that stops on a failed check exits non-zero
+    if {$status} {
+        check $text "on $deck" "; see $log"
+    }
+    if {$status && [lindex $code 0] eq "CHILDSTATUS"} {
+        error "ngspice exited with code [lindex $code 2] on $deck; see $log"
     } elseif {$status} {
         error "ngspice could not run $deck: $message"
     }
@@ -32,7 +40,9 @@ proc spice::run {deck log} {
 proc spice::check {text where {tail ""}} {
     variable error_pattern
     if {[regexp $error_pattern $text found]} {
-        set line [lindex [split [string range $text [string first $found $text] end] \n] 0]
+        set at [string first $found $text]
+        set start [expr {[string last \n $text $at] + 1}]
+        set line [lindex [split [string range $text $start end] \n] 0]
         error "ngspice failed $where: [string trim $line]$tail"
     }
     if {[regexp -nocase {(?n)^\s*(\w+)\s*=\s*failed} $text -> name] || [regexp -nocase {(?n)meas\w*\s+\w+\s+(\w+).*failed} $text -> name]} {

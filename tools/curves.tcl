@@ -415,7 +415,8 @@ proc noise_curve {} {
     set printed [spice::value [read_text [file join [dict get $run folder] noise tt run.log]] out_pa_rms]
     lassign [rerun $run noise tt noise_tt {^noise v\(sense\) isignal } \
         [list "let core_dc_na = abs(@m.xdut.xin.xmout.msky130_fd_pr__pfet_01v8\[id\]) * 1e9" "print core_dc_na" \
-            "setplot noise1" "set wr_singlescale" "set wr_vecnames" "wrdata noise.table onoise_spectrum"]] folder text
+            "set curves_plot = \$curplot" "setplot previous" "set wr_singlescale" "set wr_vecnames" \
+            "wrdata noise.table onoise_spectrum" "setplot \$curves_plot"]] folder text
 
     # Check that the copy repeats the bench
     set total [spice::value $text out_pa_rms]

@@ -53,6 +53,13 @@ set devices [devices $root $leaves]
 puts "sensitivity: [llength $devices] devices, VT stepped by $step_mv mV each at tt"
 file mkdir $folder
 
+# Write an AC analysis at a checked operating point
+proc checked_ac {handle root} {
+    puts $handle "alias take_analysis ac dec 100 1 100k"
+    puts $handle "set analysis_depth = 1"
+    puts $handle ".include [file join $root benches include analysis.ctl]"
+}
+
 # Write one deck that steps each device's VT in turn
 set deck [file join $folder sensitivity.sp]
 set handle [open $deck w]
@@ -67,7 +74,7 @@ puts $handle "xdut vdd 0 iin iout fc4 fc3 fc2 fc1 fc0 q2 q1 q0 gibcanal"
 puts $handle ".control"
 puts $handle "set wr_singlescale"
 puts $handle "set wr_vecnames"
-puts $handle "ac dec 100 1 100k"
+checked_ac $handle $root
 puts $handle "wrdata base.table i(vmeasure)"
 set index 0
 foreach device $devices {
@@ -76,7 +83,7 @@ foreach device $devices {
     puts $handle "let shift = $vector"
     puts $handle "set shift_value = \$&shift"
     puts $handle "alter $vector = \$shift_value + [expr {$step_mv * 1e-3}]"
-    puts $handle "ac dec 100 1 100k"
+    checked_ac $handle $root
     puts $handle "wrdata device$index.table i(vmeasure)"
     puts $handle "alter $vector = \$shift_value"
     incr index

@@ -126,7 +126,9 @@ foreach leaf {ref trim inmirror core outmirror} {
     puts $handle ".include [file join $root build netlist $leaf.spice]"
 }
 set source_handle [open [file join benches blocks supply.sp] r]
-puts $handle [join [lrange [split [read $source_handle] \n] 1 end] \n]
+# Point the deck's includes at the project's fixtures, since the deck runs from its own folder
+set body [join [lrange [split [read $source_handle] \n] 1 end] \n]
+puts $handle [regsub -all -line {^\.include \.\./include/} $body ".include [file join $root benches include]/"]
 close $source_handle
 close $handle
 file copy -force [file join spice spiceinit] [file join $blocks .spiceinit]

@@ -7,6 +7,10 @@ Vsteady steady 0 dc 1.8
 .param xhigh_tc1=-2.47e-3
 .csparam tc1x = {xhigh_tc1}
 
+* Sheet resistances of the corner, for the reference's working-state check
+.csparam sheet_xhigh = {sw_sky130_fd_pr__res_xhigh_po_rs}
+.csparam sheet_high = {sw_sky130_fd_pr__res_high_po_rs}
+
 * Reference, each output into an nfet diode behind a 0 V ammeter
 xref vdd 0 ref_iref ref_ibin ref_ibout ref
 Vref_iref ref_iref ref_iref_load 0
@@ -58,6 +62,14 @@ Iout_load_ib 0 out_load_ib dc 8n
 Xout_load_diode out_load_out out_load_out 0 0 sky130_fd_pr__nfet_01v8 L=12 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
+* Take every operating point at a checked start-up transient, as the channel's fixture does
+option keepopinfo
+alias take_analysis op
+set analysis_depth = 0
+set references = ( xref )
+set reference_supplies = ( vdd )
+set reference_outputs = ( ref_iref ref_ibin ref_ibout )
+
 echo "supply: restoring the res_xhigh_po temperature coefficient"
 alter @b.xref.xrx.x0.brbody[tc1] = tc1x
 alter @b.xref.xrx.x0.brbody[tc2] = 2.7e-6
@@ -67,7 +79,7 @@ set wr_vecnames
 foreach level 1.62 1.71 1.8 1.89 1.98
   alter vdd dc = $level
   echo "supply: operating point at $level V"
-  op
+.include ../include/analysis.ctl
 
   * Read the reference's outputs and the branch current of its loop
   let iref_na = i(vref_iref) * 1e9
@@ -76,9 +88,6 @@ foreach level 1.62 1.71 1.8 1.89 1.98
   let branch_na = abs(@m.xref.xmp2a.msky130_fd_pr__pfet_01v8[id] + @m.xref.xmp2b.msky130_fd_pr__pfet_01v8[id] + @m.xref.xmp2c.msky130_fd_pr__pfet_01v8[id] + @m.xref.xmp2d.msky130_fd_pr__pfet_01v8[id]) * 1e9
   let resistor_mv = v(xref.nres) * 1e3
   let pgate_v = v(xref.pgate)
-  if iref_na < 2
-    echo "error: the reference is off at $level V"
-  end
   echo "ref vdd=$level iref_na=$&iref_na ibin_na=$&ibin_na ibout_na=$&ibout_na branch_na=$&branch_na resistor_mv=$&resistor_mv pgate_v=$&pgate_v"
 
   * Read the trim array's outputs and its DAC sum before the pfet copy

@@ -3,6 +3,10 @@
 * Gear integration, since trapezoidal rings on the trim array's cascode nodes
 .options method=gear
 
+* Sheet resistances of the corner, for the references' working-state check
+.csparam sheet_xhigh = {sw_sky130_fd_pr__res_xhigh_po_rs}
+.csparam sheet_high = {sw_sky130_fd_pr__res_high_po_rs}
+
 * Defaults for a run by hand
 .param vdd=1.8 xhigh_tc1=-2.47e-3 fcode=13 qcode=3
 .csparam tc1x = {xhigh_tc1}
@@ -47,6 +51,12 @@ Xloadtrim load_iref load_iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.5
 Xloadmirror load_ibout load_ibout 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
+* Keep each AC analysis's operating point as a plot of its own, for the working-state check.
+* Every analysis takes its operating point from a start-up transient (see analysis.ctl). A test
+* case of the check sets newton_operating_point in a control block ahead of this file, to take
+* ngspice's own Newton iteration instead.
+option keepopinfo
+
 * Restore the res_xhigh_po temperature coefficient, which ngspice drops
 alter @b.xdut.xref.xrx.x0.brbody[tc1] = tc1x
 alter @b.xdut.xref.xrx.x0.brbody[tc2] = 2.7e-6
@@ -55,14 +65,15 @@ alter @b.xloadref.xrx.x0.brbody[tc2] = 2.7e-6
 let xhigh_tc1 = tc1x
 print xhigh_tc1
 
+* Check the working state of the channel's reference and the next section's
+set references = ( xdut.xref xloadref )
+set reference_supplies = ( vdd load_supply )
+set reference_outputs = ( xdut.iref xdut.ibin xdut.ibout load_iref load_ibin load_ibout )
+alias take_analysis op
+set analysis_depth = 0
+.include analysis.ctl
+
 * Hold the source's return at iin's operating voltage, so that no DC leaks away
-op
 let iin_level = v(iin)
 alter vhold dc = iin_level
-
-* Check that the reference runs
-let reference_na = abs(@m.xdut.xref.xmirefa.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xref.xmirefb.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xref.xmirefc.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xref.xmirefd.msky130_fd_pr__pfet_01v8[id]) * 1e9
-if reference_na < 2
-  echo "Error: the reference is off (iref $&reference_na nA at the operating point)"
-end
 .endc

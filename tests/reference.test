@@ -1,0 +1,175 @@
+# Working-state check of the reference
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl spice.tcl]
+set work [makeDirectory reference_work]
+set kit [file join $::env(PDK_ROOT) $::env(PDK) libs.tech combined sky130.lib.spice]
+file copy -force [file join $root spice spiceinit] [file join $work .spiceinit]
+
+# Read a file whole
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Write a deck at tt with the leaves' netlists, run it, and return its outcome and log.
+# The outcome is ok, or the error that the run raised.
+proc run_case {name leaves body} {
+    global work kit root
+    puts "reference.test: running $name"
+    set deck [file join $work $name.sp]
+    set handle [open $deck w]
+    puts $handle "* $name"
+    puts $handle ".lib $kit tt"
+    foreach leaf $leaves {
+        puts $handle ".include $leaf"
+    }
+    puts $handle [string map [list ROOT $root] $body]
+    puts $handle ".end"
+    close $handle
+    set log [file join $work $name.log]
+    if {[catch {spice::run $deck $log} message]} {
+        set outcome $message
+    } else {
+        set outcome ok
+    }
+    return [list $outcome [read_text $log]]
+}
+
+# Write a copy of the reference's netlist with some of its text replaced, and return its path
+proc reference_copy {name changes} {
+    global work root
+    set text [read_text [file join $root build netlist ref.spice]]
+    foreach {old new} $changes {
+        if {[string first $old $text] < 0} {
+            error "the reference's netlist holds no '$old'"
+        }
+        set text [string map [list $old $new] $text]
+    }
+    set path [file join $work $name.spice]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Read the nominal current that the check printed for a reference
+proc nominal_of {text reference} {
+    if {![regexp "working state: $reference carries \\S+ nA out of iref against (\\S+) nA nominal" $text -> nominal]} {
+        error "the log prints no working state of $reference"
+    }
+    return $nominal
+}
+
+set leaves {}
+foreach leaf {ref trim inmirror core outmirror} {
+    lappend leaves [file join $root build netlist $leaf.spice]
+}
+
+# The channel at tt, 10 C, fcode 14, where Newton's iteration found nmid at 14 kV. Newton's landing
+# depends on all that surrounds it, so the nodeset starts it at that state, and the fixture either
+# keeps Newton's operating point or takes the start-up transient's.
+set channel_body {
+NEWTON_BLOCK
+.include ROOT/spice/gibcanal.spice
+.include ROOT/benches/include/channel.sp
+.param vdd=1.8 xhigh_tc1=-2.47e-3 fcode=14 qcode=3
+.temp 10
+xdut vdd 0 iin iout fc4 fc3 fc2 fc1 fc0 q2 q1 q0 gibcanal
+.nodeset v(xdut.xref.nmid)=14.06k v(xdut.xref.pgate)=-0.63
+.control
+alias take_analysis ac dec 10 1 100k
+set analysis_depth = 1
+.include ROOT/benches/include/analysis.ctl
+let case_figure = 1
+print case_figure
+.endc
+}
+set newton ".control\nset newton_operating_point\n.endc"
+
+test false_state_newton {Newton's operating point in the false state fails the check and prints no figure} -body {
+    lassign [run_case false_newton $leaves [string map [list NEWTON_BLOCK $newton] $channel_body]] outcome text
+    list [string match "*xdut.xref is not in its working state*outside the supply*" $outcome] \
+        [regexp {case_figure\s*=} $text] [regexp {working state: xdut.xref carries} $text]
+} -result {1 0 0}
+
+test false_state_transient {the start-up transient's operating point reaches the working state from the same start} -body {
+    lassign [run_case false_transient $leaves [string map [list NEWTON_BLOCK ""] $channel_body]] outcome text
+    list $outcome [regexp {case_figure\s*=} $text] [format %.2f [nominal_of $text xdut.xref]]
+} -result {ok 1 7.44}
+
+# The reference alone into nfet diodes, at a checked start-up transient's operating point
+set block_body {
+.csparam sheet_xhigh = {sw_sky130_fd_pr__res_xhigh_po_rs}
+.csparam sheet_high = {sw_sky130_fd_pr__res_high_po_rs}
+.options method=gear
+Vdd vdd 0 1.8
+Vhalf half 0 0.5
+xref vdd 0 iref ibin ibout ref
+Xloadref iref iref 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xloadbin ibin ibin 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xloadout ibout ibout 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.temp TEMPERATURE
+.control
+alias take_analysis op
+set analysis_depth = 0
+alter @b.xref.xrx.x0.brbody[tc1] = -2.47e-3
+alter @b.xref.xrx.x0.brbody[tc2] = 2.7e-6
+REFERENCES
+.include ROOT/benches/include/analysis.ctl
+let case_figure = 1
+print case_figure
+.endc
+}
+set plain_references "set references = ( xref )\nset reference_supplies = ( vdd )\nset reference_outputs = ( iref ibin ibout )"
+
+# Run the reference alone at 27 C, from the netlists given
+proc block_case {name leaves} {
+    global block_body plain_references
+    return [run_case $name $leaves [string map [list REFERENCES $plain_references TEMPERATURE 27] $block_body]]
+}
+
+test nominal_cold {the nominal at tt, 0 C follows both sheets' coefficients and absolute temperature} -body {
+    lassign [run_case nominal_cold [list [lindex $leaves 0]] [string map [list REFERENCES $plain_references TEMPERATURE 0] $block_body]] outcome text
+    list $outcome [format %.2f [nominal_of $text xref]]
+} -result {ok 7.12}
+
+test nominal_hot {the nominal at tt, 70 C follows both sheets' coefficients and absolute temperature} -body {
+    lassign [run_case nominal_hot [list [lindex $leaves 0]] [string map [list REFERENCES $plain_references TEMPERATURE 70] $block_body]] outcome text
+    list $outcome [format %.2f [nominal_of $text xref]]
+} -result {ok 9.37}
+
+test twice_the_current {a reference on half its string carries twice its nominal and fails} -body {
+    set copy [reference_copy half_string {L=882 L=441 L=9776 L=4888}]
+    lassign [block_case twice [list $copy]] outcome text
+    list [string match "*xref is not in its working state: iref*nominal*" $outcome] [regexp {case_figure\s*=} $text]
+} -result {1 0}
+
+test never_started {a reference whose start-up drives a dangling net stays off and fails} -body {
+    set copy [reference_copy no_start {{XMSTART ncascode} {XMSTART start_open}}]
+    lassign [block_case never_started [list $copy]] outcome text
+    list [string match "*xref is not in its working state: iref*nominal*" $outcome] [regexp {case_figure\s*=} $text]
+} -result {1 0}
+
+test node_above_supply {a node above the reference's supply fails} -body {
+    set references "set references = ( xref )\nset reference_supplies = ( half )\nset reference_outputs = ( iref ibin ibout )"
+    lassign [run_case above [list [lindex $leaves 0]] [string map [list REFERENCES $references TEMPERATURE 27] $block_body]] outcome text
+    list [string match "*xref is not in its working state:*outside the supply*" $outcome] [regexp {case_figure\s*=} $text]
+} -result {1 0}
+
+test missing_node {a node that the reference does not have fails} -body {
+    set references "$plain_references\nset reference_nodes = ( ngate nowhere )"
+    lassign [run_case missing [list [lindex $leaves 0]] [string map [list REFERENCES $references TEMPERATURE 27] $block_body]] outcome text
+    list [string match "*nowhere*" $outcome] [regexp {case_figure\s*=} $text]
+} -result {1 0}
+
+test no_references {a deck that names no reference fails} -body {
+    lassign [run_case none [list [lindex $leaves 0]] [string map [list REFERENCES "" TEMPERATURE 27] $block_body]] outcome text
+    list [string match "*given no references*" $outcome] [regexp {case_figure\s*=} $text]
+} -result {1 0}
+
+cleanupTests
