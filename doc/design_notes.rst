@@ -207,6 +207,52 @@ After the two cascodes above, the reference alone still moves Iref by +1.27%/V. 
 
 The 20-sample code sweep at tt then failed in samples 16 and 19. In sample 19 the operating point at fcode 26 put nmid, the node between RX and RH, at 14.4 kV and pgate at -0.6 V, and the channel read fc as 85 Hz. The operating point converged there from zero without gmin stepping, and again when run alone. The kit's res_xhigh_po body multiplies its resistance by a voltage term that turns negative at about 6 kV across the body, so the model has a false solution there, and the added nodes let Newton's iteration reach it. ``option noopiter`` or ``option rshunt = 1e15`` in that deck found the working state, but neither removes the false solution, so the benches were left alone. The cascodes are backed out, because they cost the rows trim_step_mismatch and trim_monotonic_mismatch, and the reference keeps the +1.27%/V above. With the two cascodes that stay, the same 20-sample sweep steps from 1.49 to 3.40% in every sample.
 
+The reference's cascodes are back, on a checked operating point
+----------------------------------------------------------------
+Both cascodes of the reference are restored as they were tried: the lvt K-branch cascode MKN2 over the eight MN2 units with its diode MKN1 stacked on MN1, where MSTART now injects, and a short pfet_01v8 cascode of 4 um by 0.5 um under each of the twenty pfet units, its gate on pgate. The cascodes take away what MN2 and the pfet units gained from their drain voltage, so RX and RH are 882 um and 9776 um, 3.7% shorter than before, and the reference's block bench reads Iref as 7.98 nA at tt, 1.8 V, 27 C again. The planted start-up fault moves with MSTART onto ncascode.
+
+The false state of the res_xhigh_po body came back with them. With ngspice's plain operating point the 20-sample code sweep at tt failed in samples 16 (fcodes 4 and 27) and 19 (fcode 26), and the channel with the K-branch cascode alone reached 14.06 kV on nmid at tt, 10 C, fcode 14, in the AC analysis that follows the fixture's own operating point. Each way of taking the operating point was tried on these cases.
+
+===========================================  ==============================================================
+Operating point                              Result
+===========================================  ==============================================================
+Newton's iteration (ngspice's default)       False state in the cases above
+``option noopiter`` (gmin stepping first)    Working state in samples 16 and 19, but the K-branch case's
+                                             first operating point at 14.06 kV
+Source stepping alone                        Working state, with Iref 0.7% away from the same deck's other
+                                             operating points
+Start-up transient, 50 us steps              False state at tt, 27 C, fcode 13 (15 uA out of iref)
+Start-up transient, 10 us steps, 4 ms        False state in 3 of about 690 operating points of the
+                                             20-sample sweep, each at that end time alone
+Start-up transient, 10 us steps, 3 ms,       Working state in every sample of the 20-sample sweep, with one
+checked and taken again once when missed     point taken again (sample 1, where xloadref had reached 14.4 kV)
+===========================================  ==============================================================
+
+Every analysis of a deck that holds a reference now runs through ``benches/include/analysis.ctl``. It takes the operating point from ngspice's start-up transient (a 200 us ramp of every source, then 3 ms at steps of 10 us at most), checks the working state at that very operating point, and when the check misses it takes the point once more from zero at 5 us steps for 4 ms. ngspice starts that transient from the state that the last analysis left, so a retake after a miss inherited the false state until a 2 ps transient from zero with initial conditions cleared it. The channel at ss, 1.62 V, 0 C reads fc 4% low after 1.5 ms of transient, 0.04% after 1.75 ms and settles at 2 ms.
+
+The check, ``benches/include/reference.ctl``, bounds each reference from both sides. Every net of the reference and its three outputs must lie between vss and its supply within 10 mV, and Iref within 30% of the corner's nominal. The nominal comes from the kit's sheet resistances of the two bodies (sw_sky130_fd_pr__res_xhigh_po_rs and sw_sky130_fd_pr__res_high_po_rs), each body's temperature coefficients from the card and the temperature that the res_high_po body reports, with the string's drop proportional to absolute temperature. It reads 7.98, 6.22 and 10.97 nA at tt, ss, 1.62 V, 0 C and ff, 1.98 V, 70 C against 7.97, 6.32 and 10.76 nA in the reference's block bench. A miss prints an error and stops ngspice, so that no figure follows, and ``signoff`` voids a run whose log holds a line that begins with Error. The Tcl test ``tests/reference.test`` starts Newton's iteration at the false state of tt, 10 C, fcode 14 (nmid 13.97 kV, pgate -0.63 V, 3.75 uA a unit) and shows that the check fails there, while the start-up transient from the same start reaches the working state.
+
+The start-up transient brought three hazards of its own. It reads each source's transient value, so the THD benches' 1% DC step now goes in as the offset of the source's sine. With the operating points kept as plots, the noise analysis's plots are numbered after its own operating point, so the noise bench and the noise curve go to them by position. ngspice announces every such operating point with "Transient op finished", so the project's log check now takes "source stepping failed", which precedes a fallback to it, as the sign of a failed operating point. The reference's block bench also rang by 2% from step to step on its ammeters with trapezoidal integration, and now uses Gear like the channel's benches.
+
+The start-up transient costs about 2 s an operating point. A run of the code sweep takes about 140 s at tt against 48 s before, and the 20-sample sweep about 21 minutes with two runs at a time. ``make supply``'s block deck takes only the reference's operating point from the start-up transient. The trim array, input mirror, core and output mirror there are fed by bench currents, hold no reference, and were still 30% from their operating point after 3 ms, so they keep Newton's.
+
+The runs below are ``signoff sim`` runs of one bench at a time, on the schematics of the reference, trim array and input mirror and the extractions of the core and output mirror. The reference's own figures come from its block bench through ``signoff sim benches/blocks/blocks.toml ref_block``.
+
+==========================================  ================  ================  ================
+Figure                                      tt                ss, 1.62 V, 0 C   ff, 1.98 V, 70 C
+==========================================  ================  ================  ================
+Iref, block bench                           7.976 nA          6.322 nA          10.770 nA
+Supply current of the reference             31.9 nA           25.3 nA           43.1 nA
+Lowest VSD of a pfet unit (output units)    0.169 V           0.156 V           0.187 V
+VDS of MKN2, MN2                            0.531, 0.357 V    0.260, 0.397 V    0.838, 0.301 V
+Reference at 90%, startup bench             0.158 ms          0.223 ms          0.117 ms
+Reference loop gain, startup bench          0.339             0.340             0.339
+Iref slope, reference alone                 +0.25 %/V
+fc slope, channel trimmed at 1.8 V          +1.04 %/V
+Code sweep, 20 samples                      steps 3.22 to 3.41%, smallest 1.44 to 1.53%
+fc at 10 C, fcode 14 (ac bench)             3965.6 Hz
+==========================================  ================  ================  ================
+
 Q falls with the supply in the core
 -----------------------------------
 At the codes trimmed at 1.8 V, the channel's Q falls from 0.722 to 0.704 between 1.62 and 1.98 V, -7.0%/V, before and after the cascodes above. The core alone at fixed Ifc and IQ gives -7.5%/V on its schematic and -7.0%/V on its extraction (the core bench at 1.62 and 1.98 V), while IQ over Ifc out of the trim array holds within 0.01%. The IQ mirror of the core (PQA to PQD and PQ2) is built of 8 um pfets, which fall in the kit's bin for 7 um and wider, where the current moves about 10% per volt of drain voltage. PQ2's drain sits on vk, which does not follow vdd, so the IQ that reaches NQ rises with the supply and Q falls. A copy of the core's schematic with each of these pfets split into two 4 um units, run by ``make supply``'s block deck on 2026-12-24, gave Q of 0.692, 0.693 and 0.695 at 1.62, 1.8 and 1.98 V (+0.7%/V) against 0.700, 0.691 and 0.682, and moved the core's fc slope from +1.0 to +1.4%/V. The core is drawn, so the change is not made here. The Q row keeps a wide margin, since the trimmed Q stays from 0.686 to 0.729 at every crossing and mismatch sample run.

@@ -90,6 +90,11 @@ foreach level 1.62 1.71 1.8 1.89 1.98
   let pgate_v = v(xref.pgate)
   echo "ref vdd=$level iref_na=$&iref_na ibin_na=$&ibin_na ibout_na=$&ibout_na branch_na=$&branch_na resistor_mv=$&resistor_mv pgate_v=$&pgate_v"
 
+  * Take the other blocks' operating point by Newton's iteration, ngspice's default. They are fed by
+  * bench currents, hold no reference, and settle far slower than the start-up transient runs.
+  optran 1 1 1 100n 10u 0
+  op
+
   * Read the trim array's outputs and its DAC sum before the pfet copy
   let ifc_na = i(vtrim_ifc) * 1e9
   let iq_na = i(vtrim_iq) * 1e9

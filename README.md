@@ -39,7 +39,7 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout, tcl
 | `make datasheet CORES=6` | Runs the three sign-off configurations, the schematic runs at tt, the curves and the budget, and writes `doc/datasheet.md` from them. It takes about 25 minutes. `tclsh tools/datasheet.tcl write` writes the datasheet again from the runs already in `build`. |
 | `make test` | Runs everything that CI runs: the netlists and layouts, the Tcl tests, `signoff run` on each drawn leaf and on the channel, the core's wiring check, and the list of open items. |
 
-`make block CELL=core` runs a leaf's own bench at tt. `make check-wiring` checks the wiring of the core's extraction against the layout's budgets, and `make pictures` draws a picture of each layout into `doc`. The guide Drawn leaves (doc/layout.rst) describes the layouts.
+`make block CELL=core` runs a leaf's own bench at tt, and `signoff sim benches/blocks/blocks.toml ref_block --corner ss_cold` runs the reference's at any of the sign-off's corners. `make check-wiring` checks the wiring of the core's extraction against the layout's budgets, and `make pictures` draws a picture of each layout into `doc`. The guide Drawn leaves (doc/layout.rst) describes the layouts.
 
 ## Ports
 
@@ -81,7 +81,7 @@ The figures below come from `make datasheet` on 2026-12-24, whose `signoff run s
 | Model fc against the transistors | 3% | 0.11% | 0.09% | 0.08% | 0.11% | model |
 | Model gain against the transistors | 0.5 dB | 0.09 dB | 0.09 dB | 0.11 dB | 0.07 dB | model |
 
-The extraction reads fc about 6% below the schematic, of which 3.5% is an over-count of the MIM capacitors by Magic's rules (see `signoff/pending`), and the fc codes are centred on the extraction. At ff, 1.98 V, 70 C the nominal codes put fc at 5.3 kHz, so 40 kHz is only 8 fc and the stopband stretch row misses there. The power stretch goal is missed and printed at every run. The 1 kHz THD row is over 2% at tt and at ss, 1.62 V, 0 C, and stands in `signoff/pending` with its attempts. With the codes trimmed at 1.8 V, fc moves by +7.05%/V (2.5% over the range) and Q by -6.8%/V from 1.62 to 1.98 V at tt (`doc/records/supply_tt.txt`). The reference's mirror sets most of it, and two cascodes in the reference that cut it further let ngspice's operating point reach a false state, so they were backed out (see the design notes).
+The extraction reads fc about 6% below the schematic, of which 3.5% is an over-count of the MIM capacitors by Magic's rules (see `signoff/pending`), and the fc codes are centred on the extraction. At ff, 1.98 V, 70 C the nominal codes put fc at 5.3 kHz, so 40 kHz is only 8 fc and the stopband stretch row misses there. The power stretch goal is missed and printed at every run. The 1 kHz THD row is over 2% at tt and at ss, 1.62 V, 0 C, and stands in `signoff/pending` with its attempts. With the codes trimmed at 1.8 V and the reference cascoded, fc moves by +1.04%/V (0.37% over the range) and Q by -7.0%/V from 1.62 to 1.98 V at tt (`doc/records/supply_tt.txt`, from `make supply`). The figures in the tables above were run before the reference's cascodes. Every analysis takes its operating point from a start-up transient and checks each reference's working state there, because ngspice's Newton iteration can land the reference in a false state of the res_xhigh_po model (see the design notes).
 
 The drawn leaves pass their own configurations with SIGNOFF PASS in the same pass.
 
@@ -109,7 +109,7 @@ Records too long for CI are kept in `doc/records` with the command and date that
 |---|---|
 | xschem | The five leaves: ref, trim (typed out by `trim_generate.tcl`), inmirror, core, outmirror. |
 | spice | The channel top `gibcanal`, hand-written above the leaves, and ngspice's start-up file. |
-| benches | The sign-off benches, their shared fixture in `include/`, the Tcl figures in `post/`, the production trim `trim.tcl`, the model bench `model.tcl`, each leaf's own bench in `blocks/`, and the fc budget's decks with their configuration in `budget/`. |
+| benches | The sign-off benches, their shared fixture and the references' working-state check in `include/`, the Tcl figures in `post/`, the production trim `trim.tcl`, the model bench `model.tcl`, each leaf's own bench in `blocks/` with a configuration that runs the reference's at the corners, and the fc budget's decks with their configuration in `budget/`. |
 | model | The real-number SystemVerilog model of the channel, its frequency-response and tone benches, and its self-checking bench. |
 | tcl | Response measurements, the trim search, the ngspice runner, the model's fit, the supply sweep's readers, and the fc budget's readers and arithmetic. |
 | tests | Tcl tests, their cases, and the planted faults. |
