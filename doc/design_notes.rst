@@ -318,3 +318,7 @@ The tracks of the input level and of the output level now lie apart, with a shie
 The core bench's schematic run at tt settled off its working state
 --------------------------------------------------------------------
 ``signoff sim signoff/core.toml core --corner tt --schematic`` stopped with "operating point is not in the working state". Newton's direct iteration from zero left the core off its working state, dynamic gmin, true gmin and source stepping from there failed, and ngspice's short transient fallback then settled with the core sinking -98 nA at out where about 7.7 nA is expected. The extraction reached the working state at tt only through the same fallback. The bench now sets ``option noopiter``, so every operating point starts from gmin stepping, and it converges by true gmin or source stepping with no fallback at every corner, on the schematic and on the extraction (Q 0.708, 0.701 and 0.710 on the schematic, 0.715, 0.708 and 0.717 on the extraction, at tt, ss_cold and ff_hot). A start-up transient as the operating point (``optran``, 2 ms after a 200 us ramp of every source) was tried first and settled off the working state too, since the bench's 1 GOhm holds are still moving then.
+
+The revised core's fc followed the supply at ff, 1.98 V, 70 C
+--------------------------------------------------------------
+With the reference's cascodes in, the supply bench on the schematic read fc slopes of +1.40, +1.37 and +2.04 %/V at tt, ss, 1.62 V, 0 C and ff, 1.98 V, 70 C, the last over the 1.5 %/V of the row fc_supply_slope. The core alone at ff, 70 C, fed by bench currents (``make supply``'s block deck at that corner), moved fc by +2.0 %/V against +1.3 %/V for the core before this revision, while the reference moved Iref by +0.19 %/V and the trim array Ifc by +0.28 %/V. The levels and the states held within 0.1 mV, so the cause lies in the copies whose drains follow vdd. The Ifc copies PB and PF carried +0.6 %/V, PA2 +2.1 %/V and PE2 +0.7 %/V. A short cascode alone under PA and PA2 left fc's slope as it was, since IA and IC balance at DC. Short cascodes of 4 um by 0.5 um on the unit's own gate under PFC, PB and PF took the channel to +1.48 %/V at ff, 70 C, and with PE and PE2 as well to +0.49, +0.42 and +1.27 %/V, with Q at -0.19, -0.18 and +0.17 %/V. Cascoding the IQ mirror too gave nothing more. The core keeps the cascodes on PFC, PB, PF, PE and PE2, the same form as the trim array's units.
