@@ -70,38 +70,6 @@ foreach leaf {ref trim inmirror core outmirror} {
     lappend leaves [file join $root build netlist $leaf.spice]
 }
 
-# The channel at tt, 10 C, fcode 14, where Newton's iteration found nmid at 14 kV. Newton's landing
-# depends on all that surrounds it, so the nodeset starts it at that state, and the fixture either
-# keeps Newton's operating point or takes the start-up transient's.
-set channel_body {
-NEWTON_BLOCK
-.include ROOT/spice/gibcanal.spice
-.include ROOT/benches/include/channel.sp
-.param vdd=1.8 xhigh_tc1=-2.47e-3 fcode=14 qcode=3
-.temp 10
-xdut vdd 0 iin iout fc4 fc3 fc2 fc1 fc0 q2 q1 q0 gibcanal
-.nodeset v(xdut.xref.nmid)=14.06k v(xdut.xref.pgate)=-0.63
-.control
-alias take_analysis ac dec 10 1 100k
-set analysis_depth = 1
-.include ROOT/benches/include/analysis.ctl
-let case_figure = 1
-print case_figure
-.endc
-}
-set newton ".control\nset newton_operating_point\n.endc"
-
-test false_state_newton {Newton's operating point in the false state fails the check and prints no figure} -body {
-    lassign [run_case false_newton $leaves [string map [list NEWTON_BLOCK $newton] $channel_body]] outcome text
-    list [string match "*xdut.xref is not in its working state*outside the supply*" $outcome] \
-        [regexp {case_figure\s*=} $text] [regexp {working state: xdut.xref carries} $text]
-} -result {1 0 0}
-
-test false_state_transient {the start-up transient's operating point reaches the working state from the same start} -body {
-    lassign [run_case false_transient $leaves [string map [list NEWTON_BLOCK ""] $channel_body]] outcome text
-    list $outcome [regexp {case_figure\s*=} $text] [format %.2f [nominal_of $text xdut.xref]]
-} -result {ok 1 7.44}
-
 # The reference alone into nfet diodes, at a checked start-up transient's operating point
 set block_body {
 .csparam sheet_xhigh = {sw_sky130_fd_pr__res_xhigh_po_rs}
@@ -127,6 +95,26 @@ print case_figure
 }
 set plain_references "set references = ( xref )\nset reference_supplies = ( vdd )\nset reference_outputs = ( iref ibin ibout )"
 
+# Newton's false state at tt, 10 C, where the channel with its K-branch cascode once put nmid at 14 kV
+# (the review's case, fcode 14). Newton's landing depends on all that surrounds it, and the revised
+# core's channel no longer lands there, so the reference runs alone with a nodeset that starts
+# every net at the values of that landing. The deck either keeps Newton's result or has it checked
+# and taken again from a start-up transient.
+set false_state ".nodeset v(xref.nmid)=14.31k v(xref.pgate)=-0.631 v(xref.ngate)=0.944 v(xref.ncascode)=1.731\n+ v(xref.ndrain)=-0.733 v(xref.nres)=-0.854"
+
+test false_state_newton {Newton's operating point in the false state fails the check and prints no figure} -body {
+    set body [string map [list REFERENCES "set newton_operating_point\n$plain_references" TEMPERATURE "10\n$false_state"] $block_body]
+    lassign [run_case false_newton [list [lindex $leaves 0]] $body] outcome text
+    list [string match "*xref is not in its working state*outside the supply*" $outcome] \
+        [regexp {case_figure\s*=} $text] [regexp {working state: xref carries} $text]
+} -result {1 0 0}
+
+test false_state_transient {the check refuses Newton's false state and the start-up transient reaches the working state from the same start} -body {
+    set body [string map [list REFERENCES $plain_references TEMPERATURE "10\n$false_state"] $block_body]
+    lassign [run_case false_transient [list [lindex $leaves 0]] $body] outcome text
+    list $outcome [regexp {case_figure\s*=} $text] [regexp {taking the operating point again} $text] [format %.2f [nominal_of $text xref]]
+} -result {ok 1 1 7.44}
+
 # Run the reference alone at 27 C, from the netlists given
 proc block_case {name leaves} {
     global block_body plain_references
@@ -149,9 +137,10 @@ test twice_the_current {a reference on half its string carries twice its nominal
     list [string match "*xref is not in its working state: iref*nominal*" $outcome] [regexp {case_figure\s*=} $text]
 } -result {1 0}
 
-test never_started {a reference whose start-up drives a dangling net stays off and fails} -body {
+test never_started {a reference whose start-up drives a dangling net stays off in a start-up transient and fails} -body {
     set copy [reference_copy no_start {{XMSTART ncascode} {XMSTART start_open}}]
-    lassign [block_case never_started [list $copy]] outcome text
+    set body [string map [list REFERENCES "set startup_operating_point\n$plain_references" TEMPERATURE 27] $block_body]
+    lassign [run_case never_started [list $copy] $body] outcome text
     list [string match "*xref is not in its working state: iref*nominal*" $outcome] [regexp {case_figure\s*=} $text]
 } -result {1 0}
 

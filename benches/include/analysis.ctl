@@ -6,15 +6,21 @@
 * Inside a loop, give the alias before the loop, since ngspice expands aliases when it reads a block.
 * The analysis's own plot is current afterwards.
 
-* Take the operating point from a start-up transient: a 200 us ramp of every source, then 3 ms in
-* all at steps of 10 us at most, whose last point is the operating point. Newton's iteration, with
-* or without gmin stepping, can land the reference in a false state of the res_xhigh_po model, and
-* so can a start-up transient at 50 us steps. The channel at ss, 1.62 V, 0 C settles between 1.5
-* and 2 ms. A test case of the check sets newton_operating_point to take Newton's iteration instead.
+* Take the operating point by ngspice's Newton iteration, with gmin and source stepping, and where
+* those fail from a start-up transient (a 200 us ramp of every source, then 3 ms in all at steps of
+* 10 us at most) in place of ngspice's 10 us fallback, which can stop before the trim array's gate
+* line settles. Newton's iteration can land the reference in a false state of the res_xhigh_po model,
+* which the check below refuses, and then the point is taken again from a start-up transient alone.
+* The channel at ss, 1.62 V, 0 C settles between 1.5 and 2 ms. Test cases of the check set
+* newton_operating_point to keep the result of ngspice's own settings whatever the check finds, or
+* startup_operating_point to take the start-up transient alone.
 unset state_missed
 if $?newton_operating_point = 0
-  optran 0 0 0 10u 3m 200u
+  optran 1 1 1 10u 3m 200u
   set state_retake
+end
+if $?startup_operating_point
+  optran 0 0 0 10u 3m 200u
 end
 take_analysis
 set analysis_plot = $curplot
@@ -28,9 +34,10 @@ end
 unset state_retake
 setplot $analysis_plot
 
-* Take it once more at other steps when the check missed. About one start-up transient in 600 ends
-* in the false state. ngspice starts the transient from the state that the last analysis left, so
-* a 2 ps transient from zero with initial conditions clears it first.
+* Take it once more from a start-up transient alone when the check missed, at 5 us steps, since
+* about one start-up transient in 600 at 10 us steps also ends in the false state. ngspice starts the
+* transient from the state that the last analysis left, so a 2 ps transient from zero with initial
+* conditions clears it first.
 if $?state_missed
   echo "working state: taking the operating point again from zero, at 5 us steps for 4 ms"
   tran 1p 2p uic
@@ -46,5 +53,5 @@ if $?state_missed
   end
 .include reference.ctl
   setplot $analysis_plot
-  optran 0 0 0 10u 3m 200u
+  optran 1 1 1 10u 3m 200u
 end
