@@ -314,8 +314,11 @@ proc stub {x y track_y} {
 
 # Place a row in a guard ring whose bottom side lies at bottom, and return
 # the y of its top side. A segment is {x model w l entries}, its entries
-# placed from x at a pitch of l + device_gap. An entry is {instance gate
-# source drain}, or D for a dummy whose terminals all sit on the rail.
+# placed from x with device_gap between neighbouring gates. An entry is
+# {instance gate source drain}, or D for a dummy whose terminals all sit on
+# the rail. A unit's entry may end with a cascode {instance drain l} on the
+# unit's gate, which takes the unit's drain strip as its source, so that the
+# net between them is that strip alone.
 # Above and below name the row's tracks, nearest first. A track reaches the
 # spine of its net, the cell's edge for a port, and the ring's sides for
 # the rail. A track named shield is a further rail track between two others.
@@ -362,10 +365,22 @@ proc row {bottom rail segments above below} {
             if {$entry eq "D"} {
                 set entry [list dummy[incr dummies] $rail $rail $rail]
             }
-            lassign $entry instance gate source drain
+            lassign $entry instance gate source drain cascode
             device $instance $model $x $y w $w l $l nf 1 guard 0
-            foreach net [list $gate $source $drain] \
-                column [list $x [expr {$x - $l / 2.0 - 0.145}] [expr {$x + $l / 2.0 + 0.145}]] \
+            set strip_x [expr {$x + $l / 2.0 + 0.145}]
+            set terminals [list $x [expr {$x - $l / 2.0 - 0.145}] $strip_x]
+            set right [expr {$x + $l / 2.0}]
+
+            # Set the cascode on the unit's drain strip, and stub the cascode's drain in its place
+            set inner $drain
+            if {$cascode ne ""} {
+                lassign $cascode cascode_instance drain cascode_l
+                set cascode_x [expr {$right + 0.29 + $cascode_l / 2.0}]
+                device $cascode_instance $model $cascode_x $y w $w l $cascode_l nf 1 guard 0
+                set right [expr {$cascode_x + $cascode_l / 2.0}]
+                lset terminals 2 [expr {$right + 0.145}]
+            }
+            foreach net [list $gate $source $drain] column $terminals \
                 offset [list [expr {$w / 2.0 + $reach}] $strip $strip] {
                 if {![info exists level($net)]} {
                     error "the row at $bottom has no track for $net"
@@ -374,7 +389,18 @@ proc row {bottom rail segments above below} {
                 stub $column [expr {$y + $side * $offset}] $level($net)
                 lappend columns($net) $column
             }
-            set x [expr {$x + $l + $device_gap}]
+
+            # Join the cascode's gate to the unit's on metal 1, away from the gate's track.
+            # Label the shared strip, because the LVS cannot tell a group's cascoded units apart.
+            if {$cascode ne ""} {
+                set bridge_y [expr {$y - ($level($gate) > $y ? 1 : -1) * ($w / 2.0 + $reach)}]
+                rect m1 [expr {$x + $l / 2.0 - 0.1}] [expr {$bridge_y - 0.115}] \
+                    [expr {$cascode_x - 0.1}] [expr {$bridge_y + 0.115}]
+                box values [um [expr {$strip_x - 0.05}]] [um [expr {$y - 0.05}]] \
+                    [um [expr {$strip_x + 0.05}]] [um [expr {$y + 0.05}]]
+                label $inner c m1
+            }
+            set x [expr {$right + $device_gap + $l / 2.0}]
         }
     }
 
@@ -503,21 +529,24 @@ proc core {} {
 
     # Pfet rows in n-well rings
     set cursor [row [expr {$cursor + 3.0}] vdd {
-        {-99 sky130_fd_pr__pfet_01v8 4 12 {D {PE2 pe vdd c2} {PE pe vdd pe} D}}
+        {-99 sky130_fd_pr__pfet_01v8 4 12 {D {PE2 pe vdd ke2 {PKE2 c2 0.5}} {PE pe vdd ke {PKE pe 0.5}} D}}
         {-47 sky130_fd_pr__pfet_01v8 2 4 {D {PA pa vdd pa} {PA2 pa vdd c1} D}}
         {-17 sky130_fd_pr__pfet_01v8 4 16 {D {PQA iq vdd iq} {PQ2A iq vdd vk} {PQ2B iq vdd vk} {PQB iq vdd iq} D}}
     } {vdd} {pe pa c1 c2 iq vk}]
 
     # Set PFC, PB and PF in a 2 by 5 common-centroid block of units, with the
     # feeds of the two levels on either side of it. Each group's units are
-    # point-symmetric about the block's middle.
+    # point-symmetric about the block's middle. Every unit carries its cascode
+    # on its right, so the cascodes repeat the pattern one step over.
     foreach units {
-        {{PFEED_IN0 ifc vdd sink_in} {PDIODE_IN ifc vdd bias_in} {PB1 ifc vdd db} {PF1 ifc vdd df} {PFC1 ifc vdd ifc}
-         {PF2 ifc vdd df} {PB2 ifc vdd db} {PFEED_OUT0 ifc vdd sink_out} {PFEED_IN1 ifc vdd sink_in}}
-        {{PFEED_IN2 ifc vdd sink_in} {PFEED_OUT1 ifc vdd sink_out} {PB3 ifc vdd db} {PF3 ifc vdd df} {PFC2 ifc vdd ifc}
-         {PF4 ifc vdd df} {PB4 ifc vdd db} {PDIODE_OUT ifc vdd bias_out} {PFEED_IN3 ifc vdd sink_in}}
+        {{PFEED_IN0 ifc vdd sink_in} {PDIODE_IN ifc vdd bias_in} {PB1 ifc vdd kb1 {PKB1 db 0.5}}
+         {PF1 ifc vdd kf1 {PKF1 df 0.5}} {PFC1 ifc vdd kfc1 {PKFC1 ifc 0.5}} {PF2 ifc vdd kf2 {PKF2 df 0.5}}
+         {PB2 ifc vdd kb2 {PKB2 db 0.5}} {PFEED_OUT0 ifc vdd sink_out} {PFEED_IN1 ifc vdd sink_in}}
+        {{PFEED_IN2 ifc vdd sink_in} {PFEED_OUT1 ifc vdd sink_out} {PB3 ifc vdd kb3 {PKB3 db 0.5}}
+         {PF3 ifc vdd kf3 {PKF3 df 0.5}} {PFC2 ifc vdd kfc2 {PKFC2 ifc 0.5}} {PF4 ifc vdd kf4 {PKF4 df 0.5}}
+         {PB4 ifc vdd kb4 {PKB4 db 0.5}} {PDIODE_OUT ifc vdd bias_out} {PFEED_IN3 ifc vdd sink_in}}
     } below {{ifc bias_in db df} {ifc db df bias_out}} {
-        set cursor [row $cursor vdd [list [list -87.5 sky130_fd_pr__pfet_01v8 4 16 [concat D $units D]]] \
+        set cursor [row $cursor vdd [list [list -89.475 sky130_fd_pr__pfet_01v8 4 16 [concat D $units D]]] \
             {vdd sink_in shield sink_out} $below]
     }
     set well_top $cursor
