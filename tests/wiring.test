@@ -76,6 +76,24 @@ test capacitors_unequal {c1 and c2 that differ by over 1% of C1 fail, either way
     list $c1_status [string match "*+99.9 fF, +1.07%*" $c1_output] $c2_status [string match "*-100.1 fF, -1.07%*" $c2_output]
 } -result {1 1 1 1}
 
+test cascode_net_printed {a cascode's net is printed with its couplings summed} -body {
+    lassign [check cascode {{Cw96 db kb3 2e-15} {Cw97 kb3 db 5e-16}}] status output
+    regexp -line {^kb3 +(\S+)  (.*)$} $output -> total largest
+    list $status $total $largest
+} -result {0 12.5 {vss 10.0, db 2.5}}
+
+test cascode_net_missing {a cascode's net that the extraction lacks fails} -body {
+    set handle [open $case r]
+    set text [read $handle]
+    close $handle
+    set path [file join $work no_ke2.spice]
+    set handle [open $path w]
+    puts -nonewline $handle [regsub -all -line {^Cw\d+ ke2 .*\n} $text ""]
+    close $handle
+    lassign [check no_ke2 {} $path] status output
+    list $status [string match "*FAIL ke2 is not in the netlist*" $output]
+} -result {1 1}
+
 test missing_file {a missing netlist fails} -body {
     lassign [check missing {} [file join $work nowhere.spice]] status output
     list $status [string match "*FAIL*is missing*" $output]

@@ -2,8 +2,9 @@
 
 # Usage: tclsh tools/wiring.tcl NETLIST
 # Reads the core's flat extraction (build/extracted/core.spice), prints the
-# wiring capacitance of each named net with its largest couplings, and checks
-# the layout's budgets. Each node inside the integrator loop and the input
+# wiring capacitance of each named net with its largest couplings, the nets
+# between the pfet units and their cascodes among them, and checks the
+# layout's budgets. Each node inside the integrator loop and the input
 # stay under 100 fF. The coupling from c1 to c2 and the difference between
 # their wiring each stay under 1% of C1. The input couples to the nets that
 # it is shielded from by under 0.5 fF in all, and the signal nets of the
@@ -11,6 +12,7 @@
 
 set loop_nodes {pa pe da dc de s1 s3 db df}
 set other_nodes {in level_in sink_in bias_in level_out sink_out bias_out vk nq x out ifc iq c1 c2}
+set cascode_nodes {kfc1 kfc2 kb1 kb2 kb3 kb4 kf1 kf2 kf3 kf4 ke ke2}
 set node_limit_ff 100.0
 set capacitor_limit_pct 1.0
 
@@ -83,7 +85,7 @@ proc coupled {nets others} {
 # Print each net with its three largest couplings
 set failures 0
 puts [format "%-9s %9s  %s" net fF "largest couplings, fF"]
-foreach net [concat $loop_nodes $other_nodes] {
+foreach net [concat $loop_nodes $other_nodes $cascode_nodes] {
     if {![info exists total($net)]} {
         puts "FAIL $net is not in the netlist"
         incr failures

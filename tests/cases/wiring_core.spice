@@ -30,4 +30,16 @@ Cw26 c2 in 1e-16
 Cw27 level_in level_out 4e-16
 Cw28 sink_out sink_in 6e-16
 Cw29 bias_in bias_out 3e-15
+Cw30 kfc1 vss 1e-14
+Cw31 kfc2 vss 1e-14
+Cw32 kb1 vss 1e-14
+Cw33 kb2 vss 1e-14
+Cw34 kb3 vss 1e-14
+Cw35 kb4 vss 1e-14
+Cw36 kf1 vss 1e-14
+Cw37 kf2 vss 1e-14
+Cw38 kf3 vss 1e-14
+Cw39 kf4 vss 1e-14
+Cw40 ke vss 1e-14
+Cw41 ke2 vss 1e-14
 .ends
