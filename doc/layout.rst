@@ -78,7 +78,7 @@ Core
 
 .. image:: core_layout.png
 
-The core holds its 65 transistors and 20 capacitors in a cell of 219.6 um by 284.9 um, 62,570 um2, of which the capacitor array takes 27,430 um2. The array lies at the bottom. CDF, CDB, CSINK_OUT and CMILLER_IN sit in a band above it, and seven rows of transistors stack above them, four nfet rows in substrate rings and three pfet rows in n-well rings. Every row's ring spans the same 217 um, set by the row of the two bias strings, whose ten 20 um long units need 215 um.
+The core holds its 77 transistors and 20 capacitors in a cell of 219.6 um by 284.9 um, 62,570 um2, of which the capacitor array takes 27,430 um2. The array lies at the bottom. CDF, CDB, CSINK_OUT and CMILLER_IN sit in a band above it, and seven rows of transistors stack above them, four nfet rows in substrate rings and three pfet rows in n-well rings. Every row's ring spans the same 217 um, set by the row of the two bias strings, whose ten 20 um long units need 215 um.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -111,7 +111,7 @@ The input's port lies inside the cell, because a track that ran to an edge would
 Rows and wiring
 ~~~~~~~~~~~~~~~
 
-Every transistor is one kit device of one finger, as the schematic has it, so the extraction holds each unit with its own size. The devices of a row sit at a pitch of their length plus 1.5 um. Each terminal runs on a metal 2 stub to a metal 3 track of its net beside the row, and metal 4 spines join the tracks of different rows. A row owns its tracks, so the stubs of two rows never meet. Each row has a guard ring of its own, and the rings of neighbouring rows share a side, so that no diffusion lies farther than 15 um from a tap (the latch-up rules LU.2 and LU.3). The rail tracks end on the rings' sides. A shield is a further rail track that carries no stub and runs from one ring side to the other, between the tracks of the input level and those of the output level.
+Every transistor is one kit device of one finger, as the schematic has it, so the extraction holds each unit with its own size. The gates of neighbouring devices in a row lie 1.5 um apart. Each terminal runs on a metal 2 stub to a metal 3 track of its net beside the row, and metal 4 spines join the tracks of different rows. A row owns its tracks, so the stubs of two rows never meet. Each row has a guard ring of its own, and the rings of neighbouring rows share a side, so that no diffusion lies farther than 15 um from a tap (the latch-up rules LU.2 and LU.3). The rail tracks end on the rings' sides. A shield is a further rail track that carries no stub and runs from one ring side to the other, between the tracks of the input level and those of the output level.
 
 .. list-table:: Rows, bottom first
    :header-rows: 1
@@ -133,11 +133,13 @@ Every transistor is one kit device of one finger, as the schematic has it, so th
      - D MDIODE_IN0 MDIODE_OUT0 MDIODE_OUT1 MDIODE_IN1 MDIODE_IN2 MDIODE_OUT2 MDIODE_OUT3 MDIODE_IN3 D
      - The two strings read I O O I I O O I, so both have their centroid at the middle of the row.
    * - P1
-     - D PE2 PE D, D PA PA2 D, D PQA PQ2A PQ2B PQB D
-     - Each pair lies side by side between dummies. PQ2A and PQ2B sit between the two diode units PQA and PQB.
+     - D PE2+PKE2 PE+PKE D, D PA PA2 D, D PQA PQ2A PQ2B PQB D
+     - Each pair lies side by side between dummies, and PE2 and PE each carry their cascode on the right. PQ2A and PQ2B sit between the two diode units PQA and PQB.
    * - P2, P3
-     - D PFEED_IN0 PDIODE_IN PB1 PF1 PFC1 PF2 PB2 PFEED_OUT0 PFEED_IN1 D, D PFEED_IN2 PFEED_OUT1 PB3 PF3 PFC2 PF4 PB4 PDIODE_OUT PFEED_IN3 D
-     - The ten units of PFC, PB and PF form a 2 by 5 block in the middle, with the level feeds on either side. Every unit has its mirror image through the block's centre in a unit of the same group, so each group's centroid lies at the centre. PDIODE_IN and PDIODE_OUT are each other's image.
+     - D PFEED_IN0 PDIODE_IN PB1+PKB1 PF1+PKF1 PFC1+PKFC1 PF2+PKF2 PB2+PKB2 PFEED_OUT0 PFEED_IN1 D, D PFEED_IN2 PFEED_OUT1 PB3+PKB3 PF3+PKF3 PFC2+PKFC2 PF4+PKF4 PB4+PKB4 PDIODE_OUT PFEED_IN3 D
+     - The ten units of PFC, PB and PF form a 2 by 5 block in the middle, with the level feeds on either side. Every unit has its mirror image through the block's centre in a unit of the same group, so each group's centroid lies at the centre. Every unit carries its cascode on its right, so the cascodes form the same pattern one step to the right. PDIODE_IN and PDIODE_OUT are each other's image.
+
+A unit written U+K carries its short cascode K on its drain. Twelve pfet units have one, PFC1, PFC2, PB1 to PB4, PF1 to PF4, PE and PE2, each 4 um by 0.5 um with its gate on its unit's gate. The cascode sits right of its unit, and the unit's drain strip is the cascode's source, so the net between them (kfc1, kfc2, kb1 to kb4, kf1 to kf4, ke, ke2) is that one diffusion strip with its contacts and carries no stub. The cascode's gate joins the unit's on a metal 1 bridge between their gate contacts on the side away from the gate's track, and its drain takes the stub that the unit's drain had before. Each shared strip carries a label with its net's name, because the LVS cannot tell apart the cascoded units of a group, and the extraction then names each net as the schematic does.
 
 A dummy (D) has its gate, source and drain on the rail of its ring, so the LVS drops it as a shorted dummy. The translinear units take their drains and sources on stubs that rise alike from every unit, and only their gates differ in side. MIN's drain goes down to the input's track while MOUT's goes up to x, so the two units differ only in their stubs.
 
@@ -197,7 +199,7 @@ CDB and CDF (12 um) and CSINK_OUT and CMILLER_IN (10 um) sit on the metal 4 spin
 Core wiring
 ~~~~~~~~~~~
 
-The nodes inside the integrator loop set Q through their poles, so each keeps its wiring under 100 fF, and so does the input. The difference between the wiring of c1 and that of c2, and the coupling between them, each stay under 1% of C1, so that the ratio of the two capacitors holds. The input's coupling to out, x, c1, c2, level_out and sink_out stays under 0.5 fF in all. The signal nets of the input level (in, level_in, sink_in) couple to those of the output side (out, x, level_out, sink_out) by under 2 fF in all, because about 2 fF between the two sides alone floors the stopband near -45 dB. ``make check-wiring`` checks these budgets on Magic's extraction and prints the coupling of the bias lines, which it does not judge. The levels and the bias lines lie outside the integrator loop, so their wiring is printed and not judged.
+The nodes inside the integrator loop set Q through their poles, so each keeps its wiring under 100 fF, and so does the input. The difference between the wiring of c1 and that of c2, and the coupling between them, each stay under 1% of C1, so that the ratio of the two capacitors holds. The input's coupling to out, x, c1, c2, level_out and sink_out stays under 0.5 fF in all. The signal nets of the input level (in, level_in, sink_in) couple to those of the output side (out, x, level_out, sink_out) by under 2 fF in all, because about 2 fF between the two sides alone floors the stopband near -45 dB. ``make check-wiring`` checks these budgets on Magic's extraction and prints the coupling of the bias lines, which it does not judge. The levels, the bias lines and the nets between the pfet units and their cascodes lie outside the integrator loop, so their wiring is printed and not judged.
 
 .. list-table:: Wiring of ``build/extracted/core.spice`` from ``make check-wiring`` on 2026-12-24, to all other nets
    :header-rows: 1
@@ -207,7 +209,7 @@ The nodes inside the integrator loop set Q through their poles, so each keeps it
      - Wiring
      - Largest share
    * - pa, pe
-     - 12.8, 21.3 fF
+     - 12.8, 22.9 fF
      - vdd
    * - da, dc, de
      - 10.2, 7.4, 11.3 fF
@@ -216,26 +218,35 @@ The nodes inside the integrator loop set Q through their poles, so each keeps it
      - 15.7, 16.8 fF
      - vss
    * - db, df
-     - 65.0, 63.6 fF
+     - 66.3, 64.3 fF
      - vss, of which 13.4 fF is the over-count of CDB or CDF below
    * - in
      - 17.0 fF
      - vss, 12.9 fF
    * - level_in, sink_in, bias_in
-     - 39.7, 94.9, 96.3 fF
+     - 39.7, 96.3, 96.8 fF
      - vss and vdd, and 13.1 fF from level_in to sink_in
    * - level_out, sink_out, bias_out
-     - 14.0, 47.0, 71.0 fF
+     - 14.0, 47.6, 70.8 fF
      - vss and vdd
    * - c1, c2
-     - 592.4, 635.3 fF
+     - 592.4, 635.2 fF
      - vss, of which 408.7 fF is the over-count of the eight units below
    * - c1 to c2
-     - 37.9 fF, 0.41% of C1
+     - 37.8 fF, 0.41% of C1
      - the array's lines
    * - c1 less c2
      - -42.8 fF, -0.46% of C1
-     - the tracks of c2 to PE2 and to the drains of NQ2A to NQ2D
+     - the tracks of c2 to PKE2 and to the drains of NQ2A to NQ2D
+   * - kfc1, kfc2
+     - 1.1 fF each
+     - ifc, 0.9 fF
+   * - kb1 to kb4, kf1 to kf4
+     - 1.1 fF each
+     - ifc, 0.5 fF, and db or df, 0.4 fF
+   * - ke, ke2
+     - 1.1 fF each
+     - pe, 0.9 fF for ke, and pe 0.5 fF and c2 0.4 fF for ke2
 
 .. list-table:: Couplings of the input and of the two levels, same run
    :header-rows: 1
@@ -278,7 +289,7 @@ Core results
 
 The bench ``benches/core.sp`` feeds in with 7.7 nA and the AC stimulus, sinks 4.6 nA from ifc (half of Ifc at the nominal fc code) and 3.78 nA from iq (a quarter of IQ at the nominal Q code), each source beside 1 GOhm and 0.5 pF returned to a source held at the node's operating voltage. The bench loads out with the output mirror (the ``outmirror`` leaf's schematic), whose ib takes 8 nA through the same impedance and whose out is held at 0.9 V, and it measures the current into the mirror's in through a 0 V source. ``benches/post/response.tcl`` reads fc, Q and the passband gain from the AC table with the project's phase rule.
 
-.. list-table:: Results of ``signoff run signoff/core.toml -j 2`` on 2026-12-24 on the extracted core, with ``signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot -j 2 --schematic`` for comparison
+.. list-table:: Results of ``signoff run signoff/core.toml -j 3`` on 2026-12-24 on the extracted core, with ``signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot -j 3 --schematic`` for comparison
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -287,36 +298,36 @@ The bench ``benches/core.sp`` feeds in with 7.7 nA and the AC stimulus, sinks 4.
      - ss_cold
      - ff_hot
    * - q, extracted (limit 0.6 to 0.85)
-     - 0.715
-     - 0.708
-     - 0.717
+     - 0.706
+     - 0.707
+     - 0.713
    * - q, schematic
-     - no working state
-     - 0.701
-     - 0.710
+     - 0.706
+     - 0.700
+     - 0.706
    * - fc_hz, extracted
-     - 3925
-     - 3842
-     - 3800
+     - 3913
+     - 3840
+     - 3778
    * - fc_hz, schematic
-     - no working state
-     - 4062
-     - 4066
+     - 4160
+     - 4059
+     - 4043
    * - gain_db, extracted
-     - -0.183
+     - -0.182
      - -0.234
      - -0.134
    * - gain_100k_db, extracted
-     - -58.8
-     - -58.8
-     - -59.2
+     - -58.9
+     - -58.9
+     - -59.3
 
-The verdict is SIGNOFF PASS, with both DRC decks clean, the LVS matched with 6 ports, and the planted fault caught by the LVS. The extraction reads fc about 6% below the schematic, of which the MIM's over-count gives about 3.5% and the real wiring the rest. At tt the schematic's run stops with "operating point is not in the working state", because its operating point falls back to ngspice's transient one and settles with the core sinking -98 nA at out, while the extraction's run reaches the working state (7.68 nA) through the same fallback. See the design notes.
+The verdict is SIGNOFF PASS, with both DRC decks clean, the LVS matched with 97 devices (77 transistors and 20 capacitors) and 6 ports, and the planted fault caught by the LVS. The extraction reads fc about 6% below the schematic, of which the MIM's over-count gives about 3.5% and the real wiring the rest. At tt the second of the bench's three operating points fails gmin and source stepping and takes ngspice's transient fallback, on the schematic and on the extraction alike, and the sign-off notes it. The third converges by true gmin stepping, and the core then sinks 7.67 nA at out on the extraction (7.68 nA on the schematic), in its working state. Since the input's hold was set from the second point, the extraction's input sits 15 mV from its hold at tt, which leaks 15 pA through the 1 GOhm, 0.2% of the input current.
 
 Channel with the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table gives the channel's rows that the core's drawing sets, from ``signoff sim signoff/gibcanal.toml ac --corner tt,ss_cold,ff_hot -j 2`` and ``signoff sim signoff/gibcanal.toml thd1k --corner tt,ss_cold,ff_hot -j 2`` on 2026-12-24. In these runs the core and the output mirror are their extractions, and the reference, trim array and input mirror are schematics. The schematic lines come from the same commands with ``--schematic``.
+The table gives the channel's rows that the core's drawing sets, from ``signoff sim signoff/gibcanal.toml ac thd1k supply --corner tt,ss_cold,ff_hot -j 3`` on 2026-12-24. In this run the core and the output mirror are their extractions, and the reference, trim array and input mirror are schematics. The schematic lines come from the same command with ``--schematic``.
 
 .. list-table:: Channel at the nominal codes, extracted core
    :header-rows: 1
@@ -327,32 +338,48 @@ The table gives the channel's rows that the core's drawing sets, from ``signoff 
      - ss_cold
      - ff_hot
    * - fc_hz
-     - 3959
-     - 3027
-     - 5283
+     - 3960
+     - 3083
+     - 5203
    * - q
-     - 0.708
+     - 0.705
      - 0.698
-     - 0.714
+     - 0.710
    * - gain_db
      - +0.091
-     - -0.048
-     - +0.263
+     - -0.050
+     - +0.264
    * - gain_100k_db (at most -45 dB)
-     - -53.8
-     - -57.2
-     - -49.6
+     - -53.9
+     - -57.0
+     - -49.9
    * - gain_100k_db, schematic
      - -54.1
-     - -58.9
-     - -48.5
+     - -58.6
+     - -48.7
    * - thd_pct, thd1k (at most 2%)
      - 1.39
-     - 1.72
+     - 1.70
      - 1.12
    * - thd_pct, thd1k, schematic
      - 1.21
-     - 1.49
-     - 1.00
+     - 1.47
+     - 1.01
+   * - fc_slope_pct_v, supply (-1.5 to +1.5 %/V)
+     - +0.52
+     - +0.40
+     - +1.27
+   * - fc_slope_pct_v, supply, schematic
+     - +0.49
+     - +0.42
+     - +1.27
+   * - q_slope_pct_v, supply (-1.5 to +1.5 %/V)
+     - -0.21
+     - -0.16
+     - +0.18
+   * - q_slope_pct_v, supply, schematic
+     - -0.19
+     - -0.18
+     - +0.17
 
-The fc row at the nominal codes is judged at tt alone, and the stopband stretch row (-40 dB from 40 to 100 kHz) misses at tt and ff_hot on the schematic as well as on the extraction, so neither is a figure of the drawing. The extraction reads thd1k 0.12 to 0.23 points above the schematic, the cost of the input's 17 fF of wiring and of the levels' wiring.
+The fc row at the nominal codes is judged at tt alone, and the stopband stretch row (-40 dB from 40 to 100 kHz) misses at tt and ff_hot on the schematic as well as on the extraction, so neither is a figure of the drawing. The extraction reads thd1k 0.12 to 0.23 points above the schematic, the cost of the input's 17 fF of wiring and of the levels' wiring. The cascodes hold fc and Q against the supply on the extraction as on the schematic, since each net between a unit and its cascode carries about 1 fF of wiring.
