@@ -7,61 +7,52 @@
 Vdd vdd 0 {vdd}
 xdut vdd 0 in ifc iq out core
 
+* Each source's 1 GOhm and 0.5 pF return to a hold that follows its node at DC through a 1e9 s
+* lowpass, so that no DC leaks away and the hold is still at every frequency of the runs.
+
 * Input mirror's output at 7.7 nA with the stimulus, beside 1 GOhm and 0.5 pF
-Iin in_hold in dc 7.7n ac 1
+Iin 0 in dc 7.7n ac 1
 Rin in in_hold 1G
 Cin in in_hold 0.5p
-Vin_hold in_hold 0 dc 0.5
+Ein_hold_follow in_hold_follow 0 in 0 1
+Rin_hold_follow in_hold_follow in_hold 1G
+Cin_hold_follow in_hold 0 1
 
 * Trim array's ifc sink at half of Ifc, 4.6 nA at the nominal fc code, through the same impedance
-Iifc ifc ifc_hold dc 4.6n
+Iifc ifc 0 dc 4.6n
 Rifc ifc ifc_hold 1G
 Cifc ifc ifc_hold 0.5p
-Vifc_hold ifc_hold 0 dc {vdd - 0.6}
+Eifc_hold_follow ifc_hold_follow 0 ifc 0 1
+Rifc_hold_follow ifc_hold_follow ifc_hold 1G
+Cifc_hold_follow ifc_hold 0 1
 
 * iq sink at a quarter of IQ, 3.78 nA at the nominal Q code (IQ = 23/14 Ifc)
-Iiq iq iq_hold dc 3.78n
+Iiq iq 0 dc 3.78n
 Riq iq iq_hold 1G
 Ciq iq iq_hold 0.5p
-Viq_hold iq_hold 0 dc {vdd - 0.6}
+Eiq_hold_follow iq_hold_follow 0 iq 0 1
+Riq_hold_follow iq_hold_follow iq_hold 1G
+Ciq_hold_follow iq_hold 0 1
 
 * Output mirror as the load, behind a 0 V ammeter, with its output held
 Vmeasure out load_in 0
 xload vdd 0 load_in load_ib load_out outmirror
-Iload_ib load_ib_hold load_ib dc 8n
+Iload_ib 0 load_ib dc 8n
 Rload_ib load_ib load_ib_hold 1G
 Cload_ib load_ib load_ib_hold 0.5p
-Vload_ib_hold load_ib_hold 0 dc 0.5
+Eload_ib_hold_follow load_ib_hold_follow 0 load_ib 0 1
+Rload_ib_hold_follow load_ib_hold_follow load_ib_hold 1G
+Cload_ib_hold_follow load_ib_hold 0 1
 Vload_out load_out 0 dc 0.9
 
 .control
 echo "core bench: response of the core at its nominal currents"
 
-* Start every operating point from gmin stepping, since Newton's direct iteration from zero
-* leaves the core off its working state at tt on the schematic, and the short transient that
-* ngspice then falls back on does not bring it back.
+* Start the operating point from gmin stepping, since Newton's direct iteration from zero
+* leaves the core off its working state at tt, and the short transient that ngspice then
+* falls back on does not bring it back.
 option noopiter
 
-* Hold each source's return at its node's voltage, so that no DC leaks away.
-* Two passes, since each hold moves its node a little.
-op
-let in_level = v(in)
-let ifc_level = v(ifc)
-let iq_level = v(iq)
-let ib_level = v(load_ib)
-alter vin_hold dc = in_level
-alter vifc_hold dc = ifc_level
-alter viq_hold dc = iq_level
-alter vload_ib_hold dc = ib_level
-op
-let in_level = v(in)
-let ifc_level = v(ifc)
-let iq_level = v(iq)
-let ib_level = v(load_ib)
-alter vin_hold dc = in_level
-alter vifc_hold dc = ifc_level
-alter viq_hold dc = iq_level
-alter vload_ib_hold dc = ib_level
 op
 let v_in = v(in)
 let v_ifc = v(ifc)

@@ -317,7 +317,7 @@ The tracks of the input level and of the output level now lie apart, with a shie
 
 The core bench's schematic run at tt settled off its working state
 --------------------------------------------------------------------
-``signoff sim signoff/core.toml core --corner tt --schematic`` stopped with "operating point is not in the working state". Newton's direct iteration from zero left the core off its working state, dynamic gmin, true gmin and source stepping from there failed, and ngspice's short transient fallback then settled with the core sinking -98 nA at out where about 7.7 nA is expected. The extraction reached the working state at tt only through the same fallback. The bench now sets ``option noopiter``, so every operating point starts from gmin stepping, and it converges by true gmin or source stepping with no fallback at every corner, on the schematic and on the extraction (Q 0.708, 0.701 and 0.710 on the schematic, 0.715, 0.708 and 0.717 on the extraction, at tt, ss_cold and ff_hot). A start-up transient as the operating point (``optran``, 2 ms after a 200 us ramp of every source) was tried first and settled off the working state too, since the bench's 1 GOhm holds are still moving then.
+``signoff sim signoff/core.toml core --corner tt --schematic`` stopped with "operating point is not in the working state". Newton's direct iteration from zero left the core off its working state, dynamic gmin, true gmin and source stepping from there failed, and ngspice's short transient fallback then settled with the core sinking -98 nA at out where about 7.7 nA is expected. The extraction reached the working state at tt only through the same fallback. The bench took three operating points, since it held each source's 1 GOhm return at its node's voltage by altering a source after each, and the second and third failed in the same way once the Ifc and IE mirrors were cascoded. A start-up transient as the operating point (``optran``) settled off the working state too. The bench now returns each 1 GOhm and 0.5 pF to a node that follows its own node through a 1e9 s lowpass, so that one operating point holds no DC leak, returns each bench current to ground, and starts from gmin stepping (``option noopiter``). It converges with no transient fallback at every corner, on the schematic and on the extraction.
 
 The revised core's fc followed the supply at ff, 1.98 V, 70 C
 --------------------------------------------------------------
