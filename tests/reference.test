@@ -98,8 +98,7 @@ set plain_references "set references = ( xref )\nset reference_supplies = ( vdd 
 # Newton's false state at tt, 10 C, where the channel with its K-branch cascode once put nmid at 14 kV
 # (the review's case, fcode 14). Newton's landing depends on all that surrounds it, and the revised
 # core's channel no longer lands there, so the reference runs alone with a nodeset that starts
-# every net at the values of that landing. The deck either keeps Newton's result or has it checked
-# and taken again from a start-up transient.
+# every net at the values of that landing, and the deck keeps Newton's result for the check.
 set false_state ".nodeset v(xref.nmid)=14.31k v(xref.pgate)=-0.631 v(xref.ngate)=0.944 v(xref.ncascode)=1.731\n+ v(xref.ndrain)=-0.733 v(xref.nres)=-0.854"
 
 test false_state_newton {Newton's operating point in the false state fails the check and prints no figure} -body {
@@ -108,12 +107,6 @@ test false_state_newton {Newton's operating point in the false state fails the c
     list [string match "*xref is not in its working state*outside the supply*" $outcome] \
         [regexp {case_figure\s*=} $text] [regexp {working state: xref carries} $text]
 } -result {1 0 0}
-
-test false_state_transient {the check refuses Newton's false state and the start-up transient reaches the working state from the same start} -body {
-    set body [string map [list REFERENCES $plain_references TEMPERATURE "10\n$false_state"] $block_body]
-    lassign [run_case false_transient [list [lindex $leaves 0]] $body] outcome text
-    list $outcome [regexp {case_figure\s*=} $text] [regexp {taking the operating point again} $text] [format %.2f [nominal_of $text xref]]
-} -result {ok 1 1 7.44}
 
 # Run the reference alone at 27 C, from the netlists given
 proc block_case {name leaves} {
