@@ -228,13 +228,13 @@ Start-up transient, 10 us steps, 3 ms,       Working state in every sample of th
 checked and taken again once when missed     point taken again (sample 1, where xloadref had reached 14.4 kV)
 ===========================================  ==============================================================
 
-Every analysis of a deck that holds a reference now runs through ``benches/include/analysis.ctl``. It takes the operating point from ngspice's start-up transient (a 200 us ramp of every source, then 3 ms at steps of 10 us at most), checks the working state at that very operating point, and when the check misses it takes the point once more from zero at 5 us steps for 4 ms. ngspice starts that transient from the state that the last analysis left, so a retake after a miss inherited the false state until a 2 ps transient from zero with initial conditions cleared it. The channel at ss, 1.62 V, 0 C reads fc 4% low after 1.5 ms of transient, 0.04% after 1.75 ms and settles at 2 ms.
+Every analysis of a deck that holds a reference now runs through ``benches/include/analysis.ctl``. It takes the operating point by Newton's iteration with gmin and source stepping, and where those fail from ngspice's start-up transient (a 200 us ramp of every source, then 3 ms at steps of 10 us at most) rather than ngspice's 10 us fallback. It checks the working state at that very operating point, and when the check misses it takes the point once more from a start-up transient alone, from zero at 5 us steps for 4 ms. ngspice starts that transient from the state that the last analysis left, so a retake after a miss inherited the false state until a 2 ps transient from zero with initial conditions cleared it. The channel at ss, 1.62 V, 0 C reads fc 4% low after 1.5 ms of transient, 0.04% after 1.75 ms and settles at 2 ms. At first every operating point came from the start-up transient, which made the 20-sample trim at tt cost 44 minutes of CPU. Newton's iteration first brought it to 18 minutes with the same figures within 0.1 Hz, and in those 20 samples three points landed in the false state, were refused by the check and were taken again.
 
-The check, ``benches/include/reference.ctl``, bounds each reference from both sides. Every net of the reference and its three outputs must lie between vss and its supply within 10 mV, and Iref within 30% of the corner's nominal. The nominal comes from the kit's sheet resistances of the two bodies (sw_sky130_fd_pr__res_xhigh_po_rs and sw_sky130_fd_pr__res_high_po_rs), each body's temperature coefficients from the card and the temperature that the res_high_po body reports, with the string's drop proportional to absolute temperature. It reads 7.98, 6.22 and 10.97 nA at tt, ss, 1.62 V, 0 C and ff, 1.98 V, 70 C against 7.97, 6.32 and 10.76 nA in the reference's block bench. A miss prints an error and stops ngspice, so that no figure follows, and ``signoff`` voids a run whose log holds a line that begins with Error. The Tcl test ``tests/reference.test`` starts Newton's iteration at the false state of tt, 10 C, fcode 14 (nmid 13.97 kV, pgate -0.63 V, 3.75 uA a unit) and shows that the check fails there, while the start-up transient from the same start reaches the working state.
+The check, ``benches/include/reference.ctl``, bounds each reference from both sides. Every net of the reference and its three outputs must lie between vss and its supply within 10 mV, and Iref within 30% of the corner's nominal. The nominal comes from the kit's sheet resistances of the two bodies (sw_sky130_fd_pr__res_xhigh_po_rs and sw_sky130_fd_pr__res_high_po_rs), each body's temperature coefficients from the card and the temperature that the res_high_po body reports, with the string's drop proportional to absolute temperature. It reads 7.98, 6.22 and 10.97 nA at tt, ss, 1.62 V, 0 C and ff, 1.98 V, 70 C against 7.97, 6.32 and 10.76 nA in the reference's block bench. A miss prints an error and stops ngspice, so that no figure follows, and ``signoff`` voids a run whose log holds a line that begins with Error. The Tcl test ``tests/reference.test`` starts Newton's iteration of the reference alone at tt, 10 C at the false state of the review's case (nmid 14.31 kV, pgate -0.63 V), and shows that the check fails there and no figure follows. The channel with the revised core no longer lands there from such a start, so the case runs the reference alone.
 
 The start-up transient brought three hazards of its own. It reads each source's transient value, so the THD benches' 1% DC step now goes in as the offset of the source's sine. With the operating points kept as plots, the noise analysis's plots are numbered after its own operating point, so the noise bench and the noise curve go to them by position. ngspice announces every such operating point with "Transient op finished", so the project's log check now takes "source stepping failed", which precedes a fallback to it, as the sign of a failed operating point. The reference's block bench also rang by 2% from step to step on its ammeters with trapezoidal integration, and now uses Gear like the channel's benches.
 
-The start-up transient costs about 2 s an operating point. A run of the code sweep takes about 140 s at tt against 48 s before, and the 20-sample sweep about 21 minutes with two runs at a time. ``make supply``'s block deck takes only the reference's operating point from the start-up transient. The trim array, input mirror, core and output mirror there are fed by bench currents, hold no reference, and were still 30% from their operating point after 3 ms, so they keep Newton's.
+A start-up transient costs about 2 s an operating point, and is now taken only where Newton's iteration fails or the check refuses its state. ``make supply``'s block deck takes only the reference's operating point this way. The trim array, input mirror, core and output mirror there are fed by bench currents, hold no reference, and were still 30% from their operating point after 3 ms of start-up transient, so they keep Newton's.
 
 The runs below are ``signoff sim`` runs of one bench at a time, on the schematics of the reference, trim array and input mirror and the extractions of the core and output mirror. The reference's own figures come from its block bench through ``signoff sim benches/blocks/blocks.toml ref_block``.
 

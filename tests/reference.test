@@ -70,7 +70,7 @@ foreach leaf {ref trim inmirror core outmirror} {
     lappend leaves [file join $root build netlist $leaf.spice]
 }
 
-# The reference alone into nfet diodes, at a checked start-up transient's operating point
+# The reference alone into nfet diodes, at a checked operating point
 set block_body {
 .csparam sheet_xhigh = {sw_sky130_fd_pr__res_xhigh_po_rs}
 .csparam sheet_high = {sw_sky130_fd_pr__res_high_po_rs}
