@@ -158,51 +158,46 @@ proc core {currents} {
 Vdd vdd 0 {vdd}
 xdut vdd 0 in ifc iq out core
 
+* Each source's return goes to a hold that follows its node at DC through a 1e9 s lowpass, so that
+* no DC leaks away and the hold is still at every frequency of the run.
+
 * Input mirror's drain and the wire, about 15 fF, beside 1 GOhm
-Iin in_hold in dc CURRENT_IN ac 1
+Iin 0 in dc CURRENT_IN ac 1
 Rin in in_hold 1G
 Cin in in_hold 15f
-Vin_hold in_hold 0 dc 0.5
+Ein_hold_follow in_hold_follow 0 in 0 1
+Rin_hold_follow in_hold_follow in_hold 1G
+Cin_hold_follow in_hold 0 1
 
 * Trim array's sinks through 1 GOhm and 0.5 pF
-Iifc ifc ifc_hold dc CURRENT_IFC
+Iifc ifc 0 dc CURRENT_IFC
 Rifc ifc ifc_hold 1G
 Cifc ifc ifc_hold 0.5p
-Vifc_hold ifc_hold 0 dc {vdd - 0.6}
-Iiq iq iq_hold dc CURRENT_IQ
+Eifc_hold_follow ifc_hold_follow 0 ifc 0 1
+Rifc_hold_follow ifc_hold_follow ifc_hold 1G
+Cifc_hold_follow ifc_hold 0 1
+Iiq iq 0 dc CURRENT_IQ
 Riq iq iq_hold 1G
 Ciq iq iq_hold 0.5p
-Viq_hold iq_hold 0 dc {vdd - 0.6}
+Eiq_hold_follow iq_hold_follow 0 iq 0 1
+Riq_hold_follow iq_hold_follow iq_hold 1G
+Ciq_hold_follow iq_hold 0 1
 
 * Output mirror as the load, behind a 0 V ammeter, with its output held
 Vmeasure out load_in 0
 xload vdd 0 load_in load_ib load_out outmirror
-Iload_ib load_ib_hold load_ib dc CURRENT_IBOUT
+Iload_ib 0 load_ib dc CURRENT_IBOUT
 Rload_ib load_ib load_ib_hold 1G
 Cload_ib load_ib load_ib_hold 0.5p
-Vload_ib_hold load_ib_hold 0 dc 0.5
+Eload_ib_hold_follow load_ib_hold_follow 0 load_ib 0 1
+Rload_ib_hold_follow load_ib_hold_follow load_ib_hold 1G
+Cload_ib_hold_follow load_ib_hold 0 1
 Vload_out load_out 0 dc 0.9
 
 .control
-* Hold each source's return at its node's voltage, in two passes
-op
-let level_in = v(in)
-let level_ifc = v(ifc)
-let level_iq = v(iq)
-let level_ib = v(load_ib)
-alter vin_hold dc = level_in
-alter vifc_hold dc = level_ifc
-alter viq_hold dc = level_iq
-alter vload_ib_hold dc = level_ib
-op
-let level_in = v(in)
-let level_ifc = v(ifc)
-let level_iq = v(iq)
-let level_ib = v(load_ib)
-alter vin_hold dc = level_in
-alter vifc_hold dc = level_ifc
-alter viq_hold dc = level_iq
-alter vload_ib_hold dc = level_ib
+* Start the operating point from gmin stepping, as the core bench does, since Newton's direct
+* iteration from zero leaves the core off its working state.
+option noopiter
 op
 let core_out_a = -i(vmeasure)
 let core_ifc = v(ifc)

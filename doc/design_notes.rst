@@ -228,11 +228,13 @@ Start-up transient, 10 us steps, 3 ms,       Working state in every sample of th
 checked and taken again once when missed     point taken again (sample 1, where xloadref had reached 14.4 kV)
 ===========================================  ==============================================================
 
-Every analysis of a deck that holds a reference now runs through ``benches/include/analysis.ctl``. It takes the operating point by Newton's iteration with gmin and source stepping, and where those fail from ngspice's start-up transient (a 200 us ramp of every source, then 3 ms at steps of 10 us at most) rather than ngspice's 10 us fallback. It checks the working state at that very operating point, and when the check misses it takes the point once more from a start-up transient alone, from zero at 5 us steps for 4 ms. ngspice starts that transient from the state that the last analysis left, so a retake after a miss inherited the false state until a 2 ps transient from zero with initial conditions cleared it. The channel at ss, 1.62 V, 0 C reads fc 4% low after 1.5 ms of transient, 0.04% after 1.75 ms and settles at 2 ms. At first every operating point came from the start-up transient, which made the 20-sample trim at tt cost 44 minutes of CPU. Newton's iteration first brought it to 18 minutes with the same figures within 0.1 Hz, and in those 20 samples three points landed in the false state, were refused by the check and were taken again.
+Every analysis of a deck that holds a reference now runs through ``benches/include/analysis.ctl``. It takes the operating point by Newton's iteration with gmin and source stepping, and where those fail from ngspice's start-up transient (one raised-cosine ramp of every source over 4 ms, at steps of 10 us at most) rather than ngspice's 10 us fallback. It checks the working state at that very operating point, and when the check misses it takes the point once more from a start-up transient alone, one ramp over 6 ms at 5 us steps. ngspice starts that transient from the state that the last analysis left, so a retake after a miss inherited the false state until a 2 ps transient from zero with initial conditions cleared it. At first every operating point came from the start-up transient, which made the 20-sample trim at tt cost 44 minutes of CPU. Newton's iteration first brought it to 18 minutes with the same figures within 0.1 Hz, and in those 20 samples three points landed in the false state, were refused by the check and were taken again.
+
+The start-up transient first ramped the sources over 200 us in a run of 3 ms, and the retake over 300 us in 4 ms. ngspice's ramp is (1 - cos(pi t / ramp)) / 2 at every step of the run, not only up to the ramp time, so the supply swung between zero and full every 400 us and the run ended wherever the cosine stood. The 3 ms run ended at full supply, 200 us after a ramp from zero, and the 4 ms retake ended at 0.75 of it. ngspice also keeps the last factor for the analyses that follow, so after a retake every later operating point of the same deck ran the channel, its trim pins and the load at 1.35 V. In the 20-sample code sweep at tt one sample took a retake at fcode 28, and fcodes 29 to 31 then read 1.4% low, which failed the monotonic row with a step of -1.01%. Each ramp now lasts its whole run and ends at full supply. The same code sweep with the retake forced at fcode 28 reads 5187.6, 5273.1 and 5358.4 Hz at fcodes 28 to 30, as a fresh run does, and the ac bench at ss, 1.62 V, 0 C reads 2922.4 Hz both by Newton's iteration and from the 4 ms start-up transient alone.
 
 The check, ``benches/include/reference.ctl``, bounds each reference from both sides. Every net of the reference and its three outputs must lie between vss and its supply within 10 mV, and Iref within 30% of the corner's nominal. The nominal comes from the kit's sheet resistances of the two bodies (sw_sky130_fd_pr__res_xhigh_po_rs and sw_sky130_fd_pr__res_high_po_rs), each body's temperature coefficients from the card and the temperature that the res_high_po body reports, with the string's drop proportional to absolute temperature. It reads 7.98, 6.22 and 10.97 nA at tt, ss, 1.62 V, 0 C and ff, 1.98 V, 70 C against 7.97, 6.32 and 10.76 nA in the reference's block bench. A miss prints an error and stops ngspice, so that no figure follows, and ``signoff`` voids a run whose log holds a line that begins with Error. The Tcl test ``tests/reference.test`` starts Newton's iteration of the reference alone at tt, 10 C at the false state of the review's case (nmid 14.31 kV, pgate -0.63 V), and shows that the check fails there and no figure follows. The channel with the revised core no longer lands there from such a start, so the case runs the reference alone.
 
-The start-up transient brought three hazards of its own. It reads each source's transient value, so the THD benches' 1% DC step now goes in as the offset of the source's sine. With the operating points kept as plots, the noise analysis's plots are numbered after its own operating point, so the noise bench and the noise curve go to them by position. ngspice announces every such operating point with "Transient op finished", so the project's log check now takes "source stepping failed", which precedes a fallback to it, as the sign of a failed operating point. The reference's block bench also rang by 2% from step to step on its ammeters with trapezoidal integration, and now uses Gear like the channel's benches.
+The start-up transient brought three hazards of its own. It reads each source's transient value, so the THD benches' 1% DC step went in as the offset of the source's sine. Once Newton's iteration took the point first, the step went unseen, the input mirror's gain read 1.8e-5, the tone came out about 55000 times too large and the THD rows read 29 to 214%. The step now goes in both as the source's DC value and as the offset of its sine. With the operating points kept as plots, the noise analysis's plots are numbered after its own operating point, so the noise bench and the noise curve go to them by position. ngspice announces every such operating point with "Transient op finished", so the project's log check now takes "source stepping failed", which precedes a fallback to it, as the sign of a failed operating point. The reference's block bench also rang by 2% from step to step on its ammeters with trapezoidal integration, and now uses Gear like the channel's benches.
 
 A start-up transient costs about 2 s an operating point, and is now taken only where Newton's iteration fails or the check refuses its state. ``make supply``'s block deck takes only the reference's operating point this way. The trim array, input mirror, core and output mirror there are fed by bench currents, hold no reference, and were still 30% from their operating point after 3 ms of start-up transient, so they keep Newton's.
 

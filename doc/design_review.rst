@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of gibcanal was reviewed against the specification before any design work, by reviewers who had no part in it, working concrete cases by hand. A second review read the plan again later, and its cases are numbered from S1. The first whole channel was then reviewed from its netlists, waveforms and sign-off logs, and those cases are numbered from D1. This table keeps each failing case, how serious it is, what was done, and the test or run that now covers it. Where a cover is a bench row, it is judged by ``signoff run`` in CI at every corner unless the row says otherwise.
+The plan of gibcanal was reviewed against the specification before any design work, by reviewers who had no part in it, working concrete cases by hand. A second review read the plan again later, and its cases are numbered from S1. The first whole channel was then reviewed from its netlists, waveforms and sign-off logs, and those cases are numbered from D1. The channel with its core and output mirror drawn was reviewed from its netlists, extraction and sign-off logs, and those cases are numbered from E1. This table keeps each failing case, how serious it is, what was done, and the test or run that now covers it. Where a cover is a bench row, it is judged by ``signoff run`` in CI at every corner unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan of gibcanal was reviewed against the specification before any design wo
      - Trim units sized on the code 0 to 1 step leave the 1 to 2 and 3 to 4 carries under 3 sigma of the 4% row, worst at 0 C.
      - Serious
      - Every switched fc unit is a separate 2 um by 18 um nfet_01v8 instance (sigma(I)/I under 2% at 0 C). Fixed units and the iref diode are separate unit instances too, because the kit bins its models by width.
-     - Rows trim_step_mismatch and trim_monotonic_mismatch (20 samples at tt). The 200-sample trimsweep at ss, 0 C outside CI has not been run yet.
+     - Rows trim_step_mismatch and trim_monotonic_mismatch (20 samples at tt), and the 200-sample code sweep at ss, 1.62 V, 0 C in doc/records, run outside CI with ``make record BENCH=trimsweep``.
    * - R2
      - Reading fc 90 degrees behind the 100 Hz phase biases it by 2.5%, and an RC never reaches 90 degrees.
      - Serious
@@ -30,8 +30,8 @@ The plan of gibcanal was reviewed against the specification before any design wo
    * - R4
      - A model of the bare biquad leaves out the iin and load poles and misses the channel's fc by 3.5% at tt.
      - Serious
-     - The model is to carry one real pole for iin and one for the load node, fitted from the mirror block runs. The model is not built yet.
-     - The model bench, not built yet (rows model_fc and model_gain stand in signoff/pending).
+     - The model carries one real pole for iin and one for the load node, fitted from the mirror block runs at the same corner.
+     - Rows model_fc and model_gain at every corner, and ``make model-check``.
    * - R5
      - The reference's loop never crosses unity gain, so a phase margin measured on it finds nothing.
      - Minor

@@ -7,20 +7,22 @@
 * The analysis's own plot is current afterwards.
 
 * Take the operating point by ngspice's Newton iteration, with gmin and source stepping, and where
-* those fail from a start-up transient (a 200 us ramp of every source, then 3 ms in all at steps of
-* 10 us at most) in place of ngspice's 10 us fallback, which can stop before the trim array's gate
-* line settles. Newton's iteration can land the reference in a false state of the res_xhigh_po model,
-* which the check below refuses, and then the point is taken again from a start-up transient alone.
-* The channel at ss, 1.62 V, 0 C settles between 1.5 and 2 ms. Test cases of the check set
-* newton_operating_point to keep the result of ngspice's own settings whatever the check finds, or
-* startup_operating_point to take the start-up transient alone.
+* those fail from a start-up transient of 4 ms at steps of 10 us at most, in place of ngspice's 10 us
+* fallback, which can stop before the trim array's gate line settles. ngspice ramps every source in
+* that transient by (1 - cos(pi t / ramp)) / 2 and does not hold it at its top, so a ramp shorter
+* than the run swings the supply between zero and full, and leaves the factor where the run ends
+* for every later analysis. The ramp therefore lasts the whole run and ends at full supply.
+* Newton's iteration can land the reference in a false state of the res_xhigh_po model, which the
+* check below refuses, and then the point is taken again from a start-up transient alone. Test
+* cases of the check set newton_operating_point to keep the result of ngspice's own settings
+* whatever the check finds, or startup_operating_point to take the start-up transient alone.
 unset state_missed
 if $?newton_operating_point = 0
-  optran 1 1 1 10u 3m 200u
+  optran 1 1 1 10u 4m 4m
   set state_retake
 end
 if $?startup_operating_point
-  optran 0 0 0 10u 3m 200u
+  optran 0 0 0 10u 4m 4m
 end
 take_analysis
 set analysis_plot = $curplot
@@ -34,15 +36,14 @@ end
 unset state_retake
 setplot $analysis_plot
 
-* Take it once more from a start-up transient alone when the check missed, at 5 us steps, since
-* about one start-up transient in 600 at 10 us steps also ends in the false state. ngspice starts the
-* transient from the state that the last analysis left, so a 2 ps transient from zero with initial
-* conditions clears it first.
+* Take it once more from a start-up transient alone when the check missed, longer and at 5 us
+* steps. ngspice starts the transient from the state that the last analysis left, so a 2 ps
+* transient from zero with initial conditions clears it first.
 if $?state_missed
-  echo "working state: taking the operating point again from zero, at 5 us steps for 4 ms"
+  echo "working state: taking the operating point again from zero, at 5 us steps for 6 ms"
   tran 1p 2p uic
   destroy $curplot
-  optran 0 0 0 5u 4m 300u
+  optran 0 0 0 5u 6m 6m
   take_analysis
   set analysis_plot = $curplot
   if $analysis_depth > 0
@@ -53,5 +54,5 @@ if $?state_missed
   end
 .include reference.ctl
   setplot $analysis_plot
-  optran 1 1 1 10u 3m 200u
+  optran 1 1 1 10u 4m 4m
 end

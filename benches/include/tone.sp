@@ -10,15 +10,17 @@ let core_dc = abs(@m.xdut.xin.xmout.msky130_fd_pr__pfet_01v8[id])
 set core_level = $&core_dc
 
 * Find the input mirror's gain from a 1% DC step, since the tone reaches the core through it.
-* The step is the offset of the source's sine, because the start-up transient that takes the
-* operating point reads a source's transient value and not its DC one.
+* The step goes in as the source's DC value for Newton's operating point and as the offset of its
+* sine for the start-up transient, which reads a source's transient value.
 let input_step = core_dc / 100
 set step_level = $&input_step
+alter @isignal[dc] = $step_level
 alter @isignal[sin] = [ $step_level 0 200 0 0 ]
 .include analysis.ctl
 let core_moved = abs(@m.xdut.xin.xmout.msky130_fd_pr__pfet_01v8[id])
 let mirror_gain = abs(core_moved - $core_level) / $step_level
 print mirror_gain
+alter @isignal[dc] = 0
 alter @isignal[sin] = [ 0 0 200 0 0 ]
 
 * Set the tone so that it swings the core current by tone_depth of its DC value
