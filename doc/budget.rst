@@ -25,7 +25,7 @@ The decks and their configuration, ``benches/budget/budget.toml``, sit outside `
      - ``trim.sp``: the trim array's own fixture at fcode 13 and qcode 3, with Iref held at 8 nA.
      - Ifc/Ifc_tt - 1
    * - Slope factor
-     - ``slope.sp``: the core's XMA1, nfet_01v8_lvt W 8 L 4, with its source at 220 mV and its drain at 446 mV (the core's levels at tt). The gate is swept, and the deck reads n = I/(UT dI/dVGS) at 8 nA.
+     - ``slope.sp``: the core's XMA1, nfet_01v8_lvt W 8 L 4, with its source at 257 mV and its drain at 440 mV (the core's levels at tt). The gate is swept, and the deck reads n = I/(UT dI/dVGS) at 8 nA.
      - n_tt/n - 1
    * - Centring
      - The ac bench at tt, on the extracted core and output mirror.
@@ -49,7 +49,7 @@ The latest run is kept in ``doc/records/budget.txt``, and the datasheet quotes i
 .. literalinclude:: records/budget.txt
    :language: text
 
-The paragraphs below discuss the first run, of 2026-12-24 08:25 UTC, made before the trim array's mirror was cascoded against the supply. The latest run differs in the trim array's row (0.05% in place of 0.44%) and in the checks of the code range, which the worst case now misses by 2.3% at ss_cold and 3.6% at ff_hot.
+The paragraphs below discuss the first run, of 2026-12-24 08:25 UTC, made before the trim array's mirror was cascoded against the supply and before the core's revision after its drawing. The record above, of 2026-12-25 01:45 UTC, reads the blocks' mismatch at 8.4% (3 sigma), the core's 6.8% the largest part, and the channel's own 20 samples at 2.4% sigma over mean. Its worst case misses the code sweep's range by 3.9% at ss_cold and by 0.2% at ff_hot, and the trim array's own range by 2.1% at ss_cold, while the RSS lies inside at every corner. The 200-sample trims on the extraction with the MIM over-count taken out took fc codes 22 to 29 at ss_cold and 2 to 6 at ff_hot, with no code pinned, and a trimmed fc within 1.5% of 4 kHz.
 
 C and the resistor carry the pre-trim budget. The slope factor moves by only 0.03% between the process corners at 27 C, against the plan's allowance of about 5%. The reference adds 1.8% beyond its resistor. The blocks' mismatch comes to 9.2% (3 sigma), the core's 7.4% the largest part. The channel's own 20 samples give 7.5% (2.5% sigma over mean, inside the 3% aim).
 

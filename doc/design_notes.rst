@@ -129,7 +129,7 @@ The Ifc mirror of the core (PFC, PB, PF) was first drawn as three 16 um by 16 um
 
 The input node's capacitance sets the 1 kHz distortion
 ------------------------------------------------------
-Once the tails had headroom, the 1 kHz tone at 90% modulation still gave 1.7% at tt and 2.4% at ss, 1.62 V, 0 C on the schematic. The input diode MIN is a 40 MOhm node at the tone's trough, and the gates of the group 1 devices MA on that node draw a current that the logarithm never sees. Three units of MA gave 2.40% at ss, 1.62 V, 0 C, two gave 2.20%, and the figure falls by about 0.2% for each 32 um2 unit. MA must share its width and length with MB and MC to keep the gain exact, so group 1 is now two units of 8 um by 4 um each, and group 3, which only sees the capacitors, keeps three. Two other ways were tried and dropped. Half-width MA units with a 2 to 1 mirror PA2 to PA kept the gain exact and gave 0.96% at ff, 1.98 V, 70 C, but the operating point then settled with c1 near 0.78 V and MB in triode at tt and ss, a dead state that the start-up rule forbids. Units of 4 um by 2 um gave 1.94% at ss, 1.62 V, 0 C, but moved the gain by -2.5 to -4.3 dB through the shorter channel and raised the fc spread to 3.6%. On the extraction the input node carries another 50 fF of wiring, and the row thd1k reads 2.03% at tt, 2.71% at ss, 1.62 V, 0 C and 1.57% at ff, 1.98 V, 70 C. It stays open with its best figures in the open items.
+Once the tails had headroom, the 1 kHz tone at 90% modulation still gave 1.7% at tt and 2.4% at ss, 1.62 V, 0 C on the schematic. The input diode MIN is a 40 MOhm node at the tone's trough, and the gates of the group 1 devices MA on that node draw a current that the logarithm never sees. Three units of MA gave 2.40% at ss, 1.62 V, 0 C, two gave 2.20%, and the figure falls by about 0.2% for each 32 um2 unit. MA must share its width and length with MB and MC to keep the gain exact, so group 1 is now two units of 8 um by 4 um each, and group 3, which only sees the capacitors, keeps three. Two other ways were tried and dropped. Half-width MA units with a 2 to 1 mirror PA2 to PA kept the gain exact and gave 0.96% at ff, 1.98 V, 70 C, but the operating point then settled with c1 near 0.78 V and MB in triode at tt and ss, a dead state that the start-up rule forbids. Units of 4 um by 2 um gave 1.94% at ss, 1.62 V, 0 C, but moved the gain by -2.5 to -4.3 dB through the shorter channel and raised the fc spread to 3.6%. On the extraction the input node carries another 50 fF of wiring, and the row thd1k reads 2.03% at tt, 2.71% at ss, 1.62 V, 0 C and 1.57% at ff, 1.98 V, 70 C. It stood open until the revision described under The input diode and the output reader had the wrong slope, which meets it.
 
 Every device passed ngspice's model check
 -----------------------------------------
@@ -257,7 +257,7 @@ fc at 10 C, fcode 14 (ac bench)             3965.6 Hz
 
 Q falls with the supply in the core
 -----------------------------------
-At the codes trimmed at 1.8 V, the channel's Q falls from 0.722 to 0.704 between 1.62 and 1.98 V, -7.0%/V, before and after the cascodes above. The core alone at fixed Ifc and IQ gives -7.5%/V on its schematic and -7.0%/V on its extraction (the core bench at 1.62 and 1.98 V), while IQ over Ifc out of the trim array holds within 0.01%. The IQ mirror of the core (PQA to PQD and PQ2) is built of 8 um pfets, which fall in the kit's bin for 7 um and wider, where the current moves about 10% per volt of drain voltage. PQ2's drain sits on vk, which does not follow vdd, so the IQ that reaches NQ rises with the supply and Q falls. A copy of the core's schematic with each of these pfets split into two 4 um units, run by ``make supply``'s block deck on 2026-12-24, gave Q of 0.692, 0.693 and 0.695 at 1.62, 1.8 and 1.98 V (+0.7%/V) against 0.700, 0.691 and 0.682, and moved the core's fc slope from +1.0 to +1.4%/V. The core is drawn, so the change is not made here. The Q row keeps a wide margin, since the trimmed Q stays from 0.686 to 0.729 at every crossing and mismatch sample run.
+At the codes trimmed at 1.8 V, the channel's Q falls from 0.722 to 0.704 between 1.62 and 1.98 V, -7.0%/V, before and after the cascodes above. The core alone at fixed Ifc and IQ gives -7.5%/V on its schematic and -7.0%/V on its extraction (the core bench at 1.62 and 1.98 V), while IQ over Ifc out of the trim array holds within 0.01%. The IQ mirror of the core (PQA to PQD and PQ2) is built of 8 um pfets, which fall in the kit's bin for 7 um and wider, where the current moves about 10% per volt of drain voltage. PQ2's drain sits on vk, which does not follow vdd, so the IQ that reaches NQ rises with the supply and Q falls. A copy of the core's schematic with each of these pfets split into two 4 um units, run by ``make supply``'s block deck on 2026-12-24, gave Q of 0.692, 0.693 and 0.695 at 1.62, 1.8 and 1.98 V (+0.7%/V) against 0.700, 0.691 and 0.682, and moved the core's fc slope from +1.0 to +1.4%/V. The core was drawn, so the change waited for the revision after the drawn core, which made it. The Q row keeps a wide margin, since the trimmed Q stays from 0.686 to 0.729 at every crossing and mismatch sample run.
 
 The supply rows miss at every corner
 ------------------------------------
@@ -276,7 +276,7 @@ fc slope                   +7.06 %/V   +7.68 %/V   +6.51 %/V
 Q slope                    -6.82 %/V   -7.49 %/V   -5.82 %/V
 =========================  ==========  ==========  ==========
 
-The causes are those of the notes above. Iref follows the supply through the drain voltage of the reference's MN2 and of its pfet units, and the IQ that reaches the core follows it through the drain voltage of the core's 8 um IQ mirror pfets. The fix is the reference's K-branch and pfet unit cascodes, with an operating point that keeps ngspice out of the false state of the res_xhigh_po model, and the core's IQ mirror split into 4 um units. In the trials above these took fc to about +1%/V and Q to about +0.7%/V. Until both are in, the two rows stand in the open items.
+The causes are those of the notes above. Iref follows the supply through the drain voltage of the reference's MN2 and of its pfet units, and the IQ that reaches the core follows it through the drain voltage of the core's 8 um IQ mirror pfets. The fix is the reference's K-branch and pfet unit cascodes, with an operating point that keeps ngspice out of the false state of the res_xhigh_po model, and the core's IQ mirror split into 4 um units. In the trials above these took fc to about +1%/V and Q to about +0.7%/V. Both are now in, and the sign-off run of 2026-12-24 23:36 UTC reads fc at +0.55, +0.44 and +1.39 %/V and Q at -0.22, -0.18 and +0.26 %/V at tt, ss, 1.62 V, 0 C and ff, 1.98 V, 70 C on the extracted core, so both rows are met.
 
 The crossings record hid the drift in service
 ---------------------------------------------
@@ -292,6 +292,8 @@ ff, res and cap high         27     3      +5.80%            0.698 to 0.729
 ===========================  =====  =====  ================  ===============
 
 Every crossing meets the 12% row and misses the 5% stretch. At 1.8 V alone the ss crossing with res and cap high already drifts +4.89% at 70 C, so a supply slope held to the 1.5%/V of the architecture's Supply budget (Revision after the drawn core) would leave its drift in service near 5.2% by arithmetic (not run), still above the stretch.
+
+With the reference's cascodes back and the core revised as the sections below describe, the run of 2026-12-25 00:57 UTC gives drift in service of +4.07% (ss, res and cap high, fcode 28), -2.39% (ff, res and cap low, fcode 6), -2.69% (ss, res and cap low, fcode 4) and +3.28% (ff, res and cap high, fcode 29), with Q from 0.693 to 0.710 over every point. Every crossing now meets the 5% stretch as well.
 
 The input diode and the output reader had the wrong slope
 ---------------------------------------------------------
@@ -320,6 +322,8 @@ The tracks of the input level and of the output level now lie apart, with a shie
 The core bench's schematic run at tt settled off its working state
 --------------------------------------------------------------------
 ``signoff sim signoff/core.toml core --corner tt --schematic`` stopped with "operating point is not in the working state". Newton's direct iteration from zero left the core off its working state, dynamic gmin, true gmin and source stepping from there failed, and ngspice's short transient fallback then settled with the core sinking -98 nA at out where about 7.7 nA is expected. The extraction reached the working state at tt only through the same fallback. The bench took three operating points, since it held each source's 1 GOhm return at its node's voltage by altering a source after each, and the second and third failed in the same way once the Ifc and IE mirrors were cascoded. A start-up transient as the operating point (``optran``) settled off the working state too. The bench now returns each 1 GOhm and 0.5 pF to a node that follows its own node through a 1e9 s lowpass, so that one operating point holds no DC leak, returns each bench current to ground, and starts from gmin stepping (``option noopiter``). It converges with no transient fallback at every corner, on the schematic and on the extraction.
+
+Under mismatch, as the fc budget runs it with 20 samples a corner, gmin stepping failed in 10 of 60 samples (8 at ff, 27 C and 2 at ss, 27 C), source stepping failed after it, and ngspice's own transient fallback then settled in a false state where the core sank 119 to 310 nA at out. That transient starts each 1e9 s hold at 0 V, so the holds leaked about 0.5 nA from in and 1 nA from ifc as well. The check also refused four samples that sank 9.70 to 9.82 nA, true states whose gain sits about 2 dB high through the levels' offsets. The bench now skips source stepping and takes a 4 ms start-up transient where gmin stepping fails. The check accepts a factor of 2 either side of the input current and refuses a hold that leaks 100 pA or more, and a refused state is taken again from an 8 ms start-up transient with each hold following within 1 ms, which stays still from 160 Hz up. Rerun by hand from their run folders, all ten samples reach the working state on the retake with 5 to 6 pA left on the holds, and the nominal runs at tt, ss_cold and ff_hot keep their gmin-stepping points unchanged. A state refused twice prints an error.
 
 The revised core's fc followed the supply at ff, 1.98 V, 70 C
 --------------------------------------------------------------

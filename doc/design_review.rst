@@ -60,7 +60,7 @@ The plan of gibcanal was reviewed against the specification before any design wo
    * - R10
      - Halving the reference alone does not reach the 250 nW stretch.
      - Minor
-     - None yet. The channel draws about 326 nW at tt with the active input. The stretch still needs I_B at 4 nA.
+     - None yet. The channel draws 314.3 nW at tt with the core and output mirror extracted (``signoff run signoff/gibcanal.toml``), after the savings of E6. The stretch still needs I_B at 4 nA.
      - Stretch row power_stretch, printed at every run.
    * - S1
      - A start-up row read at the first crossing of 90% can pass on the supply ramp's current pulse, and a threshold relative to the run's own final value passes a reference that never starts.
@@ -70,12 +70,12 @@ The plan of gibcanal was reviewed against the specification before any design wo
    * - D1
      - The translinear tails sat at 60 and 48 mV of VDS, under 4 UT, because the states stood one lvt VGS above vss. A 1 kHz tone at 90% modulation gave 6.2% THD at tt.
      - Serious
-     - The input diode and output reader are regular-VT nfet_01v8 of W/L 1/12, so the states stand one regular VGS up and each tail keeps 0.2 V or more. The input mirror has an active input, and group 1 is two units to keep the input node light. At tt and at ss, 1.62 V, 0 C the 1 kHz row is still over 2% on the extraction (2.03% and 2.71%) and stands in the open items with its best figures and attempts.
+     - The states stand on raised levels so that each tail keeps 0.2 V or more. The first fix used regular-VT nfet_01v8 for the input diode and output reader, which E1 replaced by the groups' lvt unit on flipped-follower levels. The input mirror has an active input, and group 1 is two units to keep the input node light. The 1 kHz row is now met at every corner on the extraction (see E1).
      - Project rows tail1_headroom and tail3_headroom (200 mV at least) and thd1k (2% at most), at every corner on the extracted core.
    * - D2
      - The untrimmed fc spread under mismatch was 7.8%, and a quarter of the extreme-corner samples pinned an fc code at 0 or 31.
      - Serious
-     - Sized from a 1 mV sensitivity run of every device: bias mirrors outside the loop grew for matching alone (the trim array's pfet mirror, the core's Ifc and IQ mirrors, the reference), the loop's mirrors grew as far as their poles allow, and the fc codes are centred on the ss and ff corners' spread at 27 C. The sensitivity run now gives 3.0% in all, against 8.1% before.
+     - Sized from a 1 mV sensitivity run of every device: bias mirrors outside the loop grew for matching alone (the trim array's pfet mirror, the core's Ifc and IQ mirrors, the reference), the loop's mirrors grew as far as their poles allow, and the fc codes are centred on the ss and ff corners' spread at 27 C. The sensitivity run of 2026-12-25 (``make sensitivity``) gives 2.9% in all, against 8.1% before.
      - Project row fc_trimmed_mismatch (20 samples at every corner, 3800 to 4200 Hz), the reported row fc_spread, ``make sensitivity``, and the 200-sample records in doc/records.
    * - D3
      - Pushing 1.5 I_B into iin lifted it 0.5 V above vdd, and the output took 0.45 ms to settle after the release.
@@ -85,7 +85,7 @@ The plan of gibcanal was reviewed against the specification before any design wo
    * - D4
      - The stopband floored at -38 dB from 40 to 100 kHz, through the output cascode whose gate sat on the input node.
      - Minor
-     - Every cascode of the core takes its gate from vk, a quiet level stacked on the IQ diode, so no gate carries the input signal. The measured Q rose with the feedthrough gone, and the Q trim is re-centred at IQ = (21 + qcode)/14 Ifc.
+     - Every cascode of the core takes its gate from vk, a quiet level stacked on the IQ diode, so no gate carries the input signal. The measured Q rose with the feedthrough gone, and the Q trim was re-centred at IQ = (21 + qcode)/14 Ifc. It is now (20 + qcode)/14 Ifc, since E1 took two poles out of the loop.
      - Stretch row stopband (largest gain from 40 to 100 kHz, at most -40 dB), printed at every run.
    * - D5
      - ``make sim BENCH=ac CORNER=ss TEMP=70`` printed its figures and then failed, because the tt-only function row was judged at ss.
@@ -102,3 +102,33 @@ The plan of gibcanal was reviewed against the specification before any design wo
      - Minor
      - The channel top loads iref, ibin, ibout, ifc, iq and the core's input and output with 2 fF plus 0.1 fF for each um of the expected route.
      - Every row of the channel.
+   * - E1
+     - The input diode and output reader were regular-VT devices with a slope factor near 1.73 against 1.25 in the translinear groups. With IC sunk through four mirror nodes whose poles fall into the band at the trough of the tone, the 1 kHz row read 2.03% at tt and 2.70% at ss, 1.62 V, 0 C on the extraction.
+     - Serious
+     - MIN and MOUT are the groups' own lvt unit, each on a flipped-follower level of its own that carries no signal. MC sinks IC from c1 directly. The extraction now reads 1.40, 1.72 and 1.13% at tt, ss_cold and ff_hot (``signoff run signoff/gibcanal.toml``), and the open item is closed.
+     - Project row thd1k (2% at most), tail1_headroom and tail3_headroom, at every corner on the extracted core.
+   * - E2
+     - A plain operating point with the reference's K-branch cascode, at tt, 10 C, fcode 14, landed at 14 kV on the string and passed the working-state check, which only asked for Iref above 2 nA. The cascodes were backed out for it and fc moved by +7.05%/V with the supply.
+     - Serious
+     - The K-branch cascode and the pfet unit cascodes are back, and the core's Ifc and IE copies are cascoded too. Every deck takes Newton's operating point first and a checked start-up transient where Newton fails or the check refuses its state. The check holds Iref within 30% of its corner's nominal and every node of the reference inside the supply, and a refused state prints an error and no figure.
+     - Project rows fc_supply_slope and q_supply_slope (-1.5 to +1.5 %/V), which read +0.55, +0.44 and +1.39 %/V for fc and -0.22, -0.18 and +0.26 %/V for Q at tt, ss_cold and ff_hot. Tcl test false_state_newton on the review's case.
+   * - E3
+     - make crossings trimmed each crossing at its own supply, which hid the drift in service, and the crossings of passives against transistors were never run.
+     - Minor
+     - make crossings trims once at 27 C and 1.8 V, holds the codes at 1.62 and 1.98 V and at 0 and 70 C, and runs the ss and ff crossings with low and high passives as well.
+     - The crossings record in doc/records, run outside CI.
+   * - E4
+     - The extraction floored the gain at 100 kHz at -42 dB against -47.5 to -57.3 dB on the schematic.
+     - Minor
+     - The redrawn core keeps the input level's tracks apart from the output level's, with a shield between them in every row, and the sink tracks of the feed rows away from the ifc gates.
+     - Project row gain_100k (at most -45 dB), which reads -53.8, -57.0 and -50.1 dB at tt, ss_cold and ff_hot on the extraction.
+   * - E5
+     - The fc codes were centred on an extraction that counts the MIM top plate over its bottom plate and reads fc 3.5% low, so a part in silicon would run about one code high.
+     - Minor
+     - tools/silicon_core.tcl takes the over-count out of the core's extraction, and the trim array's Iref diode has 34 unit widths so that the fc codes centre on that view. The sign-off still judges the extraction as Magic gives it (pending item mim_overcount).
+     - The 200-sample trim records at ss_cold and ff_hot on the silicon view, with the codes used, run outside CI with ``make record VIEW=silicon``.
+   * - E6
+     - The core's Ifc and IQ diodes carried their full currents for no signal.
+     - Minor
+     - The trim array feeds the Ifc diode at half and the IQ diode at a quarter, and each switched Q unit still leaks under 0.4% of its own current at ff, 1.98 V, 70 C. Ifc stays at half, because a quarter raised the untrimmed fc spread from 2.7% to 3.4%.
+     - Row power (314.3 nW at tt), with the breakdown by leaf that the power bench prints, and the sensitivity record.

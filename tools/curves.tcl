@@ -413,7 +413,7 @@ proc noise_curve {} {
     global out
     set run [simulate noise 1 [list noise --corner tt]]
     set printed [spice::value [read_text [file join [dict get $run folder] noise tt run.log]] out_pa_rms]
-    lassign [rerun $run noise tt noise_tt {^noise v\(sense\) isignal } \
+    lassign [rerun $run noise tt noise_tt {^let out_pa_rms = onoise_total } \
         [list "let core_dc_na = abs(@m.xdut.xin.xmout.msky130_fd_pr__pfet_01v8\[id\]) * 1e9" "print core_dc_na" \
             "set curves_plot = \$curplot" "setplot previous" "set wr_singlescale" "set wr_vecnames" \
             "wrdata noise.table onoise_spectrum" "setplot \$curves_plot"]] folder text

@@ -135,6 +135,7 @@ set result_rows {
     {"Tail VDS of translinear group 1" tail1_headroom %.0f mV 1 "200 mV (project row)" ac}
     {"Tail VDS of translinear group 3" tail3_headroom %.0f mV 1 "200 mV (project row)" ac}
     {"Largest gain from 40 to 100 kHz" stopband %.1f dB 1 "stretch -40 dB" ac}
+    {"Gain at 100 kHz against the passband" gain_100k %.1f dB 1 "-45 dB (project row)" ac}
     {"iin above vdd under a 1.5 I_B push" iin_overload %.0f mV 1 "300 mV (project row)" overload}
     {"Recovery after the push" overload_recovery %.2f ms 1 "0.5 ms (project row)" overload}
     {"Reference at 90% after a 100 us ramp" startup %.3f ms 1 "2 ms" startup}
@@ -196,7 +197,7 @@ proc write_datasheet {} {
     lappend out "| iin | input | Signal current, zero mean, up to the bias I_B in amplitude. A local loop holds the node near 0.45 V and clamps it inside the supply under overload. |"
     lappend out "| iout | output | Filtered signal current, to the next section's iin. |"
     lappend out "| fc4..fc0 | input | fc code, static CMOS levels. Ifc = Iu (28 + fcode), nominal 13. |"
-    lappend out "| q2..q0 | input | Q code, static CMOS levels. IQ = (21 + qcode)/14 Ifc, nominal 3. |" ""
+    lappend out "| q2..q0 | input | Q code, static CMOS levels. IQ = (20 + qcode)/14 Ifc, nominal 3. |" ""
 
     lappend out "## Operating conditions" ""
     lappend out "| Condition | Range |" "|---|---|"

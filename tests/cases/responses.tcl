@@ -22,6 +22,11 @@ proc write_biquad {path corner quality {gain 1.0} {feedthrough 0.0}} {
 
 # Write a loop gain a0 / ((1 + s/p1)(1 + s/p2)), whose phase margin follows from its poles.
 proc write_loop {path a0 p1 p2} {
+    write_two_pole_loop $path $a0 $p1 $p2 1.0
+}
+
+# Write a loop gain a0 / ((first + s/p1)(1 + s/p2)), with first 1 for a left-half-plane pole p1 and -1 for a right-half-plane one.
+proc write_two_pole_loop {path a0 p1 p2 first} {
     set handle [open $path w]
     puts $handle " frequency       loop_gain       loop_gain"
     for {set step 0} {$step <= 800} {incr step} {
@@ -29,16 +34,16 @@ proc write_loop {path a0 p1 p2} {
         # Multiply the two pole factors as complex numbers and invert.
         set a [expr {$frequency / $p1}]
         set b [expr {$frequency / $p2}]
-        set real_part [expr {1.0 - $a * $b}]
-        set imaginary_part [expr {$a + $b}]
+        set real_part [expr {$first - $a * $b}]
+        set imaginary_part [expr {$a + $first * $b}]
         set scale [expr {$a0 / ($real_part * $real_part + $imaginary_part * $imaginary_part)}]
         puts $handle [format " %.8e %.8e %.8e" $frequency [expr {$scale * $real_part}] [expr {-$scale * $imaginary_part}]]
     }
     close $handle
 }
 
-# Phase margin of write_loop's loop, found by bisection on |T| = 1.
-proc loop_margin {a0 p1 p2} {
+# Find the unity crossing of a two-pole loop by bisection on |T| = 1.
+proc unity_crossing {a0 p1 p2} {
     set low 1.0
     set high 1e9
     for {set i 0} {$i < 200} {incr i} {
@@ -46,7 +51,13 @@ proc loop_margin {a0 p1 p2} {
         set magnitude [expr {$a0 / sqrt((1 + pow($middle / $p1, 2)) * (1 + pow($middle / $p2, 2)))}]
         if {$magnitude > 1.0} { set low $middle } else { set high $middle }
     }
-    return [expr {180.0 - (atan($low / $p1) + atan($low / $p2)) * 180.0 / acos(-1)}]
+    return $low
+}
+
+# Phase margin of write_loop's loop.
+proc loop_margin {a0 p1 p2} {
+    set crossing [unity_crossing $a0 $p1 $p2]
+    return [expr {180.0 - (atan($crossing / $p1) + atan($crossing / $p2)) * 180.0 / acos(-1)}]
 }
 
 # Write a block of DC gain `gain` behind one real pole, or behind a second-order pair of natural frequency `pole` and quality `quality`.
@@ -73,28 +84,11 @@ proc write_pole {path pole {gain 1.0} {quality ""}} {
 
 # Write the loop gain a0 / ((s/p1 - 1)(1 + s/p2)), an integrator loop whose opened form has one right-half-plane pole.
 proc write_integrator_loop {path a0 p1 p2} {
-    set handle [open $path w]
-    puts $handle " frequency       loop_gain       loop_gain"
-    for {set step 0} {$step <= 800} {incr step} {
-        set frequency [expr {pow(10.0, $step / 100.0)}]
-        set a [expr {$frequency / $p1}]
-        set b [expr {$frequency / $p2}]
-        set real_part [expr {-1.0 - $a * $b}]
-        set imaginary_part [expr {$a - $b}]
-        set scale [expr {$a0 / ($real_part * $real_part + $imaginary_part * $imaginary_part)}]
-        puts $handle [format " %.8e %.8e %.8e" $frequency [expr {$scale * $real_part}] [expr {-$scale * $imaginary_part}]]
-    }
-    close $handle
+    write_two_pole_loop $path $a0 $p1 $p2 -1.0
 }
 
 # Return the known margin of that loop, 180 degrees less its phase lag at the unity crossing.
 proc integrator_loop_margin {a0 p1 p2} {
-    set low 1.0
-    set high 1e9
-    for {set i 0} {$i < 200} {incr i} {
-        set middle [expr {sqrt($low * $high)}]
-        set magnitude [expr {$a0 / sqrt((1 + pow($middle / $p1, 2)) * (1 + pow($middle / $p2, 2)))}]
-        if {$magnitude > 1.0} { set low $middle } else { set high $middle }
-    }
-    return [expr {(atan($low / $p1) - atan($low / $p2)) * 180.0 / acos(-1)}]
+    set crossing [unity_crossing $a0 $p1 $p2]
+    return [expr {(atan($crossing / $p1) - atan($crossing / $p2)) * 180.0 / acos(-1)}]
 }
