@@ -252,7 +252,7 @@ proc write_datasheet {} {
     lappend out "| core | Q alone at its nominal currents | 0.6 to 0.85 | [join [lmap corner $corners {cell $core_values core_q $corner %.3f}] { | }] | [format %.0f [lindex [dict get $extracted core_area/the] 0]] um2 | [dict get $leaves core verdict] |"
     lappend out "| outmirror | Gain at 100 Hz | -0.5 to +0.5 dB | [join [lmap corner $corners {with_unit [cell $mirror_values outmirror_gain $corner %+.2f] dB}] { | }] | [format %.0f [lindex [dict get $extracted outmirror_area/the] 0]] um2 | [dict get $leaves outmirror verdict] |"
     lappend out ""
-    lappend out "Both leaves come from \`signoff run signoff/core.toml\` and \`signoff run signoff/outmirror.toml\` in the same pass, which run Magic's DRC, the kit's KLayout deck, LVS and the extraction before the row. The guide Drawn leaves (doc/layout.rst) describes the layouts." ""
+    lappend out "The core's row comes from \`signoff run signoff/core.toml\` on [run_date build/signoff/core/report.json] and the output mirror's from \`signoff run signoff/outmirror.toml\` on [run_date build/signoff/outmirror/report.json]. Each runs Magic's DRC, the kit's KLayout deck, LVS and the extraction before the row. The guide Drawn leaves (doc/layout.rst) describes the layouts." ""
     lappend out "!\[core layout\](core_layout.png)" ""
 
     # Curves, each with the run that made it

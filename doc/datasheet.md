@@ -76,10 +76,10 @@ At tt the fit gives fc 3815 Hz and Q 0.691 for the core alone, an input pole of 
 
 | Leaf | Row | Limit | tt, 1.8 V, 27 C | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C | Area | Verdict |
 |---|---|---|---|---|---|---|---|
-| core | Q alone at its nominal currents | 0.6 to 0.85 | 0.713 | 0.707 | 0.713 | 62570 um2 | PASS |
+| core | Q alone at its nominal currents | 0.6 to 0.85 | 0.713 | 0.705 | 0.713 | 62570 um2 | PASS |
 | outmirror | Gain at 100 Hz | -0.5 to +0.5 dB | +0.13 dB | +0.08 dB | +0.22 dB | 910 um2 | PASS |
 
-Both leaves come from `signoff run signoff/core.toml` and `signoff run signoff/outmirror.toml` in the same pass, which run Magic's DRC, the kit's KLayout deck, LVS and the extraction before the row. The guide Drawn leaves (doc/layout.rst) describes the layouts.
+The core's row comes from `signoff run signoff/core.toml` on 2026-12-25 02:36 UTC and the output mirror's from `signoff run signoff/outmirror.toml` on 2026-12-24 23:36 UTC. Each runs Magic's DRC, the kit's KLayout deck, LVS and the extraction before the row. The guide Drawn leaves (doc/layout.rst) describes the layouts.
 
 ![core layout](core_layout.png)
 
