@@ -154,64 +154,23 @@ wrdata input.table i(vcore)
 
 # Core alone, fed by the bias currents and loaded by an output mirror
 proc core {currents} {
+    global root
     set body {
-Vdd vdd 0 {vdd}
-xdut vdd 0 in ifc iq out core
-
-* Each source's return goes to a hold that follows its node at DC through a 1e9 s lowpass, so that
-* no DC leaks away and the hold is still at every frequency of the run.
-
-* Input mirror's drain and the wire, about 15 fF, beside 1 GOhm
-Iin 0 in dc CURRENT_IN ac 1
-Rin in in_hold 1G
-Cin in in_hold 15f
-Ein_hold_follow in_hold_follow 0 in 0 1
-Rin_hold_follow in_hold_follow in_hold 1G
-Cin_hold_follow in_hold 0 1
-
-* Trim array's sinks through 1 GOhm and 0.5 pF
-Iifc ifc 0 dc CURRENT_IFC
-Rifc ifc ifc_hold 1G
-Cifc ifc ifc_hold 0.5p
-Eifc_hold_follow ifc_hold_follow 0 ifc 0 1
-Rifc_hold_follow ifc_hold_follow ifc_hold 1G
-Cifc_hold_follow ifc_hold 0 1
-Iiq iq 0 dc CURRENT_IQ
-Riq iq iq_hold 1G
-Ciq iq iq_hold 0.5p
-Eiq_hold_follow iq_hold_follow 0 iq 0 1
-Riq_hold_follow iq_hold_follow iq_hold 1G
-Ciq_hold_follow iq_hold 0 1
-
-* Output mirror as the load, behind a 0 V ammeter, with its output held
-Vmeasure out load_in 0
-xload vdd 0 load_in load_ib load_out outmirror
-Iload_ib 0 load_ib dc CURRENT_IBOUT
-Rload_ib load_ib load_ib_hold 1G
-Cload_ib load_ib load_ib_hold 0.5p
-Eload_ib_hold_follow load_ib_hold_follow 0 load_ib 0 1
-Rload_ib_hold_follow load_ib_hold_follow load_ib_hold 1G
-Cload_ib_hold_follow load_ib_hold 0 1
-Vload_out load_out 0 dc 0.9
+* Input mirror's drain and the wire, about 15 fF, and the bias currents of the blocks' runs
+.param input_current=CURRENT_IN input_capacitance=15f ifc_current=CURRENT_IFC iq_current=CURRENT_IQ ibout_current=CURRENT_IBOUT
+.include ROOT/benches/include/core_fixture.sp
 
 .control
-* Start the operating point from gmin stepping, as the core bench does, since Newton's direct
-* iteration from zero leaves the core off its working state.
-option noopiter
-op
+.include ROOT/benches/include/core_op.ctl
 let core_out_a = -i(vmeasure)
-let core_ifc = v(ifc)
-let core_iq = v(iq)
-let core_in = v(in)
-let core_out = v(out)
-print core_out_a core_ifc core_iq core_in core_out
+print core_out_a
 set wr_singlescale
 set wr_vecnames
 ac dec 100 1 100k
 wrdata core.table i(vmeasure)
 .endc
 }
-    set body [string map [list CURRENT_IN [dict get $currents in] CURRENT_IFC [dict get $currents ifc] \
+    set body [string map [list ROOT $root CURRENT_IN [dict get $currents in] CURRENT_IFC [dict get $currents ifc] \
         CURRENT_IQ [dict get $currents iq] CURRENT_IBOUT [dict get $currents ibout]] $body]
     set log [simulate core $body]
     set out [spice::value $log core_out_a]

@@ -137,7 +137,7 @@ The sign-off's start-up file turns ngspice's model check off, which hid the brok
 
 A one-pole fit at 45 degrees missed the input mirror
 ----------------------------------------------------
-The first fit of the behavioural model read each block's pole where its phase lags 45 degrees, as for an RC. The input mirror's local loop peaks by 20% near 40 kHz, so its 45 degree point lay at 63 kHz while its lag at 4 kHz was that of a 359 kHz pole. The model then read fc 3.7% low at tt. Each pole is now the real pole that gives its block's lag at the core's natural frequency, which a true one-pole block fits the same way, and the model reads fc within 0.11% at every corner.
+The first fit of the behavioural model read each block's pole where its phase lags 45 degrees, as for an RC. The input mirror's local loop peaks by 20% near 40 kHz, so its 45 degree point lay at 63 kHz while its lag at 4 kHz was that of a 359 kHz pole. The model then read fc 3.7% low at tt. Each pole is now the real pole that gives its block's lag at the core's natural frequency, which a true one-pole block fits the same way, and the model reads fc within 0.2% at every corner (0.20%, 0.10% and 0.13% at tt, ss_cold and ff_hot in the sign-off run of 2026-12-25).
 
 Instance arrays hide the trim units from ngspice's vectors
 ----------------------------------------------------------
@@ -323,7 +323,7 @@ The core bench's schematic run at tt settled off its working state
 --------------------------------------------------------------------
 ``signoff sim signoff/core.toml core --corner tt --schematic`` stopped with "operating point is not in the working state". Newton's direct iteration from zero left the core off its working state, dynamic gmin, true gmin and source stepping from there failed, and ngspice's short transient fallback then settled with the core sinking -98 nA at out where about 7.7 nA is expected. The extraction reached the working state at tt only through the same fallback. The bench took three operating points, since it held each source's 1 GOhm return at its node's voltage by altering a source after each, and the second and third failed in the same way once the Ifc and IE mirrors were cascoded. A start-up transient as the operating point (``optran``) settled off the working state too. The bench now returns each 1 GOhm and 0.5 pF to a node that follows its own node through a 1e9 s lowpass, so that one operating point holds no DC leak, returns each bench current to ground, and starts from gmin stepping (``option noopiter``). It converges with no transient fallback at every corner, on the schematic and on the extraction.
 
-Under mismatch, as the fc budget runs it with 20 samples a corner, gmin stepping failed in 10 of 60 samples (8 at ff, 27 C and 2 at ss, 27 C), source stepping failed after it, and ngspice's own transient fallback then settled in a false state where the core sank 119 to 310 nA at out. That transient starts each 1e9 s hold at 0 V, so the holds leaked about 0.5 nA from in and 1 nA from ifc as well. The check also refused four samples that sank 9.70 to 9.82 nA, true states whose gain sits about 2 dB high through the levels' offsets. The bench now skips source stepping and takes a 4 ms start-up transient where gmin stepping fails. The check accepts a factor of 2 either side of the input current and refuses a hold that leaks 100 pA or more, and a refused state is taken again from an 8 ms start-up transient with each hold following within 1 ms, which stays still from 160 Hz up. Rerun by hand from their run folders, all ten samples reach the working state on the retake with 5 to 6 pA left on the holds, and the nominal runs at tt, ss and ff at 27 C keep their gmin-stepping points unchanged. In ``signoff run signoff/core.toml`` tt and ff, 1.98 V, 70 C keep them too, while at ss, 1.62 V, 0 C gmin stepping fails where source stepping used to succeed, and the retake settles with 5.5 pA on the in hold. core_q there reads 0.7055 against 0.7071 before. A state refused twice prints an error.
+Under mismatch, as the fc budget runs it with 20 samples a corner, gmin stepping failed in 10 of 60 samples (8 at ff, 27 C and 2 at ss, 27 C), source stepping failed after it, and ngspice's own transient fallback then settled in a false state where the core sank 119 to 310 nA at out. That transient starts each 1e9 s hold at 0 V, so the holds leaked about 0.5 nA from in and 1 nA from ifc as well. The check also refused four samples that sank 9.70 to 9.82 nA, true states whose gain sits about 2 dB high through the levels' offsets. The bench now skips source stepping and takes a 4 ms start-up transient where gmin stepping fails. The check accepts a factor of 2 either side of the input current and refuses a hold that leaks 100 pA or more, and a refused state is taken again from an 8 ms start-up transient with each hold following within 1 ms, which stays still from 160 Hz up. Rerun by hand from their run folders, all ten samples reach the working state on the retake with 5 to 6 pA left on the holds. The core bench and the model bench's core deck now share the fixture (benches/include/core_fixture.sp) and this operating point with its check (benches/include/core_op.ctl). Whether gmin stepping converges is fragile here: with the fixture's currents given as parameters in place of literal values, the nominal ss run at 27 C no longer converges by it, and neither does the model's core deck at tt, so those runs take the retake too, while ``signoff run signoff/core.toml`` converges by it at all three corners, ss, 1.62 V, 0 C included. The model's fc error at tt moved from 0.11% to 0.20% with the retake. The retake leaves about 5 pA on the holds, and the holds follow below 160 Hz, which the phase rule's 1 Hz reference sees through the 1 GOhm returns only, against the core's few MOhm. A state refused twice prints an error.
 
 The revised core's fc followed the supply at ff, 1.98 V, 70 C
 --------------------------------------------------------------

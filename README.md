@@ -53,7 +53,7 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout, tcl
 
 ## Results
 
-The figures below come from `make datasheet` on 2026-12-24, whose `signoff run signoff/gibcanal.toml` ended SIGNOFF PASS. In that run the core and the output mirror are their Magic extractions, and the reference, trim array and input mirror are schematics. The tt schematic column comes from `signoff sim ... --corner tt --schematic` runs of the same benches in the same pass. The benches drive iin through 1 GOhm and 0.5 pF, feed the supply through 10 Ohm and the trim pins through 1 kOhm, and load iout with a second input mirror and reference on a supply of their own. The datasheet (doc/datasheet.md) holds every row, the model's figures, the curves, the budget and the records.
+The figures below come from `signoff run signoff/gibcanal.toml` on 2026-12-25, which ended SIGNOFF PASS, and doc/datasheet.md quotes the same runs. In that run the core and the output mirror are their Magic extractions, and the reference, trim array and input mirror are schematics. The tt schematic column comes from `signoff sim ... --corner tt --schematic` runs of the same benches in the same pass. The benches drive iin through 1 GOhm and 0.5 pF, feed the supply through 10 Ohm and the trim pins through 1 kOhm, and load iout with a second input mirror and reference on a supply of their own. The datasheet (doc/datasheet.md) holds every row, the model's figures, the curves, the budget and the records.
 
 | Row | Limit | tt, schematic | tt | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C | Bench |
 |---|---|---|---|---|---|---|
@@ -81,8 +81,8 @@ The figures below come from `make datasheet` on 2026-12-24, whose `signoff run s
 | Worst loop phase margin | 45 deg | 63.5 deg | 63.5 deg | 65.9 deg | 62.1 deg | stab |
 | Supply power, idle | 400 nW at tt (stretch 250 nW) | 314.3 nW | 314.3 nW | | | power |
 | Output noise, 100 Hz to 8 kHz | reported | 31.0 pA rms | 30.7 pA rms | 25.3 pA rms | 38.7 pA rms | noise |
-| Model fc against the transistors | 3% | 0.09% | 0.11% | 0.10% | 0.13% | model |
-| Model gain against the transistors | 0.5 dB | 0.08 dB | 0.08 dB | 0.10 dB | 0.06 dB | model |
+| Model fc against the transistors | 3% | 0.18% | 0.20% | 0.10% | 0.13% | model |
+| Model gain against the transistors | 0.5 dB | 0.05 dB | 0.05 dB | 0.10 dB | 0.06 dB | model |
 
 The extraction reads fc about 6% below the schematic, of which 3.5% is an over-count of the MIM capacitors by Magic's rules (see `signoff/pending`). The fc codes are centred on the extraction with that over-count taken out, as a part in silicon would run. At ff, 1.98 V, 70 C the nominal codes put fc at 4.9 kHz, so 40 kHz is only 8 fc and the stopband stretch row misses there, and at tt it misses by 0.3 dB. The power stretch goal is missed and printed at every run. Every analysis takes Newton's operating point first and a start-up transient where Newton fails, and checks each reference's working state from both sides, because ngspice's Newton iteration can land the reference in a false state of the res_xhigh_po model (see the design notes).
 
@@ -100,11 +100,11 @@ The power bench also prints the supply current of each leaf. It measures them in
 | Sum of the leaves | 174.59 nA | 179 nA |
 | Channel | 174.59 nA, 314.3 nW | 322 nW |
 
-The drawn leaves pass their own configurations with SIGNOFF PASS. The core's row comes from a later `signoff run signoff/core.toml` on 2026-12-25, after the core bench's retake of a refused operating point went in.
+The drawn leaves pass their own configurations with SIGNOFF PASS. The core's row comes from `signoff run signoff/core.toml` on 2026-12-25 and the output mirror's from `signoff run signoff/outmirror.toml` on 2026-12-24.
 
 | Leaf | Row | Limit | tt | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C | Area |
 |---|---|---|---|---|---|---|
-| core | Q alone at its nominal currents | 0.6 to 0.85 | 0.713 | 0.705 | 0.713 | 62,570 um2 |
+| core | Q alone at its nominal currents | 0.6 to 0.85 | 0.713 | 0.707 | 0.713 | 62,570 um2 |
 | outmirror | Gain at 100 Hz | -0.5 to +0.5 dB | +0.13 dB | +0.08 dB | +0.22 dB | 910 um2 |
 
 Records too long for CI are kept in `doc/records` with the command and date that made each. The 200-sample trims run on the core's extraction with Magic's MIM over-count taken out (`make record VIEW=silicon`), on which the fc codes are centred.

@@ -27,7 +27,7 @@ The natural frequency is w0 = Ifc/(n UT C) and Q = Ifc/IQ. The reference gives I
 
 ## Results
 
-The extracted columns come from `signoff run signoff/gibcanal.toml` on 2026-12-24 23:47 UTC (verdict PASS). In that run the core and the output mirror are their Magic extractions and the reference, trim array and input mirror are schematics. The schematic column comes from `signoff sim signoff/gibcanal.toml ac trim thd thd1k startup power noise stab overload model supply --corner tt --schematic --samples 0` on 2026-12-24 23:48 UTC. Mismatch rows run only in the sign-off run. The benches drive iin through 1 GOhm and 0.5 pF, feed the supply through 10 Ohm and the trim pins through 1 kOhm, and load iout with a second input mirror and reference on a supply of their own.
+The extracted columns come from `signoff run signoff/gibcanal.toml` on 2026-12-25 03:06 UTC (verdict PASS). In that run the core and the output mirror are their Magic extractions and the reference, trim array and input mirror are schematics. The schematic column comes from `signoff sim signoff/gibcanal.toml ac trim thd thd1k startup power noise stab overload model supply --corner tt --schematic --samples 0` on 2026-12-25 03:13 UTC. Mismatch rows run only in the sign-off run. The benches drive iin through 1 GOhm and 0.5 pF, feed the supply through 10 Ohm and the trim pins through 1 kOhm, and load iout with a second input mirror and reference on a supply of their own.
 
 | Figure | Limit | tt, schematic | tt, 1.8 V, 27 C, extracted | ss, 1.62 V, 0 C, extracted | ff, 1.98 V, 70 C, extracted | Bench |
 |---|---|---|---|---|---|---|
@@ -57,8 +57,8 @@ The extracted columns come from `signoff run signoff/gibcanal.toml` on 2026-12-2
 | Q slope against the supply, nominal codes | -1.5 to +1.5 %/V (project row) | -0.20 %/V | -0.22 %/V | -0.18 %/V | +0.26 %/V | supply |
 | Supply power, idle | 400 nW at tt (stretch 250 nW) | 314.3 nW | 314.3 nW |  |  | power |
 | Output noise, 100 Hz to 8 kHz | reported | 31.0 pA rms | 30.7 pA rms | 25.3 pA rms | 38.7 pA rms | noise |
-| Model fc against the transistors | 3% | 0.09% | 0.11% | 0.10% | 0.13% | model |
-| Model gain against the transistors | 0.5 dB | 0.08 dB | 0.08 dB | 0.10 dB | 0.06 dB | model |
+| Model fc against the transistors | 3% | 0.18% | 0.20% | 0.10% | 0.13% | model |
+| Model gain against the transistors | 0.5 dB | 0.05 dB | 0.05 dB | 0.10 dB | 0.06 dB | model |
 
 ## Model against the transistors
 
@@ -66,20 +66,20 @@ The behavioural model (model/gibcanal_model.sv) is the input node's pole, the tw
 
 | Corner | Channel fc | Model fc | Error | Channel Q | Model Q | Channel gain | Model gain | Error |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 3752 Hz | 3748 Hz | 0.11% | 0.703 | 0.703 | +0.09 dB | +0.01 dB | 0.08 dB |
+| tt, 1.8 V, 27 C | 3752 Hz | 3745 Hz | 0.20% | 0.703 | 0.700 | +0.09 dB | +0.04 dB | 0.05 dB |
 | ss, 1.62 V, 0 C | 2922 Hz | 2919 Hz | 0.10% | 0.695 | 0.694 | -0.05 dB | -0.15 dB | 0.10 dB |
 | ff, 1.98 V, 70 C | 4921 Hz | 4915 Hz | 0.13% | 0.706 | 0.706 | +0.26 dB | +0.20 dB | 0.06 dB |
 
-At tt the fit gives fc 3815 Hz and Q 0.691 for the core alone, an input pole of 362 kHz and a load pole of 263 kHz. Each pole is the real pole that gives its block's phase lag at the core's natural frequency, since the input mirror's local loop peaks near 40 kHz.
+At tt the fit gives fc 3812 Hz and Q 0.688 for the core alone, an input pole of 362 kHz and a load pole of 262 kHz. Each pole is the real pole that gives its block's phase lag at the core's natural frequency, since the input mirror's local loop peaks near 40 kHz.
 
 ## Drawn leaves
 
 | Leaf | Row | Limit | tt, 1.8 V, 27 C | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C | Area | Verdict |
 |---|---|---|---|---|---|---|---|
-| core | Q alone at its nominal currents | 0.6 to 0.85 | 0.713 | 0.705 | 0.713 | 62570 um2 | PASS |
+| core | Q alone at its nominal currents | 0.6 to 0.85 | 0.713 | 0.707 | 0.713 | 62570 um2 | PASS |
 | outmirror | Gain at 100 Hz | -0.5 to +0.5 dB | +0.13 dB | +0.08 dB | +0.22 dB | 910 um2 | PASS |
 
-The core's row comes from `signoff run signoff/core.toml` on 2026-12-25 02:36 UTC and the output mirror's from `signoff run signoff/outmirror.toml` on 2026-12-24 23:36 UTC. Each runs Magic's DRC, the kit's KLayout deck, LVS and the extraction before the row. The guide Drawn leaves (doc/layout.rst) describes the layouts.
+The core's row comes from `signoff run signoff/core.toml` on 2026-12-25 02:53 UTC and the output mirror's from `signoff run signoff/outmirror.toml` on 2026-12-24 23:36 UTC. Each runs Magic's DRC, the kit's KLayout deck, LVS and the extraction before the row. The guide Drawn leaves (doc/layout.rst) describes the layouts.
 
 ![core layout](core_layout.png)
 
