@@ -18,6 +18,8 @@ set wr_singlescale
 set wr_vecnames
 alias take_analysis ac dec 100 1 100k
 set analysis_depth = 1
+* Print the least VDS of the core's translinear devices as the check finds it
+set print_group_vds
 .include include/analysis.ctl
 wrdata ac.table i(vmeasure)
 .endc

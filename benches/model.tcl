@@ -115,6 +115,8 @@ option keepopinfo
 set references = ( xref )
 set reference_supplies = ( vdd )
 set reference_outputs = ( iref ibin ibout )
+* Say that the deck holds no core, for the cores' working-state check
+set no_cores
 alias take_analysis op
 set analysis_depth = 0
 alter @b.xref.xrx.x0.brbody[tc1] = tc1x

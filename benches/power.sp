@@ -36,11 +36,13 @@ alter @b.xcopy.xref.xrx.x0.brbody[tc2] = 2.7e-6
 alter @b.xcopy_loadref.xrx.x0.brbody[tc1] = tc1x
 alter @b.xcopy_loadref.xrx.x0.brbody[tc2] = 2.7e-6
 
-* Check the channel's, the copy's and both next sections' references, at the operating point that
-* the transient starts from, which it takes again the same way
+* Check the channel's, the copy's and both next sections' references, and both cores, at the
+* operating point that the transient starts from, which it takes again the same way
 set references = ( xdut.xref xloadref xcopy.xref xcopy_loadref )
 set reference_supplies = ( vdd load_supply copy_vdd copy_load_supply )
 set reference_outputs = ( xdut.iref xdut.ibin xdut.ibout load_iref load_ibin load_ibout xcopy.iref xcopy.ibin xcopy.ibout copy_load_iref copy_load_ibin copy_load_ibout )
+set cores = ( xdut.xcore xcopy.xcore )
+set core_supplies = ( vdd copy_vdd_core )
 alias take_analysis op
 set analysis_depth = 0
 .include include/analysis.ctl

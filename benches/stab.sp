@@ -1,6 +1,11 @@
 * gibcanal loop stability by Tian probes
 .include ../spice/gibcanal.spice
 .include ../build/stab/channel_probed.spice
+
+* Name the core's drains where the probes bring them out, ahead of the fixture's own check
+.control
+set core_drains = ( xdut.xcore.da db xdut.xcore.dc xdut.xcore.de df )
+.endc
 .include include/channel.sp
 
 xdut vdd 0 iin iout fc4 fc3 fc2 fc1 fc0 q2 q1 q0 db db_cut df df_cut c2 c2_cut sink_in sink_in_cut sink_out sink_out_cut drive drive_cut gibcanal_probed

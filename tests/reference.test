@@ -87,6 +87,7 @@ alias take_analysis op
 set analysis_depth = 0
 alter @b.xref.xrx.x0.brbody[tc1] = -2.47e-3
 alter @b.xref.xrx.x0.brbody[tc2] = 2.7e-6
+set no_cores
 REFERENCES
 .include ROOT/benches/include/analysis.ctl
 let case_figure = 1

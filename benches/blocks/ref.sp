@@ -39,6 +39,8 @@ set analysis_depth = 0
 set references = ( xref )
 set reference_supplies = ( vdd )
 set reference_outputs = ( iref ibin ibout )
+* Say that the deck holds no core, for the cores' working-state check
+set no_cores
 
 echo "ref: restoring the res_xhigh_po temperature coefficient"
 alter @b.xref.xrx.x0.brbody[tc1] = tc1x

@@ -4,6 +4,9 @@ Supply sweep of each block alone
 Vdd vdd 0 dc 1.8
 Vsteady steady 0 dc 1.8
 
+* Temperature as a voltage, for the core's working-state check
+Btemperature temperature 0 v=temper
+
 .param xhigh_tc1=-2.47e-3
 .csparam tc1x = {xhigh_tc1}
 
@@ -66,6 +69,8 @@ set analysis_depth = 0
 set references = ( xref )
 set reference_supplies = ( vdd )
 set reference_outputs = ( ref_iref ref_ibin ref_ibout )
+set cores = ( xcore )
+set core_supplies = ( vdd )
 
 echo "supply: restoring the res_xhigh_po temperature coefficient"
 alter @b.xref.xrx.x0.brbody[tc1] = tc1x

@@ -2,7 +2,8 @@
 
 * Include this file inside .control where the analysis is to run. Before it, alias take_analysis to
 * the analysis, set analysis_depth to how many plots its operating point lies before its own (0 for
-* op, 1 for ac, 2 for noise, with option keepopinfo), and set the references as reference.ctl asks.
+* op, 1 for ac, 2 for noise, with option keepopinfo), set the references as reference.ctl asks and
+* the cores as core_state.ctl asks.
 * Inside a loop, give the alias before the loop, since ngspice expands aliases when it reads a block.
 * The analysis's own plot is current afterwards.
 
@@ -12,10 +13,11 @@
 * that transient by (1 - cos(pi t / ramp)) / 2 and does not hold it at its top, so a ramp shorter
 * than the run swings the supply between zero and full, and leaves the factor where the run ends
 * for every later analysis. The ramp therefore lasts the whole run and ends at full supply.
-* Newton's iteration can land the reference in a false state of the res_xhigh_po model, which the
-* check below refuses, and then the point is taken again from a start-up transient alone. Test
-* cases of the check set newton_operating_point to keep the result of ngspice's own settings
-* whatever the check finds, or startup_operating_point to take the start-up transient alone.
+* Newton's iteration can land the reference in a false state of the res_xhigh_po model. The checks
+* below refuse such a reference, and a core off its working state, and then the point is taken again
+* from a start-up transient alone. Test cases of the checks set newton_operating_point to keep the
+* result of ngspice's own settings whatever the checks find, or startup_operating_point to take the
+* start-up transient alone.
 unset state_missed
 if $?newton_operating_point = 0
   optran 1 1 1 10u 4m 4m
@@ -33,6 +35,7 @@ if $analysis_depth > 1
   setplot previous
 end
 .include reference.ctl
+.include core_state.ctl
 unset state_retake
 setplot $analysis_plot
 
@@ -53,6 +56,7 @@ if $?state_missed
     setplot previous
   end
 .include reference.ctl
+.include core_state.ctl
   setplot $analysis_plot
   optran 1 1 1 10u 4m 4m
 end

@@ -34,6 +34,9 @@ Rq2 pin_q2 q2 1k
 Rq1 pin_q1 q1 1k
 Rq0 pin_q0 q0 1k
 
+* Temperature as a voltage, for the cores' working-state check
+Btemperature temperature 0 v=temper
+
 * Signal source with 1 GOhm and 0.5 pF, returned to a node held at iin's operating voltage
 Isignal hold iin dc 0 ac 1 sin(0 0 200 0 0)
 Rsource iin hold 1G
@@ -65,10 +68,12 @@ alter @b.xloadref.xrx.x0.brbody[tc2] = 2.7e-6
 let xhigh_tc1 = tc1x
 print xhigh_tc1
 
-* Check the working state of the channel's reference and the next section's
+* Check the working state of the channel's reference and core, and the next section's reference
 set references = ( xdut.xref xloadref )
 set reference_supplies = ( vdd load_supply )
 set reference_outputs = ( xdut.iref xdut.ibin xdut.ibout load_iref load_ibin load_ibout )
+set cores = ( xdut.xcore )
+set core_supplies = ( vdd )
 alias take_analysis op
 set analysis_depth = 0
 .include analysis.ctl

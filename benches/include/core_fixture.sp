@@ -7,6 +7,9 @@
 Vdd vdd 0 {vdd}
 xdut vdd 0 in ifc iq out core
 
+* Temperature as a voltage, for the working-state check
+Btemperature temperature 0 v=temper
+
 * Input mirror's output with the stimulus, beside 1 GOhm and its own capacitance
 Iin 0 in dc {input_current} ac 1
 Rin in in_hold 1G

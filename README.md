@@ -126,7 +126,7 @@ Records too long for CI are kept in `doc/records` with the command and date that
 |---|---|
 | xschem | The five leaves: ref, trim (typed out by `trim_generate.tcl`), inmirror, core, outmirror. |
 | spice | The channel top `gibcanal`, hand-written above the leaves, and ngspice's start-up file. |
-| benches | The sign-off benches, their shared fixture and the references' working-state check in `include/`, the Tcl figures in `post/`, the production trim `trim.tcl`, the model bench `model.tcl`, each leaf's own bench in `blocks/` with a configuration that runs the reference's at the corners, and the fc budget's decks with their configuration in `budget/`. |
+| benches | The sign-off benches, their shared fixtures and the working-state checks of the references and the cores in `include/`, the Tcl figures in `post/`, the production trim `trim.tcl`, the model bench `model.tcl`, each leaf's own bench in `blocks/` with a configuration that runs the reference's at the corners, and the fc budget's decks with their configuration in `budget/`. |
 | model | The real-number SystemVerilog model of the channel, its frequency-response and tone benches, and its self-checking bench. |
 | tcl | Response measurements, the trim search, the ngspice runner, the model's fit, the supply sweep's readers, the fc budget's readers and arithmetic, the crossings' readers and arithmetic, and the MIM over-count's measurement and removal (`silicon.tcl`). |
 | tests | Tcl tests, their cases, and the planted faults. |
