@@ -199,10 +199,8 @@ C {lab_pin.sym} 4180 -700 0 0 {name=l30 sig_type=std_logic lab=clamp_gate}
 C {lab_pin.sym} 4220 -670 0 1 {name=l31 sig_type=std_logic lab=clamp_gate}
 C {lab_pin.sym} 4220 -700 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {MCLAMPDIODE W=2 L=4
-clamp gate diode, a full drop below vdd
-at about I_B/8, and the bias of the pfet
-copies, short so that their gates charge
-fast at power-up} 4290 -720 0 0 0.2 0.2 {}
+first of four diode units at I_B / 8 each, so that
+the bypass copies carry their noise one to one} 4290 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4800 -700 0 0 {name=MCLAMP
 L=0.5
 W=64
@@ -454,8 +452,7 @@ C {lab_pin.sym} 4180 -100 0 0 {name=l78 sig_type=std_logic lab=ib_low}
 C {lab_pin.sym} 4220 -70 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4220 -100 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {MCLAMPSINK W=0.5 L=16
-sinks about I_B/8 for MCLAMPDIODE,
-the bias of the pfet copies} 4290 -120 0 0 0.2 0.2 {}
+first of four sinks for the clamp diode, I_B / 2 in all} 4290 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 -100 0 0 {name=CDRIVE model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4800 -130 0 1 {name=l81 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 4800 -70 0 1 {name=l82 sig_type=std_logic lab=vss}
@@ -495,3 +492,123 @@ C {capa.sym} 2100 200 0 0 {name=Cwdrive m=1 value=2f footprint=1206 device="wire
 C {lab_pin.sym} 2100 170 0 1 {name=l97 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 2100 230 0 1 {name=l98 sig_type=std_logic lab=vss}
 T {wire load, 10 um} 2150 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4700 -100 0 0 {name=MCLAMPDIODE1
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4720 -130 0 1 {name=l99 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4680 -100 0 0 {name=l100 sig_type=std_logic lab=clamp_gate}
+C {lab_pin.sym} 4720 -70 0 1 {name=l101 sig_type=std_logic lab=clamp_gate}
+C {lab_pin.sym} 4720 -100 0 1 {name=l102 sig_type=std_logic lab=vdd}
+T {MCLAMPDIODE1 W=2 L=4
+unit of the clamp diode} 4770 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 -100 0 0 {name=MCLAMPDIODE2
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 5220 -130 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5180 -100 0 0 {name=l104 sig_type=std_logic lab=clamp_gate}
+C {lab_pin.sym} 5220 -70 0 1 {name=l105 sig_type=std_logic lab=clamp_gate}
+C {lab_pin.sym} 5220 -100 0 1 {name=l106 sig_type=std_logic lab=vdd}
+T {MCLAMPDIODE2 W=2 L=4
+unit of the clamp diode} 5270 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5700 -100 0 0 {name=MCLAMPDIODE3
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 5720 -130 0 1 {name=l107 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5680 -100 0 0 {name=l108 sig_type=std_logic lab=clamp_gate}
+C {lab_pin.sym} 5720 -70 0 1 {name=l109 sig_type=std_logic lab=clamp_gate}
+C {lab_pin.sym} 5720 -100 0 1 {name=l110 sig_type=std_logic lab=vdd}
+T {MCLAMPDIODE3 W=2 L=4
+unit of the clamp diode} 5770 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 300 0 0 {name=MCLAMPSINK1
+L=16
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4520 270 0 1 {name=l111 sig_type=std_logic lab=clamp_gate}
+C {lab_pin.sym} 4480 300 0 0 {name=l112 sig_type=std_logic lab=ib_low}
+C {lab_pin.sym} 4520 330 0 1 {name=l113 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4520 300 0 1 {name=l114 sig_type=std_logic lab=vss}
+T {MCLAMPSINK1 W=0.5 L=16
+unit of the clamp diode's sink} 4570 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 300 0 0 {name=MCLAMPSINK2
+L=16
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4820 270 0 1 {name=l115 sig_type=std_logic lab=clamp_gate}
+C {lab_pin.sym} 4780 300 0 0 {name=l116 sig_type=std_logic lab=ib_low}
+C {lab_pin.sym} 4820 330 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4820 300 0 1 {name=l118 sig_type=std_logic lab=vss}
+T {MCLAMPSINK2 W=0.5 L=16
+unit of the clamp diode's sink} 4870 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5100 300 0 0 {name=MCLAMPSINK3
+L=16
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 5120 270 0 1 {name=l119 sig_type=std_logic lab=clamp_gate}
+C {lab_pin.sym} 5080 300 0 0 {name=l120 sig_type=std_logic lab=ib_low}
+C {lab_pin.sym} 5120 330 0 1 {name=l121 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5120 300 0 1 {name=l122 sig_type=std_logic lab=vss}
+T {MCLAMPSINK3 W=0.5 L=16
+unit of the clamp diode's sink} 5170 280 0 0 0.2 0.2 {}
