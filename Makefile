@@ -19,7 +19,7 @@ SAMPLES ?= 200
 VIEW ?= signoff
 CORES ?= 6
 
-.PHONY: crossings supply budget datasheet curves record extract netlist layout pictures check-wiring stab block sim trim model model-check model-record sensitivity test clean
+.PHONY: crossings supply budget datasheet curves record extract netlist layout pictures check-wiring stab block sim trim model model-check model-record sensitivity noise-split test clean
 
 netlist: $(NETLISTS)
 
@@ -118,9 +118,13 @@ datasheet: netlist stab layout
 crossings: netlist stab layout
 	tclsh tools/crossings.tcl
 
-# Print each device's share of the untrimmed fc and Q spread at tt.
+# Print each device's share of the untrimmed fc and Q spread and of the passband gain spread at tt.
 sensitivity: netlist
 	tclsh tools/sensitivity.tcl build/sensitivity
+
+# Split the output noise by block at CORNER (tt, ss or ff) on the schematics.
+noise-split: netlist
+	tclsh tools/noise_split.tcl build/noise_split $(CORNER)
 
 # Print the fc error budget at tt, ss_cold and ff_hot from block runs, into build/budget/budget.txt.
 budget: netlist layout
