@@ -182,10 +182,12 @@ proc outmirror {} {
 # Capacitor array of the core
 # C1 (A) and C2 (B) are eight 24 um units each. The pattern holds both
 # centroids at the middle and gives both the same second moments in x, y
-# and xy, so that linear and quadratic gradients cancel. A ring of dummy
-# units (D) surrounds them. Every bottom plate lies on one metal 3 sheet on
-# vss, and each dummy's top plate is bridged on metal 4 to its own bottom
-# plate contact, so that the LVS drops it as a shorted dummy.
+# and xy, so that linear and quadratic gradients cancel. A ring of units
+# surrounds them, the filters of bias_out (O) on the left and of bias_in (I)
+# on the right, eight units each, and four dummies (D). Every bottom plate
+# lies on one metal 3 sheet on vss, and each dummy's top plate is bridged on
+# metal 4 to its own bottom plate contact, so that the LVS drops it as a
+# shorted dummy.
 #
 # The top plates join on metal 5 lines that run in the gaps between rows and
 # never over a plate, which keeps C1 and C2 apart. A plate in the left half
@@ -194,14 +196,21 @@ proc outmirror {} {
 # the plate's own via3 array. Each net then has a trunk on either side,
 # with C1 outermost on the left and C2 outermost on the right, so that no
 # line crosses a trunk of the other net.
+#
+# The filter units join on metal 4 alone, since the lines of C1 and C2 fill
+# the gaps beside the side columns. Each unit of a side column is bridged to
+# the one above it across the gap, under two lines of C1 and two of C2 in
+# each column. The top and bottom rows' filter units tab to buses of their
+# net just above and below the array, as a unit's bottom plate contact
+# blocks metal 4 between two neighbours in a row.
 
 set capacitor_pattern {
-    {D D D D D D}
-    {D A A B B D}
-    {D B B A A D}
-    {D B B A A D}
-    {D A A B B D}
-    {D D D D D D}
+    {O O D D I I}
+    {O A A B B I}
+    {O B B A A I}
+    {O B B A A I}
+    {O A A B B I}
+    {O O D D I I}
 }
 
 # Make the kit's unit. Return its cell, its half width and height, and the
@@ -218,7 +227,9 @@ proc capacitor_unit {} {
         [expr {($px1 + $px2) * $scale / 2.0}] [expr {$px2 * $scale}]]
 }
 
-proc capacitor_array {x y} {
+# Buses gives each filter kind the height of its top bus above the array
+# and the x where that bus ends, on its spine.
+proc capacitor_array {x y buses} {
     global capacitor_pattern
     lassign [capacitor_unit] cell half_width half_height centre plate_right
     set rows [llength $capacitor_pattern]
@@ -246,6 +257,23 @@ proc capacitor_array {x y} {
                 rect m4 [expr {$ux + $plate_right - 1.0}] [expr {$uy - 2.0}] [expr {$ux + $half_width - 0.1}] [expr {$uy + 2.0}]
                 continue
             }
+            if {[dict exists $buses $kind]} {
+                set vx [expr {$ux + $centre}]
+                set inner [expr {$half_height - 1.2}]
+                if {$row > 0 && [lindex $capacitor_pattern [expr {$row - 1}] $column] eq $kind} {
+                    rect m4 [expr {$vx - 0.5}] [expr {$uy + $inner}] [expr {$vx + 0.5}] [expr {$uy + $dy - $inner}]
+                }
+                if {$row == 0} {
+                    set by [expr {$top + [lindex [dict get $buses $kind] 0]}]
+                    rect m4 [expr {$vx - 0.59}] [expr {$uy + $inner}] [expr {$vx + 0.59}] [expr {$by + 0.3}]
+                    lappend top_tabs($kind) $vx
+                }
+                if {$row == $rows - 1} {
+                    rect m4 [expr {$vx - 0.59}] [expr {$bottom - 0.8}] [expr {$vx + 0.59}] [expr {$uy - $inner}]
+                    lappend bottom_tabs($kind) $vx
+                }
+                continue
+            }
             set side [expr {$column < $columns / 2 ? "left" : "right"}]
             set gap [expr {$side eq "left" ? $row : $row + 1}]
             set gy [expr {$top - $gap * $dy}]
@@ -261,6 +289,18 @@ proc capacitor_array {x y} {
 
     # Join every bottom plate on metal 3
     rect m3 [expr {$left + 0.6}] [expr {$bottom + 0.6}] [expr {$right - 0.6}] [expr {$top - 0.6}]
+
+    # Join the filters' tabs on their buses, the top ones out to their spines
+    foreach kind [array names top_tabs] {
+        lassign [dict get $buses $kind] height end
+        set by [expr {$top + $height}]
+        set xs [concat $top_tabs($kind) $end]
+        rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.59}] [expr {$by - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.59}] [expr {$by + 0.3}]
+    }
+    foreach kind [array names bottom_tabs] {
+        rect m4 [expr {[tcl::mathfunc::min {*}$bottom_tabs($kind)] - 0.59}] [expr {$bottom - 1.4}] \
+            [expr {[tcl::mathfunc::max {*}$bottom_tabs($kind)] + 0.59}] [expr {$bottom - 0.8}]
+    }
 
     # Run each gap's lines out to the trunks of their net
     set trunk(A,left) [expr {$left - 8.0}]
@@ -298,7 +338,7 @@ proc capacitor_array {x y} {
 # of metal 2. Each row sits in a guard ring of its own, a substrate ring on
 # vss for nfets and an n-well ring on vdd for pfets, whose sides take the
 # rail tracks. The capacitor array lies below the rows, with CDB, CDF,
-# CSINK_OUT and CMILLER_IN between.
+# CSINK_OUT, CMILLER_IN and CVK between.
 
 set track_pitch 0.9
 set device_gap 1.5
@@ -463,26 +503,36 @@ proc core {} {
     cellname create core
     load core
 
-    # Draw the capacitor array, whose outermost trunks are c1 on the left and c2 on the right
-    lassign [capacitor_array 0 0] trunk_c1 trunk_c2 left bottom right top
-    set unit_height [expr {($top - $bottom) / [llength $capacitor_pattern]}]
-
-    # Set the spines, the port edges and the ring sides. No spine of c1, c2,
-    # out, level_out or sink_out crosses the input's track, which runs from
-    # x = -18 to 24 in the row of the translinear groups.
-    array set spine_x [list c1 $trunk_c1 c2 $trunk_c2 df -50 pe -56 de -47 nq -36 db -25 \
-        pa -20 ifc -10 da -8 dc -2 vk 20 x 29 sink_out 57.5 level_out 61 bias_out 64.5 \
+    # Set the spines, the port edges and the ring sides. No spine crosses the
+    # input's track, which runs from x = -18 to 24 in the row of the
+    # translinear groups. vk stands left of every row's devices, where it
+    # crosses no track of in, out or the levels. sink_out stands left of the
+    # sink_in tracks of the nfet rows, so that the two sinks' spines cross
+    # the other's track once in all. A coupling of 0.1 fF between the sinks
+    # moves the gain at 100 kHz by about 0.2 dB.
+    array set spine_x [list vk -100 pe -56 s3 -52 df -50 de -47 nq -36 nv -30 \
+        db -25 pa -20 ifc -10 da -8 dc -2 s1 8 x 29 sink_out 40 level_out 61 bias_out 65 \
         sink_in 75 bias_in 85]
-    set ring 108.5
+
+    # Draw the capacitor array, whose outermost trunks are c1 on the left and
+    # c2 on the right. The bias_in filters' bus passes under the end of
+    # bias_out's spine, and bias_out's bus over the tabs of bias_in.
+    set bus_height [dict create bias_in 0.5 bias_out 2.0]
+    lassign [capacitor_array 0 0 [list I [list [dict get $bus_height bias_in] $spine_x(bias_in)] \
+        O [list [dict get $bus_height bias_out] $spine_x(bias_out)]]] trunk_c1 trunk_c2 left bottom right top
+    set unit_height [expr {($top - $bottom) / [llength $capacitor_pattern]}]
+    set spine_x(c1) $trunk_c1
+    set spine_x(c2) $trunk_c2
+    set ring 110
     set edge_left [expr {-$ring - 0.8}]
     set edge_right [expr {$ring + 0.8}]
     array set port_x [list in -17.5 out $edge_right ifc $edge_left iq $edge_left]
     array set ring_x [list vss [list -$ring $ring] vdd [list -$ring $ring]]
 
-    # Place CDB, CDF, CSINK_OUT and CMILLER_IN between the array and the rings.
-    # CMILLER_IN takes level_in on the kit's bottom plate contact, a metal 4
-    # strip 5.67 um right of the unit's origin, which lies 0.73 um right of
-    # the top plate's middle.
+    # Place CDB, CDF, CSINK_OUT, CMILLER_IN and CVK between the array and the
+    # rings. CMILLER_IN takes level_in on the kit's bottom plate contact, a
+    # metal 4 strip 5.67 um right of the unit's origin, which lies 0.73 um
+    # right of the top plate's middle.
     set spine_x(level_in) [expr {$spine_x(sink_in) + 6.4}]
     set compensation_y [expr {$top + 9.2}]
     device CDB sky130_fd_pr__cap_mim_m3_1 $spine_x(db) $compensation_y w 12 l 12
@@ -490,64 +540,96 @@ proc core {} {
     set sink_centre [expr {$spine_x(sink_out) + 0.73}]
     device CSINK_OUT sky130_fd_pr__cap_mim_m3_1 $sink_centre $compensation_y w 10 l 10
     device CMILLER_IN sky130_fd_pr__cap_mim_m3_1 [expr {$spine_x(sink_in) + 0.73}] $compensation_y w 10 l 10
+    device CVK sky130_fd_pr__cap_mim_m3_1 $spine_x(vk) $compensation_y w 16 l 16
 
     # Nfet rows in substrate rings
+    # The two diode units NQ and NQB sit at the centre of their four copies.
+    # MSINK_OUT sits left of MSINK_IN, beside the sink_out spine.
     set ring_bottom [expr {$compensation_y + 9.0}]
     set cursor [row $ring_bottom vss {
-        {-72.5 sky130_fd_pr__nfet_01v8 4 16 {D {NQ2A nq vss c2} {NQ2B nq vss c2} {NQ nq vss nq} {NQ2C nq vss c2} {NQ2D nq vss c2} D}}
-        {44 sky130_fd_pr__nfet_01v8 4 4 {D {MSINK_IN sink_in vss level_in} D {MSINK_OUT sink_out vss level_out} D}}
+        {-99 sky130_fd_pr__nfet_01v8 4 16 {D {NQ2A nq vss c2} {NQ2B nq vss c2} {NQ nq vss nq} {NQB nq vss nq}
+            {NQ2C nq vss c2} {NQ2D nq vss c2} D}}
+        {44 sky130_fd_pr__nfet_01v8 4 4 {D {MSINK_OUT sink_out vss level_out} D {MSINK_IN sink_in vss level_in} D}}
     } {c2 nq level_out sink_out shield level_in sink_in vss} {}]
 
-    # Set MIN and MOUT beside group 1, same row and same orientation, and the
-    # three followers together beside them. A dummy between MIN and MOUT keeps
-    # the input's drain strip off level_out. The input's track lies below the
-    # vss track, so that the bottom gate contacts of MB, MC and MOUT face
-    # grounded metal, and no other track overlaps it.
+    # Set MD1, MIN and MOUT beside group 1, same row and same orientation,
+    # and the four followers together beside them. MD1 sits between the
+    # dummies of groups 3 and 1. A dummy between MIN and MOUT keeps the
+    # input's drain strip off level_out. The input's track lies below the vss
+    # track, so that the bottom gate contacts of MB, MC and MOUT face grounded
+    # metal, and no other track overlaps it. The output followers' drains rise
+    # to sink_out beside level_out and the input followers' fall to sink_in,
+    # so that no stub of one sink crosses the other's track.
     set cursor [row $cursor vss {
-        {-74 sky130_fd_pr__nfet_01v8_lvt 8 4 {D {ME1 c1 s3 de} {MF1 c2 s3 df} {MF2 c2 s3 df} {ME2 c1 s3 de} {ME3 c1 s3 de} {MF3 c2 s3 df} D}}
-        {-31 sky130_fd_pr__nfet_01v8 2 2 {{MT3 df vss s3} {MT1 db vss s1}}}
-        {-23 sky130_fd_pr__nfet_01v8_lvt 8 4 {D {MA1 in s1 da} {MB1 c1 s1 db} {MC1 c2 s1 dc} {MC2 c2 s1 dc} {MB2 c1 s1 db} {MA2 in s1 da} D
+        {-72.5 sky130_fd_pr__nfet_01v8_lvt 8 4 {D {ME1 c1 s3 de} {MF1 c2 s3 df} {MF2 c2 s3 df} {ME2 c1 s3 de} {ME3 c1 s3 de} {MF3 c2 s3 df} D
+            {MD1 nv s1 nv} D {MA1 in s1 da} {MB1 c1 s1 db} {MC1 c2 s1 dc} {MC2 c2 s1 dc} {MB2 c1 s1 db} {MA2 in s1 da} D
             {MIN in level_in in} D {MOUT c2 level_out x} D
-            {MFOLLOW_IN0 bias_in level_in sink_in} D {MFOLLOW_OUT0 bias_out level_out sink_out} D {MFOLLOW_IN1 bias_in level_in sink_in} D}}
-    } {s1 s3 da dc de db df level_in shield x level_out c1 c2} {vss in sink_in bias_in shield sink_out bias_out}]
+            {MFOLLOW_IN0 bias_in level_in sink_in} D {MFOLLOW_OUT0 bias_out level_out sink_out} D
+            {MFOLLOW_OUT1 bias_out level_out sink_out} D {MFOLLOW_IN1 bias_in level_in sink_in} D}}
+    } {s1 nv s3 da dc de db df level_out sink_out x shield level_in c1 c2} {vss in sink_in bias_in shield bias_out}]
+
+    # Set the tails MT3 and MT1, the cascodes and MD2 on vk. A shield keeps
+    # the vk track off the bias_out string above.
     set cursor [row $cursor vss {
+        {-60 sky130_fd_pr__nfet_01v8 0.5 20 {{MT3 df vss s3}}}
         {-45 sky130_fd_pr__nfet_01v8_lvt 1 1 {{MKE vk de pe}}}
-        {-30 sky130_fd_pr__nfet_01v8_lvt 1 10 {{MK vk nq vk}}}
+        {-31 sky130_fd_pr__nfet_01v8_lvt 0.5 4 {{MD2 vk nv vk}}}
         {-5 sky130_fd_pr__nfet_01v8_lvt 0.5 1 {D {MKA vk da pa} {MKC vk dc c1} D}}
+        {16 sky130_fd_pr__nfet_01v8 0.5 20 {{MT1 db vss s1}}}
         {30 sky130_fd_pr__nfet_01v8_lvt 4 2 {{MOC vk x out}}}
-    } {pa pe c1 vk} {vss da dc de nq x out}]
+    } {pa pe c1 vk shield} {vss da dc de s1 s3 db df nv x out}]
 
     # Interleave the two bias strings, each four units in series. The
     # bias_in string takes its tracks above the row and bias_out's below, so
     # that no stub of one string crosses a track of the other.
     set cursor [row $cursor vss {
-        {-96.75 sky130_fd_pr__nfet_01v8 1 20 {D {MDIODE_IN0 bias_in bias_in1 bias_in} {MDIODE_OUT0 bias_out bias_out1 bias_out}
+        {-96.75 sky130_fd_pr__nfet_01v8 4 20 {D {MDIODE_IN0 bias_in bias_in1 bias_in} {MDIODE_OUT0 bias_out bias_out1 bias_out}
             {MDIODE_OUT1 bias_out bias_out2 bias_out1} {MDIODE_IN1 bias_in bias_in2 bias_in1}
             {MDIODE_IN2 bias_in bias_in3 bias_in2} {MDIODE_OUT2 bias_out bias_out3 bias_out2}
             {MDIODE_OUT3 bias_out vss bias_out3} {MDIODE_IN3 bias_in vss bias_in3} D}}
     } {bias_in bias_in1 bias_in2 bias_in3} {vss bias_out bias_out1 bias_out2 bias_out3}]
 
     # Pfet rows in n-well rings
+    # PQA and PQB sit between PQ2A and PQ2B in the middle and PQ2C and PQ2D
+    # outside. This row is the widest and sets the rings' span.
     set cursor [row [expr {$cursor + 3.0}] vdd {
-        {-99 sky130_fd_pr__pfet_01v8 4 12 {D {PE2 pe vdd ke2 {PKE2 c2 0.5}} {PE pe vdd ke {PKE pe 0.5}} D}}
-        {-47 sky130_fd_pr__pfet_01v8 2 4 {D {PA pa vdd pa} {PA2 pa vdd c1} D}}
-        {-17 sky130_fd_pr__pfet_01v8 4 16 {D {PQA iq vdd iq} {PQ2A iq vdd vk} {PQ2B iq vdd vk} {PQB iq vdd iq} D}}
-    } {vdd} {pe pa c1 c2 iq vk}]
+        {-102.04 sky130_fd_pr__pfet_01v8 4 12 {D {PE2 pe vdd ke2 {PKE2 c2 0.5}} {PE pe vdd ke {PKE pe 0.5}} D}}
+        {-50.46 sky130_fd_pr__pfet_01v8 2 4 {D {PA pa vdd pa} {PA2 pa vdd c1} D}}
+        {-22.46 sky130_fd_pr__pfet_01v8 4 16 {D {PQ2C iq vdd nq} {PQA iq vdd iq} {PQ2A iq vdd nq} {PQ2B iq vdd nq}
+            {PQB iq vdd iq} {PQ2D iq vdd nq} D}}
+    } {vdd} {pe pa c1 c2 iq nq}]
 
-    # Set PFC, PB and PF in a 2 by 5 common-centroid block of units, with the
-    # feeds of the two levels on either side of it. Each group's units are
-    # point-symmetric about the block's middle. Every unit carries its cascode
-    # on its right, so the cascodes repeat the pattern one step over.
-    foreach units {
-        {{PFEED_IN0 ifc vdd sink_in} {PDIODE_IN ifc vdd bias_in} {PB1 ifc vdd kb1 {PKB1 db 0.5}}
-         {PF1 ifc vdd kf1 {PKF1 df 0.5}} {PFC1 ifc vdd kfc1 {PKFC1 ifc 0.5}} {PF2 ifc vdd kf2 {PKF2 df 0.5}}
-         {PB2 ifc vdd kb2 {PKB2 db 0.5}} {PFEED_OUT0 ifc vdd sink_out} {PFEED_IN1 ifc vdd sink_in}}
-        {{PFEED_IN2 ifc vdd sink_in} {PFEED_OUT1 ifc vdd sink_out} {PB3 ifc vdd kb3 {PKB3 db 0.5}}
-         {PF3 ifc vdd kf3 {PKF3 df 0.5}} {PFC2 ifc vdd kfc2 {PKFC2 ifc 0.5}} {PF4 ifc vdd kf4 {PKF4 df 0.5}}
-         {PB4 ifc vdd kb4 {PKB4 db 0.5}} {PDIODE_OUT ifc vdd bias_out} {PFEED_IN3 ifc vdd sink_in}}
-    } below {{ifc bias_in db df} {ifc db df bias_out}} {
-        set cursor [row $cursor vdd [list [list -89.475 sky130_fd_pr__pfet_01v8 4 16 [concat D $units D]]] \
-            {vdd sink_in shield sink_out} $below]
+    # Set the 27 Ifc units in a 3 by 9 common-centroid block. The middle row
+    # holds PV at the centre with PB and PF about it. The outer rows hold
+    # PFC1 and PFC2 at their centres and the feeds of the two levels, those
+    # of the output level in the left half of the bottom row and those of the
+    # input level in its right half. Each outer row is the mirror image of
+    # itself with the levels exchanged, and the top row is the bottom one
+    # with the levels exchanged. Every group is then point-symmetric about
+    # the block's centre, and each unit of one level has a unit of the other
+    # at its mirror image. The halves keep the bottom row's sink tracks clear
+    # of the other sink's spine. Every cascode sits on its unit's right. The
+    # middle row starts further left because each of its units carries a
+    # cascode, so that all three rows centre on x = 0.
+    set feed_rows {
+        {{PFEED_OUT0 ifc vdd sink_out} {PDIODE_OUT ifc vdd bias_out} {PFEED_OUT1 ifc vdd sink_out} {PDIODE_IN ifc vdd bias_in}
+         {PFC1 ifc vdd kfc1 {PKFC1 ifc 0.5}} {PDIODE_OUT1 ifc vdd bias_out} {PFEED_IN0 ifc vdd sink_in}
+         {PDIODE_IN1 ifc vdd bias_in} {PFEED_IN1 ifc vdd sink_in}}
+        {{PF1 ifc vdd kf1 {PKF1 df 0.5}} {PB1 ifc vdd kb1 {PKB1 db 0.5}} {PF2 ifc vdd kf2 {PKF2 df 0.5}}
+         {PB2 ifc vdd kb2 {PKB2 db 0.5}} {PV ifc vdd kv {PKV vk 0.5}} {PB3 ifc vdd kb3 {PKB3 db 0.5}}
+         {PF3 ifc vdd kf3 {PKF3 df 0.5}} {PB4 ifc vdd kb4 {PKB4 db 0.5}} {PF4 ifc vdd kf4 {PKF4 df 0.5}}}
+        {{PFEED_IN2 ifc vdd sink_in} {PDIODE_IN2 ifc vdd bias_in} {PFEED_IN3 ifc vdd sink_in} {PDIODE_OUT2 ifc vdd bias_out}
+         {PFC2 ifc vdd kfc2 {PKFC2 ifc 0.5}} {PDIODE_IN3 ifc vdd bias_in} {PFEED_OUT2 ifc vdd sink_out}
+         {PDIODE_OUT3 ifc vdd bias_out} {PFEED_OUT3 ifc vdd sink_out}}
+    }
+
+    # Keep the sink tracks and db off ifc behind vdd or a shield, since
+    # either coupling to ifc raises the gain at 100 kHz
+    set level_above {vdd sink_in bias_in}
+    set level_below {ifc shield sink_out bias_out}
+    foreach units $feed_rows start {-87.895 -91.055 -87.895} \
+        above [list $level_above {vk vdd} $level_above] below [list $level_below {ifc shield db df} $level_below] {
+        set cursor [row $cursor vdd [list [list $start sky130_fd_pr__pfet_01v8 4 16 [concat D $units D]]] $above $below]
     }
     set well_top $cursor
 
@@ -562,15 +644,19 @@ proc core {} {
     }
 
     # Join the rows on their spines, and the capacitors' nets down to their plates
-    foreach net {db df sink_out sink_in level_in} {
+    foreach net {db df vk sink_out sink_in level_in} {
         spine $net $spine_x($net) $compensation_y
     }
-    foreach net {pa da dc de nq vk x pe ifc level_out bias_in bias_out} {
+    dict for {net height} $bus_height {
+        spine $net $spine_x($net) [expr {$top + $height}]
+    }
+    foreach net {pa da dc de nq nv s1 s3 x pe ifc level_out} {
         spine $net $spine_x($net)
     }
 
-    # Tie the bottom plates of the array, CDB, CDF and CSINK_OUT to the lowest ring
-    foreach sx [list [expr {$spine_x(db) - 4.0}] [expr {$spine_x(df) - 4.0}] [expr {$sink_centre - 4.0}]] {
+    # Tie the bottom plates of the array and of CDB, CDF, CSINK_OUT and CVK to the lowest ring
+    foreach sx [list [expr {$spine_x(db) - 4.0}] [expr {$spine_x(df) - 4.0}] [expr {$sink_centre - 4.0}] \
+        [expr {$spine_x(vk) - 4.0}]] {
         wire m3 $sx [expr {$top - 1.0}] $sx $ring_bottom 2.0
         via2 $sx $ring_bottom
         via1 $sx $ring_bottom

@@ -11,8 +11,8 @@
 # input level couple to those of the output side by under 2 fF in all.
 
 set loop_nodes {pa pe da dc de s1 s3 db df}
-set other_nodes {in level_in sink_in bias_in level_out sink_out bias_out vk nq x out ifc iq c1 c2}
-set cascode_nodes {kfc1 kfc2 kb1 kb2 kb3 kb4 kf1 kf2 kf3 kf4 ke ke2}
+set other_nodes {in level_in sink_in bias_in level_out sink_out bias_out vk nv nq x out ifc iq c1 c2}
+set cascode_nodes {kfc1 kfc2 kb1 kb2 kb3 kb4 kf1 kf2 kf3 kf4 kv ke ke2}
 set node_limit_ff 100.0
 set capacitor_limit_pct 1.0
 

@@ -15,16 +15,18 @@ let input_na = @iin[dc] * 1e9
 let attempt = 0
 let working = 0
 while attempt lt 2
-  * Retake a refused state from a longer start-up transient with holds that follow
+  * Retake a refused state from a longer start-up transient with holds that follow. It lasts
+  * 16 ms, because the levels' bias filters charge from their strings' feed, which at 0.15 of
+  * the nominal Ifc takes about 4 ms over the ramp.
   if attempt = 1
-    echo "core fixture: the operating point left the working state, retaking it from an 8 ms start-up transient"
+    echo "core fixture: the operating point left the working state, retaking it from a 16 ms start-up transient"
     * Let the holds follow within 1 ms, since a transient starts them at 0 V and a 1e9 s hold
     * would leak about 0.5 nA from in and 1 nA from ifc. They stay still from 160 Hz up.
     alter Rin_hold_follow = 1m
     alter Rifc_hold_follow = 1m
     alter Riq_hold_follow = 1m
     alter Rload_ib_hold_follow = 1m
-    optran 0 0 0 10u 8m 8m
+    optran 0 0 0 10u 16m 16m
   end
   op
   let v_in = v(in)

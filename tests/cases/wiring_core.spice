@@ -42,4 +42,6 @@ Cw38 kf3 vss 1e-14
 Cw39 kf4 vss 1e-14
 Cw40 ke vss 1e-14
 Cw41 ke2 vss 1e-14
+Cw42 nv vss 1e-14
+Cw43 kv vss 1e-14
 .ends

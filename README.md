@@ -100,11 +100,11 @@ The power bench also prints the supply current of each leaf. It measures them in
 | Sum of the leaves | 174.59 nA | 179 nA |
 | Channel | 174.59 nA, 314.3 nW | 322 nW |
 
-The drawn leaves pass their own configurations with SIGNOFF PASS. The core's row comes from `signoff run signoff/core.toml` on 2026-12-25 and the output mirror's from `signoff run signoff/outmirror.toml` on 2026-12-24.
+The output mirror passes its own configuration with SIGNOFF PASS. The core passes every check of its own but the rows span_group_vds, span_q and span_gain, whose runs at tt and ff, 1.98 V, 70 C with Ifc and IQ at 0.15 of nominal leave the working state on the schematic as on the extraction. The core's row comes from `signoff run signoff/core.toml` on 2026-12-25 and the output mirror's from `signoff run signoff/outmirror.toml` on 2026-12-24.
 
 | Leaf | Row | Limit | tt | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C | Area |
 |---|---|---|---|---|---|---|
-| core | Q alone at its nominal currents | 0.6 to 0.85 | 0.713 | 0.707 | 0.713 | 62,570 um2 |
+| core | Q alone at its nominal currents | 0.6 to 0.85 | 0.708 | 0.704 | 0.713 | 67,983 um2 |
 | outmirror | Gain at 100 Hz | -0.5 to +0.5 dB | +0.13 dB | +0.08 dB | +0.22 dB | 910 um2 |
 
 Records too long for CI are kept in `doc/records` with the command and date that made each. The 200-sample trims run on the core's extraction with Magic's MIM over-count taken out (`make record VIEW=silicon`), on which the fc codes are centred.
