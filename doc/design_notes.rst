@@ -251,7 +251,8 @@ Reference at 90%, startup bench             0.158 ms          0.223 ms          
 Reference loop gain, startup bench          0.339             0.340             0.339
 Iref slope, reference alone                 +0.25 %/V
 fc slope, channel trimmed at 1.8 V          +1.04 %/V
-Code sweep, 20 samples                      steps 3.22 to 3.41%, smallest 1.44 to 1.53%
+Code sweep, 20 samples, steps               3.22 to 3.41%
+Code sweep, 20 samples, smallest steps      1.44 to 1.53%
 fc at 10 C, fcode 14 (ac bench)             3965.6 Hz
 ==========================================  ================  ================  ================
 
@@ -263,7 +264,7 @@ The supply rows miss at every corner
 ------------------------------------
 The supply bench holds the nominal codes (fcode 13, qcode 3) and steps the channel's supply to 1.62, 1.8 and 1.98 V at the corner's process and temperature. The trim pins follow the supply, and the next section stays on its own. Its rows fc_supply_slope and q_supply_slope allow 1.5%/V either way, and they miss at every corner. The table gives ``signoff sim signoff/gibcanal.toml supply --corner X`` on 2026-12-24, with the core and the output mirror extracted and the other leaves as schematics.
 
-=========================  ==========  ==========  ===
+=========================  ==========  ==========  ==========
 Figure                     tt          ss_cold     ff_hot
 =========================  ==========  ==========  ==========
 fc at 1.62, 1.8, 1.98 V    3888 Hz     3032 Hz     5158 Hz
@@ -328,3 +329,67 @@ Under mismatch, as the fc budget runs it with 20 samples a corner, gmin stepping
 The revised core's fc followed the supply at ff, 1.98 V, 70 C
 --------------------------------------------------------------
 With the reference's cascodes in, the supply bench on the schematic read fc slopes of +1.40, +1.37 and +2.04 %/V at tt, ss, 1.62 V, 0 C and ff, 1.98 V, 70 C, the last over the 1.5 %/V of the row fc_supply_slope. The core alone at ff, 70 C, fed by bench currents (``make supply``'s block deck at that corner), moved fc by +2.0 %/V against +1.3 %/V for the core before this revision, while the reference moved Iref by +0.19 %/V and the trim array Ifc by +0.28 %/V. The levels and the states held within 0.1 mV, so the cause lies in the copies whose drains follow vdd. The Ifc copies PB and PF carried +0.6 %/V, PA2 +2.1 %/V and PE2 +0.7 %/V. A short cascode alone under PA and PA2 left fc's slope as it was, since IA and IC balance at DC. Short cascodes of 4 um by 0.5 um on the unit's own gate under PFC, PB and PF took the channel to +1.48 %/V at ff, 70 C, and with PE and PE2 as well to +0.49, +0.42 and +1.27 %/V, with Q at -0.19, -0.18 and +0.17 %/V. Cascoding the IQ mirror too gave nothing more. The core keeps the cascodes on PFC, PB, PF, PE and PE2, the same form as the trim array's units.
+
+The levels lifted the groups' sources but not their drains
+----------------------------------------------------------
+The flipped-follower levels raised c1, c2, s1 and s3 by about 0.22 V, while db and df stayed one VGS of the tails MT1 and MT3 above vss and da, dc and de one cascode VGS below vk, which stood on the IQ diode. Both drain references fell with current and with temperature, and the sources did not. s1 even rises at low currents, because the input diode keeps I_B while MA's current follows Ifc. The core fixture at ff, 1.98 V, 70 C gave MB, ME and MF 126, 100 and 140 mV at the nominal currents, and at a fifth of Ifc and IQ MB and ME fell to 2 mV, Q to 0.088 and the gain to -18.4 dB.
+
+The drains now follow the states. vk is the top of a diode stack on s1 (MD1, the groups' own unit, under MD2, a diode at MKA's current density) fed by Ifc / 4 from PV, so that da and dc sit within about 20 mV of c1 at every corner and current, and de follows, since c1 is ME's gate. MKC, on the same vk, is nearly closed, so MC's VDS is MB's VGS at Ifc, which falls only as slowly as the states do. The tails MT1 and MT3 are long and narrow (0.5 um by 20 um), so their VGS holds db and df above the drains down to a fifth of Ifc. MOC takes vk too, and CVK, a 16 um MIM on vk, keeps the states' signal off MOC's gate above about 20 kHz, where it would reach the output past the filter. With MOUT's drain following the states at 1 kHz, thd1k fell by about 0.1%, and MK, the old cascode diode, is gone.
+
+Three forms failed on the way, each in the core fixture and the channel on the schematics.
+
+- Cascodes on MB and MF as well, with followers that lift the tails' gates, gave every device 158 to 306 mV and matched every drain to c1 within 20 mV. But a transient from c1 at 1.5 V at ss, 1.62 V, 0 C stayed there, with s1 at 1.0 V, vk at the rail and the output at 11.9 uA, because MB's cascoded drain followed s1 upward and left MA and MC both off. The present tails cap s1 below db, and the same transient settles in the working state from every start tried.
+- vk on a diode stack over level_out kept the sources and drains apart at the nominal currents but left MB and ME at 115 and 109 mV at a fifth of Ifc at ff, 70 C, because s1 rises against the level there while the drains do not.
+- MC's drain straight on c1, with no MKC, gave the same headroom, but neither ngspice's gmin stepping in the channel nor the core fixture reached an operating point at any corner, and every deck fell back to a start-up transient. MKC on vk keeps gmin stepping converging in the channel at every corner.
+
+The run of ``signoff run signoff/core.toml`` on 2026-12-25, on the extracted core, gives the least VDS of MA to MF below. The nominal row of the channel is group_vds (150 mV) and the rows of the core alone at both ends of the span are span_group_vds (4 UT, 118 mV at 70 C), span_q and span_gain.
+
+=====================  ======  ===============  ================
+Least VDS of MA to MF  tt      ss, 1.62 V, 0 C  ff, 1.98 V, 70 C
+=====================  ======  ===============  ================
+0.15 of Ifc and IQ     221 mV  267 mV           155 mV
+Nominal                272 mV  308 mV           214 mV
+2.2 of Ifc and IQ      294 mV  302 mV           240 mV
+=====================  ======  ===============  ================
+
+With fc following Ifc again, the largest trim step at ff, 1.98 V, 70 C fell from 3.68% to 3.29% at the nominal part and from 3.46 to 4.01% to 3.19 to 3.38% over the 20 samples of the locked row (``signoff sim signoff/gibcanal.toml trimsweep --corner ff_hot --samples 20 --schematic``). At ss, 1.62 V, 0 C the same samples read 3.21 to 3.44%. The wider code range (The code range pinned at the crossings, below) raises every step by about 7%, and the sign-off run of 2026-12-25 on the extracted core reads 3.44 to 3.73%, 3.44 to 3.75% and 3.44 to 3.69% over the 20 samples at tt, ss_cold and ff_hot.
+
+The core's working-state check accepted a dead core
+---------------------------------------------------
+The core bench accepted any output within a factor of 2 of its input, which the dead core of the note above passed with 8.67 nA out for 7.7 nA in, and the channel's decks checked the references but not the core. benches/include/core_state.ctl now holds every translinear device to 4 UT of drain-to-tail voltage at the deck's temperature, each level within 30 mV of its nominal (0.22 V at the nominal currents, and as the core bench sets it away from them) and every node read inside the supply. Every deck of the channel runs it after the references' check, with the same retake, and the core fixture runs it beside its own bounds. The test dead_state of tests/core_state.test keeps the core before this revision as a fixture, and the check refuses it at ff, 1.98 V, 70 C with its Ifc and IQ at a fifth, with MB at 2.1 mV.
+
+The levels raised the output noise
+----------------------------------
+Each level was one VGS of a follower below a string of four 1 um by 20 um diodes fed at Ifc / 4, and the output level's follower ran at Ifc / 2. A level's noise moves the current of the device above it by v / (n UT), so the output level's adds to the output with no filtering and the input level's passes the filter. At tt on the schematics the strings gave 16.3 pA rms of the 31.0 pA rms from 100 Hz to 8 kHz, more than the core's own devices, and the dynamic range read 44.0 dB.
+
+A string's noise voltage falls as one over the square root of its current, and a filter on it must reach below 100 Hz to help across the band. Sixteen of the capacitor array's twenty ring units, 9.3 pF on each string, filtered the strings at Ifc / 4 and took 2.2 pA rms off at ss, 1.62 V, 0 C, but the bias then charged for 2 ms after power-up, and ngspice's transient operating point, which the core fixture takes wherever gmin stepping fails, ran for minutes. Each string now runs at Ifc through four 4 um by 20 um diodes fed by four units, with eight ring units (9.3 pF) on it, so that its corner lies near 4 kHz and it charges in 0.9 ms. The output follower runs at Ifc on two units like the input follower, so that the two levels stay alike. The IQ diode runs at half of IQ (four PQ2 copies into NQ and NQB), and the input mirror's clamp diode, whose copies MBYPASSA to MBYPASSD add half of I_B to the input's signal path, runs on four units instead of one. Larger output followers cost distortion: at twice Ifc thd1k rose from 1.51 to 1.62% at ss, 1.62 V, 0 C.
+
+The split below comes from ``make noise-split`` on the schematics at tt, on the channel before this revision and on this one (doc/records/noise_split_tt.txt). The quarter of the core's own noise power is 7.4 pA rms, and the strings (5.8 pA rms), the followers (7.3 pA rms of the 8.0 with their sinks and feeds) and the fed-down diodes (7.0 pA rms) each stay under it. The noise bench prints the dynamic range as dr_db, the row dynamic_range, which the sign-off run of 2026-12-25 reads at 45.6, 45.3 and 46.2 dB at tt, ss_cold and ff_hot on the extracted core.
+
+=============================  ==============  ==============
+Block                          Before          After
+=============================  ==============  ==============
+Levels' bias strings           16.27 pA rms    5.83 pA rms
+Levels' followers and sinks    10.12 pA rms    8.04 pA rms
+Fed-down Ifc and IQ diodes     7.94 pA rms     7.02 pA rms
+Core's own devices             14.21 pA rms    14.79 pA rms
+Input mirror                   11.28 pA rms    9.75 pA rms
+Output mirror                  10.81 pA rms    10.84 pA rms
+Trim array                     7.42 pA rms     8.42 pA rms
+Reference                      5.32 pA rms     5.29 pA rms
+Total                          31.04 pA rms    26.12 pA rms
+=============================  ==============  ==============
+
+The passband gain spreads under mismatch
+----------------------------------------
+``make sensitivity`` now gives each device's share of the passband gain spread as well. At tt on the schematics of this revision it adds up to 0.925 dB (sigma), of which the output mirror's pfet pair MPD and MPO give 0.36 dB each, the input mirror's MPI and MOUT 0.30 dB each, the core's IA mirror PA and PA2 0.29 dB each, MIN and MOUT 0.24 dB each, and MA, MC and the four follower units 0.12 dB each. The levels' strings give under 0.04 dB a device. Three sizings were run over the 20 samples of the row gain_mismatch at tt on the schematics (``signoff sim signoff/gibcanal.toml ac --corner tt --samples 20 --schematic``), each with thd1k at ss, 1.62 V, 0 C, which the larger gates raise.
+
+=============================================================  ==================  =======  ===========
+Sizing                                                         Gain of 20 samples  Sigma    thd1k at ss
+=============================================================  ==================  =======  ===========
+This revision                                                  -1.40 to +2.88 dB   1.01 dB  1.48%
+PA, PA2 and both mirrors' pfet pairs at four times the area    -0.82 to +1.50 dB   0.64 dB  2.33%
+PA and PA2 at four times, MIN, MOUT and the followers doubled  -1.02 to +1.84 dB   0.75 dB  1.76%
+=============================================================  ==================  =======  ===========
+
+The pfet mirrors of the input and output mirrors alone give 0.67 dB, more than the 0.45 dB that every one of 20 samples within the 1 dB of function_gain needs, and each enlargement of their gates draws C dv/dt from the signal's logarithm, the distortion that set their sizes. The row gain_mismatch therefore stays open with its best figure, and the channel keeps the sizes that meet thd1k.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of gibcanal was reviewed against the specification before any design work, by reviewers who had no part in it, working concrete cases by hand. A second review read the plan again later, and its cases are numbered from S1. The first whole channel was then reviewed from its netlists, waveforms and sign-off logs, and those cases are numbered from D1. The channel with its core and output mirror drawn was reviewed from its netlists, extraction and sign-off logs, and those cases are numbered from E1. This table keeps each failing case, how serious it is, what was done, and the test or run that now covers it. Where a cover is a bench row, it is judged by ``signoff run`` in CI at every corner unless the row says otherwise.
+The plan of gibcanal was reviewed against the specification before any design work, by reviewers who had no part in it, working concrete cases by hand. A second review read the plan again later, and its cases are numbered from S1. The first whole channel was then reviewed from its netlists, waveforms and sign-off logs, and those cases are numbered from D1. The channel with its core and output mirror drawn was reviewed from its netlists, extraction and sign-off logs, and those cases are numbered from E1. The revised channel, with flipped-follower levels under the input diode and the output reader, was reviewed with trial decks of the core at scaled currents and with mismatch runs, and those cases are numbered from F1. This table keeps each failing case, how serious it is, what was done, and the test or run that now covers it. Where a cover is a bench row, it is judged by ``signoff run`` in CI at every corner unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,34 @@ The plan of gibcanal was reviewed against the specification before any design wo
      - Minor
      - The trim array feeds the Ifc diode at half and the IQ diode at a quarter, and each switched Q unit still leaks under 0.4% of its own current at ff, 1.98 V, 70 C. Ifc stays at half, because a quarter raised the untrimmed fc spread from 2.7% to 3.4%.
      - Row power (314.3 nW at tt), with the breakdown by leaf that the power bench prints, and the sensitivity record.
+   * - F1
+     - The levels lifted the translinear groups' sources but not their drains. At ff, 1.98 V, 70 C ME and MC kept under 4 UT in the channel, and at a fifth of Ifc and IQ MB and ME fell to 2 mV, Q to 0.088 and the gain to -18.4 dB.
+     - Serious
+     - vk is a diode stack on s1 (MD1, the groups' unit, under MD2), so the cascodes hold da, dc and de near c1 and follow the states over corners and currents. MKC is nearly closed, so MC keeps MB's VGS. The tails MT1 and MT3 are 0.5 um by 20 um, so db and df stand above the drains down to a fifth of Ifc. The core is redrawn.
+     - Project row group_vds (150 mV at the nominal codes, every corner), and the rows span_group_vds (118 mV), span_q and span_gain of signoff/core.toml, at 0.15 and 2.2 of the nominal Ifc and IQ at every corner on the extracted core.
+   * - F2
+     - The core bench's check accepted the dead core of F1, which sank 8.67 nA for 7.7 nA in, and the channel's decks did not check the core.
+     - Minor
+     - benches/include/core_state.ctl holds each translinear device to 4 UT of drain-to-tail voltage and each level within 30 mV of its nominal, and every deck of the channel and the core fixture run it with the references' retake. A refused state prints an error and no figure.
+     - Tcl test dead_state of tests/core_state.test, on the core before this revision at ff, 1.98 V, 70 C with its Ifc and IQ at a fifth.
+   * - F3
+     - The levels raised the output noise by a third, from 22.7 to 30.7 pA rms at tt on the extraction, and the dynamic range fell to 44.1 dB.
+     - Minor
+     - The levels' strings run at Ifc through 4 um units with 9.3 pF of the capacitor ring on each, the output follower runs at Ifc on two units, the IQ diode at half of IQ, and the input mirror's clamp diode on four units. The strings, the followers and the fed-down diodes each stay under a quarter of the core's own noise power at tt on the schematics.
+     - Project row dynamic_range (45 dB at every corner), printed by the noise bench as dr_db, and the split by block from ``make noise-split`` in doc/records.
+   * - F4
+     - The largest trim step reached 4.01% at ff, 1.98 V, 70 C in one of 20 mismatch samples, because the core's fc rose faster than Ifc where its devices left saturation.
+     - Serious
+     - F1's fix. Over the same 20 samples on the schematics the steps read 3.19 to 3.38% at ff, 1.98 V, 70 C and 3.21 to 3.44% at ss, 1.62 V, 0 C. The code range then widened from 28 to 26 fixed units (F5), which raises every step by about 7%.
+     - The locked rows trim_step_mismatch and trim_monotonic_mismatch, now 20 samples at every corner.
+   * - F5
+     - A trim of 60 mismatch samples at ff with res and cap high left 17 on fcode 31, the end of the range.
+     - Minor
+     - The fc range has 26 fixed units in place of 28, which widens it from 2.11 to 2.19 to 1, and the Iref diode has 32.2 unit widths, which centres the crossings of passives against transistors on the silicon view (nominal parts on codes 3 and 26).
+     - The 200-sample trim records on the silicon view at ss_cold, ff_hot and the two crossings of passives against transistors, at 27 C, run outside CI with ``make record VIEW=silicon``.
+   * - F6
+     - The passband gain spread by 0.70 dB (sigma) over 20 samples at tt, against the 1 dB of function_gain.
+     - Minor
+     - ``make sensitivity`` gives each device's share of the gain spread. The pfet pairs of the input and output mirrors give 0.67 dB of it, and every enlargement of them or of the core's loop devices that was run took thd1k over its row at ss, 1.62 V, 0 C (design notes, The passband gain spreads under mismatch). The row is open, with its best figure, in signoff/pending.
+     - Project row gain_mismatch (every one of 20 samples at tt within 1 dB), open.
+

@@ -134,6 +134,8 @@ set result_rows {
     {"THD, 1 kHz at 90% of the core's DC current" thd1k %.2f % 1 "2% (project row)" thd1k}
     {"Tail VDS of translinear group 1" tail1_headroom %.0f mV 1 "200 mV (project row)" ac}
     {"Tail VDS of translinear group 3" tail3_headroom %.0f mV 1 "200 mV (project row)" ac}
+    {"Least VDS of the translinear devices MA to MF" group_vds %.0f mV 1 "150 mV (project row)" ac}
+    {"Passband gain, 20 mismatch samples" gain_mismatch %+.2f dB 1 "-1 to +1 dB at tt (project row)" ac}
     {"Largest gain from 40 to 100 kHz" stopband %.1f dB 1 "stretch -40 dB" ac}
     {"Gain at 100 kHz against the passband" gain_100k %.1f dB 1 "-45 dB (project row)" ac}
     {"iin above vdd under a 1.5 I_B push" iin_overload %.0f mV 1 "300 mV (project row)" overload}
@@ -145,6 +147,7 @@ set result_rows {
     {"Q slope against the supply, nominal codes" q_supply_slope %+.2f %/V 1 "-1.5 to +1.5 %/V (project row)" supply}
     {"Supply power, idle" power %.1f nW 1 "400 nW at tt (stretch 250 nW)" power}
     {"Output noise, 100 Hz to 8 kHz" noise %.1f "pA rms" 1 "reported" noise}
+    {"Dynamic range, 90% tone over the noise" dynamic_range %.1f dB 1 "45 dB (project row)" noise}
     {"Model fc against the transistors" model_fc %.2f % 1 "3%" model}
     {"Model gain against the transistors" model_gain %.2f dB 1 "0.5 dB" model}
 }
@@ -196,7 +199,7 @@ proc write_datasheet {} {
     lappend out "| vdd, vss | supply | 1.62 to 1.98 V |"
     lappend out "| iin | input | Signal current, zero mean, up to the bias I_B in amplitude. A local loop holds the node near 0.45 V and clamps it inside the supply under overload. |"
     lappend out "| iout | output | Filtered signal current, to the next section's iin. |"
-    lappend out "| fc4..fc0 | input | fc code, static CMOS levels. Ifc = Iu (28 + fcode), nominal 13. |"
+    lappend out "| fc4..fc0 | input | fc code, static CMOS levels. Ifc = Iu (26 + fcode), nominal 13. |"
     lappend out "| q2..q0 | input | Q code, static CMOS levels. IQ = (20 + qcode)/14 Ifc, nominal 3. |" ""
 
     lappend out "## Operating conditions" ""
@@ -250,6 +253,10 @@ proc write_datasheet {} {
     set core_values [dict get $leaves core values]
     set mirror_values [dict get $leaves outmirror values]
     lappend out "| core | Q alone at its nominal currents | 0.6 to 0.85 | [join [lmap corner $corners {cell $core_values core_q $corner %.3f}] { | }] | [format %.0f [lindex [dict get $extracted core_area/the] 0]] um2 | [dict get $leaves core verdict] |"
+    lappend out "| core | Least VDS of MA to MF at its nominal currents | 150 mV (project row) | [join [lmap corner $corners {with_unit [cell $core_values group_vds $corner %.0f] mV}] { | }] | | |"
+    lappend out "| core | Least VDS of MA to MF at 0.15 and 2.2 of its Ifc and IQ | 118 mV (project row) | [join [lmap corner $corners {with_unit [cell $core_values span_group_vds $corner %.0f] mV}] { | }] | | |"
+    lappend out "| core | Q at 0.15 and 2.2 of its Ifc and IQ | 0.6 to 0.85 (project row) | [join [lmap corner $corners {cell $core_values span_q $corner %.3f}] { | }] | | |"
+    lappend out "| core | Gain at 0.15 and 2.2 of its Ifc and IQ | -1 to +1 dB (project row) | [join [lmap corner $corners {with_unit [cell $core_values span_gain $corner %+.2f] dB}] { | }] | | |"
     lappend out "| outmirror | Gain at 100 Hz | -0.5 to +0.5 dB | [join [lmap corner $corners {with_unit [cell $mirror_values outmirror_gain $corner %+.2f] dB}] { | }] | [format %.0f [lindex [dict get $extracted outmirror_area/the] 0]] um2 | [dict get $leaves outmirror verdict] |"
     lappend out ""
     lappend out "The core's row comes from \`signoff run signoff/core.toml\` on [run_date build/signoff/core/report.json] and the output mirror's from \`signoff run signoff/outmirror.toml\` on [run_date build/signoff/outmirror/report.json]. Each runs Magic's DRC, the kit's KLayout deck, LVS and the extraction before the row. The guide Drawn leaves (doc/layout.rst) describes the layouts." ""
@@ -277,6 +284,10 @@ proc write_datasheet {} {
     lappend out "## fc error budget" ""
     lappend out "\`make budget\` ([run_date build/budget/budget.txt]) gives each source of fc error at each corner from a block run, and sums them worst case and root-sum-square against the specification's 5% and the channel's measured spreads." ""
     lappend out "```" {*}[split [string trimright [read_file build/budget/budget.txt]] \n] "```" ""
+
+    lappend out "## Output noise by block" ""
+    lappend out "The split of the output noise by block, from the record doc/records/noise_split_tt.txt ([record_date doc/records/noise_split_tt.txt]), made by \`make noise-split\` on the schematics." ""
+    lappend out "```" {*}[split [string trimright [read_file doc/records/noise_split_tt.txt]] \n] "```" ""
 
     lappend out "## Supply and crossings" ""
     foreach {record caption} {

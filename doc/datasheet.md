@@ -11,7 +11,7 @@ The natural frequency is w0 = Ifc/(n UT C) and Q = Ifc/IQ. The reference gives I
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iin | input | Signal current, zero mean, up to the bias I_B in amplitude. A local loop holds the node near 0.45 V and clamps it inside the supply under overload. |
 | iout | output | Filtered signal current, to the next section's iin. |
-| fc4..fc0 | input | fc code, static CMOS levels. Ifc = Iu (28 + fcode), nominal 13. |
+| fc4..fc0 | input | fc code, static CMOS levels. Ifc = Iu (26 + fcode), nominal 13. |
 | q2..q0 | input | Q code, static CMOS levels. IQ = (20 + qcode)/14 Ifc, nominal 3. |
 
 ## Operating conditions
@@ -27,38 +27,41 @@ The natural frequency is w0 = Ifc/(n UT C) and Q = Ifc/IQ. The reference gives I
 
 ## Results
 
-The extracted columns come from `signoff run signoff/gibcanal.toml` on 2026-12-25 03:06 UTC (verdict PASS). In that run the core and the output mirror are their Magic extractions and the reference, trim array and input mirror are schematics. The schematic column comes from `signoff sim signoff/gibcanal.toml ac trim thd thd1k startup power noise stab overload model supply --corner tt --schematic --samples 0` on 2026-12-25 03:13 UTC. Mismatch rows run only in the sign-off run. The benches drive iin through 1 GOhm and 0.5 pF, feed the supply through 10 Ohm and the trim pins through 1 kOhm, and load iout with a second input mirror and reference on a supply of their own.
+The extracted columns come from `signoff run signoff/gibcanal.toml` on 2026-12-25 10:35 UTC (verdict OPEN). In that run the core and the output mirror are their Magic extractions and the reference, trim array and input mirror are schematics. The schematic column comes from `signoff sim signoff/gibcanal.toml ac trim thd thd1k startup power noise stab overload model supply --corner tt --schematic --samples 0` on 2026-12-25 10:37 UTC. Mismatch rows run only in the sign-off run. The benches drive iin through 1 GOhm and 0.5 pF, feed the supply through 10 Ohm and the trim pins through 1 kOhm, and load iout with a second input mirror and reference on a supply of their own.
 
 | Figure | Limit | tt, schematic | tt, 1.8 V, 27 C, extracted | ss, 1.62 V, 0 C, extracted | ff, 1.98 V, 70 C, extracted | Bench |
 |---|---|---|---|---|---|---|
-| fc at the nominal codes | 3.6 to 4.4 kHz at tt | 4008 Hz | 3752 Hz |  |  | ac |
-| Passband gain at 100 Hz | -1 to +1 dB | +0.09 dB | +0.09 dB | -0.05 dB | +0.26 dB | ac |
-| fc after trim, 27 C | 3.8 to 4.2 kHz | 4008 Hz | 4006 Hz | 4018 Hz | 4054 Hz | trim |
-| fc after trim, 20 mismatch samples | 3.8 to 4.2 kHz (project row) |  | 3958 to 4042 Hz | 3968 to 4028 Hz | 3947 to 4053 Hz | trim |
-| Q after trim, 0, 27 and 70 C | 0.6 to 0.85 | 0.687 to 0.696 | 0.699 to 0.708 | 0.704 to 0.710 | 0.694 to 0.708 | trim |
-| fc drift from 0 to 70 C | 12% (stretch 5%) | 2.7% | 2.8% | 3.8% | 2.4% | trim |
-| Largest fc step | 4% |  | 3.37% | 3.35% | 3.68% | trimsweep |
-| Smallest fc step | 0% or more |  | 1.56% | 1.56% | 1.58% | trimsweep |
-| Largest fc step, 20 mismatch samples | 4% |  | 3.28 to 3.47% |  |  | trimsweep |
-| Smallest fc step, 20 mismatch samples | 0% or more |  | 1.46 to 1.58% |  |  | trimsweep |
-| Untrimmed fc spread, 20 samples (sigma/mean) | reported |  | 2.4% |  |  | trimsweep |
-| THD, 200 Hz at half the core's DC current | 2% | 0.25% | 0.26% | 0.30% | 0.25% | thd |
-| THD, 1 kHz at 90% of the core's DC current | 2% (project row) | 1.22% | 1.40% | 1.72% | 1.13% | thd1k |
-| Tail VDS of translinear group 1 | 200 mV (project row) | 257 mV | 257 mV | 245 mV | 275 mV | ac |
-| Tail VDS of translinear group 3 | 200 mV (project row) | 253 mV | 253 mV | 242 mV | 272 mV | ac |
-| Largest gain from 40 to 100 kHz | stretch -40 dB | -37.8 dB | -39.7 dB | -45.2 dB | -34.1 dB | ac |
-| Gain at 100 kHz against the passband | -45 dB (project row) | -54.4 dB | -53.8 dB | -57.0 dB | -50.1 dB | ac |
+| fc at the nominal codes | 3.6 to 4.4 kHz at tt | 4061 Hz | 3799 Hz |  |  | ac |
+| Passband gain at 100 Hz | -1 to +1 dB | +0.35 dB | +0.34 dB | +0.21 dB | +0.51 dB | ac |
+| fc after trim, 27 C | 3.8 to 4.2 kHz | 3982 Hz | 3976 Hz | 4026 Hz | 3964 Hz | trim |
+| fc after trim, 20 mismatch samples | 3.8 to 4.2 kHz (project row) |  | 3956 to 4043 Hz | 3965 to 4036 Hz | 3949 to 4061 Hz | trim |
+| Q after trim, 0, 27 and 70 C | 0.6 to 0.85 | 0.714 to 0.719 | 0.699 to 0.704 | 0.702 to 0.705 | 0.698 to 0.704 | trim |
+| fc drift from 0 to 70 C | 12% (stretch 5%) | 3.9% | 4.0% | 4.4% | 3.6% | trim |
+| Largest fc step | 4% |  | 3.56% | 3.56% | 3.53% | trimsweep |
+| Smallest fc step | 0% or more |  | 1.58% | 1.58% | 1.58% | trimsweep |
+| Largest fc step, 20 mismatch samples | 4% |  | 3.44 to 3.73% | 3.44 to 3.75% | 3.44 to 3.69% | trimsweep |
+| Smallest fc step, 20 mismatch samples | 0% or more |  | 1.45 to 1.59% | 1.43 to 1.58% | 1.47 to 1.59% | trimsweep |
+| Untrimmed fc spread, 20 samples (sigma/mean) | reported |  | 3.3% |  |  | trimsweep |
+| THD, 200 Hz at half the core's DC current | 2% | 0.17% | 0.18% | 0.22% | 0.18% | thd |
+| THD, 1 kHz at 90% of the core's DC current | 2% (project row) | 1.27% | 1.48% | 1.73% | 1.26% | thd1k |
+| Tail VDS of translinear group 1 | 200 mV (project row) | 247 mV | 247 mV | 233 mV | 268 mV | ac |
+| Tail VDS of translinear group 3 | 200 mV (project row) | 244 mV | 244 mV | 230 mV | 264 mV | ac |
+| Least VDS of the translinear devices MA to MF | 150 mV (project row) | 270 mV | 270 mV | 303 mV | 224 mV | ac |
+| Passband gain, 20 mismatch samples | -1 to +1 dB at tt (project row) |  | -1.15 to +2.43 dB |  |  | ac |
+| Largest gain from 40 to 100 kHz | stretch -40 dB | -37.9 dB | -39.6 dB | -44.4 dB | -34.1 dB | ac |
+| Gain at 100 kHz against the passband | -45 dB (project row) | -50.8 dB | -50.1 dB | -53.3 dB | -47.0 dB | ac |
 | iin above vdd under a 1.5 I_B push | 300 mV (project row) | -1305 mV | -1305 mV | -1090 mV | -1528 mV | overload |
-| Recovery after the push | 0.5 ms (project row) | 0.13 ms | 0.13 ms | 0.14 ms | 0.10 ms | overload |
+| Recovery after the push | 0.5 ms (project row) | 0.12 ms | 0.13 ms | 0.28 ms | 0.11 ms | overload |
 | Reference at 90% after a 100 us ramp | 2 ms | 0.158 ms | 0.158 ms | 0.223 ms | 0.116 ms | startup |
 | Reference loop gain | below 1 (project row) | 0.339 | 0.339 | 0.340 | 0.339 | startup |
-| Worst loop phase margin | 45 deg | 63.5 deg | 63.5 deg | 65.9 deg | 62.1 deg | stab |
-| fc slope against the supply, nominal codes | -1.5 to +1.5 %/V (project row) | +0.52 %/V | +0.55 %/V | +0.44 %/V | +1.39 %/V | supply |
-| Q slope against the supply, nominal codes | -1.5 to +1.5 %/V (project row) | -0.20 %/V | -0.22 %/V | -0.18 %/V | +0.26 %/V | supply |
-| Supply power, idle | 400 nW at tt (stretch 250 nW) | 314.3 nW | 314.3 nW |  |  | power |
-| Output noise, 100 Hz to 8 kHz | reported | 31.0 pA rms | 30.7 pA rms | 25.3 pA rms | 38.7 pA rms | noise |
-| Model fc against the transistors | 3% | 0.18% | 0.20% | 0.10% | 0.13% | model |
-| Model gain against the transistors | 0.5 dB | 0.05 dB | 0.05 dB | 0.10 dB | 0.06 dB | model |
+| Worst loop phase margin | 45 deg | 53.5 deg | 53.5 deg | 56.0 deg | 51.5 deg | stab |
+| fc slope against the supply, nominal codes | -1.5 to +1.5 %/V (project row) | +0.44 %/V | +0.47 %/V | +0.59 %/V | +0.50 %/V | supply |
+| Q slope against the supply, nominal codes | -1.5 to +1.5 %/V (project row) | -0.24 %/V | -0.26 %/V | -0.12 %/V | -0.35 %/V | supply |
+| Supply power, idle | 400 nW at tt (stretch 250 nW) | 362.5 nW | 362.5 nW |  |  | power |
+| Output noise, 100 Hz to 8 kHz | reported | 26.1 pA rms | 25.9 pA rms | 21.3 pA rms | 32.7 pA rms | noise |
+| Dynamic range, 90% tone over the noise | 45 dB (project row) | 45.5 dB | 45.6 dB | 45.3 dB | 46.2 dB | noise |
+| Model fc against the transistors | 3% | 0.14% | 0.16% | 0.15% | 0.16% | model |
+| Model gain against the transistors | 0.5 dB | 0.04 dB | 0.04 dB | 0.06 dB | 0.03 dB | model |
 
 ## Model against the transistors
 
@@ -66,20 +69,24 @@ The behavioural model (model/gibcanal_model.sv) is the input node's pole, the tw
 
 | Corner | Channel fc | Model fc | Error | Channel Q | Model Q | Channel gain | Model gain | Error |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 3752 Hz | 3745 Hz | 0.20% | 0.703 | 0.700 | +0.09 dB | +0.04 dB | 0.05 dB |
-| ss, 1.62 V, 0 C | 2922 Hz | 2919 Hz | 0.10% | 0.695 | 0.694 | -0.05 dB | -0.15 dB | 0.10 dB |
-| ff, 1.98 V, 70 C | 4921 Hz | 4915 Hz | 0.13% | 0.706 | 0.706 | +0.26 dB | +0.20 dB | 0.06 dB |
+| tt, 1.8 V, 27 C | 3799 Hz | 3793 Hz | 0.16% | 0.700 | 0.697 | +0.34 dB | +0.30 dB | 0.04 dB |
+| ss, 1.62 V, 0 C | 2952 Hz | 2947 Hz | 0.15% | 0.692 | 0.687 | +0.21 dB | +0.15 dB | 0.06 dB |
+| ff, 1.98 V, 70 C | 5062 Hz | 5054 Hz | 0.16% | 0.708 | 0.705 | +0.51 dB | +0.48 dB | 0.03 dB |
 
-At tt the fit gives fc 3812 Hz and Q 0.688 for the core alone, an input pole of 362 kHz and a load pole of 262 kHz. Each pole is the real pole that gives its block's phase lag at the core's natural frequency, since the input mirror's local loop peaks near 40 kHz.
+At tt the fit gives fc 3861 Hz and Q 0.685 for the core alone, an input pole of 372 kHz and a load pole of 267 kHz. Each pole is the real pole that gives its block's phase lag at the core's natural frequency, since the input mirror's local loop peaks near 40 kHz.
 
 ## Drawn leaves
 
 | Leaf | Row | Limit | tt, 1.8 V, 27 C | ss, 1.62 V, 0 C | ff, 1.98 V, 70 C | Area | Verdict |
 |---|---|---|---|---|---|---|---|
-| core | Q alone at its nominal currents | 0.6 to 0.85 | 0.713 | 0.707 | 0.713 | 62570 um2 | PASS |
+| core | Q alone at its nominal currents | 0.6 to 0.85 | 0.708 | 0.704 | 0.713 | 67983 um2 | PASS |
+| core | Least VDS of MA to MF at its nominal currents | 150 mV (project row) | 272 mV | 308 mV | 214 mV | | |
+| core | Least VDS of MA to MF at 0.15 and 2.2 of its Ifc and IQ | 118 mV (project row) | 221 to 294 mV | 267 to 302 mV | 155 to 240 mV | | |
+| core | Q at 0.15 and 2.2 of its Ifc and IQ | 0.6 to 0.85 (project row) | 0.658 to 0.750 | 0.660 to 0.741 | 0.662 to 0.757 | | |
+| core | Gain at 0.15 and 2.2 of its Ifc and IQ | -1 to +1 dB (project row) | -0.08 to +0.13 dB | -0.10 to +0.05 dB | -0.02 to +0.17 dB | | |
 | outmirror | Gain at 100 Hz | -0.5 to +0.5 dB | +0.13 dB | +0.08 dB | +0.22 dB | 910 um2 | PASS |
 
-The core's row comes from `signoff run signoff/core.toml` on 2026-12-25 02:53 UTC and the output mirror's from `signoff run signoff/outmirror.toml` on 2026-12-24 23:36 UTC. Each runs Magic's DRC, the kit's KLayout deck, LVS and the extraction before the row. The guide Drawn leaves (doc/layout.rst) describes the layouts.
+The core's row comes from `signoff run signoff/core.toml` on 2026-12-25 09:45 UTC and the output mirror's from `signoff run signoff/outmirror.toml` on 2026-12-25 09:44 UTC. Each runs Magic's DRC, the kit's KLayout deck, LVS and the extraction before the row. The guide Drawn leaves (doc/layout.rst) describes the layouts.
 
 ![core layout](core_layout.png)
 
@@ -94,57 +101,57 @@ The core's row comes from `signoff run signoff/core.toml` on 2026-12-25 02:53 UT
 ![Response at the nominal codes](response_phase.png)
 
 - Run folder: build/curves/runs/response_schematic/spec
-- Command: signoff sim signoff/gibcanal.toml ac --corner tt,ss_cold,ff_hot --schematic --samples 0 -j 7 --out build/curves/runs/response_schematic
-- Date: 2026-12-25 01:34 UTC
+- Command: signoff sim signoff/gibcanal.toml ac --corner tt,ss_cold,ff_hot --schematic --samples 0 -j 3 --out build/curves/runs/response_schematic
+- Date: 2026-12-25 10:46 UTC
 - Netlist: schematic
-- fc: tt 4008 Hz, Q 0.694, gain at 100 Hz +0.09 dB; ss_cold 3102 Hz, Q 0.687, gain at 100 Hz -0.06 dB; ff_hot 5291 Hz, Q 0.697, gain at 100 Hz +0.27 dB
+- fc: tt 4061 Hz, Q 0.688, gain at 100 Hz +0.35 dB; ss_cold 3135 Hz, Q 0.681, gain at 100 Hz +0.20 dB; ff_hot 5449 Hz, Q 0.696, gain at 100 Hz +0.52 dB
 - Run folder: build/curves/runs/response_extracted/spec
-- Command: signoff sim signoff/gibcanal.toml ac --corner tt,ss_cold,ff_hot --samples 0 -j 7 --out build/curves/runs/response_extracted
-- Date: 2026-12-25 01:34 UTC
+- Command: signoff sim signoff/gibcanal.toml ac --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/curves/runs/response_extracted
+- Date: 2026-12-25 10:46 UTC
 - Netlist: extracted core and outmirror, schematic ref, inmirror, trim
-- fc: tt 3752 Hz, Q 0.703, gain at 100 Hz +0.09 dB; ss_cold 2922 Hz, Q 0.695, gain at 100 Hz -0.05 dB; ff_hot 4921 Hz, Q 0.706, gain at 100 Hz +0.26 dB
+- fc: tt 3799 Hz, Q 0.700, gain at 100 Hz +0.34 dB; ss_cold 2952 Hz, Q 0.692, gain at 100 Hz +0.21 dB; ff_hot 5062 Hz, Q 0.708, gain at 100 Hz +0.51 dB
 
 ### fc against the fc code at the nominal Q code
 
 ![fc against the fc code at the nominal Q code](fc_code.png)
 
 - Run folder: build/curves/runs/fc_code/spec
-- Command: signoff sim signoff/gibcanal.toml trimsweep --corner tt,ss_cold,ff_hot --samples 0 -j 7 --out build/curves/runs/fc_code
-- Date: 2026-12-25 01:34 UTC
+- Command: signoff sim signoff/gibcanal.toml trimsweep --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/curves/runs/fc_code
+- Date: 2026-12-25 10:46 UTC
 - Netlist: extracted core and outmirror, schematic ref, inmirror, trim
-- fc from code 0 to code 31: tt 2625.9 to 5238.2 Hz; ss_cold 2046.3 to 4079.6 Hz; ff_hot 3374.5 to 6915.2 Hz
+- fc from code 0 to code 31: tt 2617.7 to 5344.9 Hz; ss_cold 2032.2 to 4152.7 Hz; ff_hot 3495.3 to 7110.1 Hz
 
 ### Trimmed fc against temperature
 
 ![Trimmed fc against temperature](drift.png)
 
 - Run folder: build/curves/runs/trim/spec
-- Command: signoff sim signoff/gibcanal.toml trim --corner tt,ss_cold,ff_hot --at temp=27 --samples 0 -j 7 --out build/curves/runs/trim
-- Date: 2026-12-25 01:35 UTC
+- Command: signoff sim signoff/gibcanal.toml trim --corner tt,ss_cold,ff_hot --at temp=27 --samples 0 -j 3 --out build/curves/runs/trim
+- Date: 2026-12-25 10:50 UTC
 - Netlist: extracted core and outmirror, schematic ref, trim, inmirror
 - Run folder: build/curves/runs/drift_tt/spec
-- Command: signoff sim signoff/gibcanal.toml ac --corner tt --at fcode=16 --at qcode=3 --at temp=0,10,20,27,30,40,50,60,70 --samples 0 -j 7 --out build/curves/runs/drift_tt
-- Date: 2026-12-25 01:36 UTC
+- Command: signoff sim signoff/gibcanal.toml ac --corner tt --at fcode=15 --at qcode=3 --at temp=0,10,20,27,30,40,50,60,70 --samples 0 -j 3 --out build/curves/runs/drift_tt
+- Date: 2026-12-25 10:52 UTC
 - Netlist: extracted core and outmirror, schematic ref, inmirror, trim
 - Run folder: build/curves/runs/drift_ss_cold/spec
-- Command: signoff sim signoff/gibcanal.toml ac --corner ss_cold --at fcode=28 --at qcode=3 --at temp=0,10,20,27,30,40,50,60,70 --samples 0 -j 7 --out build/curves/runs/drift_ss_cold
-- Date: 2026-12-25 01:36 UTC
+- Command: signoff sim signoff/gibcanal.toml ac --corner ss_cold --at fcode=27 --at qcode=3 --at temp=0,10,20,27,30,40,50,60,70 --samples 0 -j 3 --out build/curves/runs/drift_ss_cold
+- Date: 2026-12-25 10:52 UTC
 - Netlist: extracted core and outmirror, schematic ref, inmirror, trim
 - Run folder: build/curves/runs/drift_ff_hot/spec
-- Command: signoff sim signoff/gibcanal.toml ac --corner ff_hot --at fcode=6 --at qcode=3 --at temp=0,10,20,27,30,40,50,60,70 --samples 0 -j 7 --out build/curves/runs/drift_ff_hot
-- Date: 2026-12-25 01:36 UTC
+- Command: signoff sim signoff/gibcanal.toml ac --corner ff_hot --at fcode=5 --at qcode=3 --at temp=0,10,20,27,30,40,50,60,70 --samples 0 -j 3 --out build/curves/runs/drift_ff_hot
+- Date: 2026-12-25 10:53 UTC
 - Netlist: extracted core and outmirror, schematic ref, inmirror, trim
-- tt, fcode 16, qcode 3: 3894.0 Hz at 0 C, 4005.6 Hz at 27 C, 4118.7 Hz at 70 C, largest change 2.82%
-- ss_cold, fcode 28, qcode 3: 3890.7 Hz at 0 C, 4018.1 Hz at 27 C, 4170.2 Hz at 70 C, largest change 3.79%
-- ff_hot, fcode 6, qcode 3: 3957.5 Hz at 0 C, 4054.1 Hz at 27 C, 4104.1 Hz at 70 C, largest change 2.38%
+- tt, fcode 15, qcode 3: 3860.4 Hz at 0 C, 3975.8 Hz at 27 C, 4135.4 Hz at 70 C, largest change 4.01%
+- ss_cold, fcode 27, qcode 3: 3892.5 Hz at 0 C, 4025.8 Hz at 27 C, 4204.1 Hz at 70 C, largest change 4.43%
+- ff_hot, fcode 5, qcode 3: 3860.8 Hz at 0 C, 3964.4 Hz at 27 C, 4107.7 Hz at 70 C, largest change 3.61%
 
 ### Start-up of the reference
 
 ![Start-up of the reference](startup.png)
 
 - Run folder: build/curves/runs/startup/spec
-- Command: signoff sim signoff/gibcanal.toml startup --corner tt,ss_cold,ff_hot --samples 0 -j 7 --out build/curves/runs/startup
-- Date: 2026-12-25 01:37 UTC
+- Command: signoff sim signoff/gibcanal.toml startup --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/curves/runs/startup
+- Date: 2026-12-25 10:54 UTC
 - Netlist: extracted core and outmirror, schematic ref, inmirror, trim
 - Each corner's deck was copied from the run folder with 'wrdata startup.table iref' added, and rerun by ngspice in build/curves/reruns/startup_CORNER. Its t90 equals the bench's.
 - tt: final 7.97 nA, 90% (7.17 nA) at 0.158 ms
@@ -156,14 +163,14 @@ The core's row comes from `signoff run signoff/core.toml` on 2026-12-25 02:53 UT
 ![Output noise at tt](noise.png)
 
 - Run folder: build/curves/runs/noise/spec
-- Command: signoff sim signoff/gibcanal.toml noise --corner tt --samples 0 -j 7 --out build/curves/runs/noise
-- Date: 2026-12-25 01:37 UTC
+- Command: signoff sim signoff/gibcanal.toml noise --corner tt --samples 0 -j 3 --out build/curves/runs/noise
+- Date: 2026-12-25 10:55 UTC
 - Netlist: extracted core and outmirror, schematic ref, inmirror, trim
 - The deck was copied from the run folder with 'wrdata noise.table onoise_spectrum' and a print of the DC current into the core added, and rerun by ngspice in build/curves/reruns/noise_tt. Its total equals the bench's.
-- Output noise 30.71 pA rms from 100 Hz to 8 kHz (the written spectrum integrates to 30.72 pA rms)
-- DC current into the core 7.77 nA, full scale 4.944 nA rms, dynamic range 44.1 dB
+- Output noise 25.88 pA rms from 100 Hz to 8 kHz (the written spectrum integrates to 25.89 pA rms)
+- DC current into the core 7.77 nA, full scale 4.945 nA rms, dynamic range 45.6 dB
 - The full scale is a tone of 90% of the DC current that enters the core, in rms. It is taken at the output unchanged, since the channel's passband gain at tt is within 0.2 dB of unity.
-- The runs took 3.6 minutes with signoff sim -j 7.
+- The runs took 10.1 minutes with signoff sim -j 3.
 
 ### THD against modulation and a two-tone spectrum, model
 
@@ -175,12 +182,12 @@ These come from `make model-record CORNER=tt` (2026-12-24 10:57 UTC), which fits
 
 ## fc error budget
 
-`make budget` (2026-12-25 01:51 UTC) gives each source of fc error at each corner from a block run, and sums them worst case and root-sum-square against the specification's 5% and the channel's measured spreads.
+`make budget` (2026-12-25 11:20 UTC) gives each source of fc error at each corner from a block run, and sums them worst case and root-sum-square against the specification's 5% and the channel's measured spreads.
 
 ```
 fc error budget of gibcanal at 27 C, the trim temperature
-Command: make budget CORES=7 (tclsh tools/budget.tcl 7)
-Run on 2026-12-25 01:45 UTC, 5.7 minutes on 7 cores; runs in build/budget
+Command: make budget CORES=3 (tclsh tools/budget.tcl 3)
+Run on 2026-12-25 10:56 UTC, 24.5 minutes on 3 cores; runs in build/budget
 
 Rows are changes of fc in percent against tt at the nominal codes (fcode 13, qcode 3); w0 = (Ifc/Iref) ln(K)/(n R C).
 A shift is a corner's own change, counted anywhere between tt and the corner; a spread (+-) goes either way.
@@ -192,49 +199,70 @@ Pre-trim fc
   C, one 24 um x 24 um cap_mim_m3_1 unit                     +0.00            -11.02            +13.25   budget_cap: C_tt/C - 1
   Resistor, the reference's string                           +0.00            -10.78            +15.05   budget_res: R_tt/R - 1
   Reference apart from R (VR, output mirror)                 +0.00             -0.60             +0.68   budget_ref with budget_res: (Iref R)/(Iref R)_tt - 1
-  Trim array, Ifc at code 13                                 +0.00             -0.34             +0.34   budget_trim: Ifc/Ifc_tt - 1 at Iref 8 nA
+  Trim array, Ifc at code 13                                 +0.00             -0.39             +0.39   budget_trim: Ifc/Ifc_tt - 1 at Iref 8 nA
   Slope factor, nfet_01v8_lvt 8/4 at 8 nA                    +0.00             -0.03             +0.03   budget_slope: n_tt/n - 1
-  Centring: fc at tt against 4 kHz                           -6.19             -6.19             -6.19   ac at tt: fc/4 kHz - 1
-  Mismatch, 3 sigma over mean                               +-8.42            +-8.41            +-8.50   root-sum-square of the three below, 20 samples each
-    core, fc at its nominal currents                        +-6.82            +-6.74            +-6.89   core bench (signoff/core.toml), extracted core with its MIM units
-    trim array, Ifc at code 13                              +-2.98            +-2.98            +-2.98   budget_trim
+  Centring: fc at tt against 4 kHz                           -5.02             -5.02             -5.02   ac at tt: fc/4 kHz - 1
+  Mismatch, 3 sigma over mean                               +-9.62            +-9.63            +-9.69   root-sum-square of the three below, 20 samples each
+    core, fc at its nominal currents                        +-8.35            +-8.30            +-8.40   core bench (signoff/core.toml), extracted core with its MIM units
+    trim array, Ifc at code 13                              +-2.72            +-2.72            +-2.72   budget_trim
     reference, Iref                                         +-3.93            +-4.05            +-4.00   budget_ref, resistors included
-  Worst case                                       -14.09 to +8.42   -32.45 to +8.41  -14.17 to +42.86
-  Root-sum-square                                  -10.30 to +8.42   -17.81 to +8.41  -10.37 to +22.70
-  Code range at the corner                        -28.37 to +42.90  -28.52 to +43.16  -28.19 to +42.62   trimsweep: fc(13)/fc(highest) - 1 to fc(13)/fc(lowest) - 1
-  Check: worst case inside the code range                   inside  OUTSIDE by 3.92%  OUTSIDE by 0.24%
+  Worst case                                       -14.15 to +9.62   -32.55 to +9.63  -14.23 to +44.50
+  Root-sum-square                                  -10.73 to +9.62   -18.04 to +9.63  -10.80 to +23.27
+  Code range at the corner                        -28.92 to +45.14  -29.09 to +45.46  -28.73 to +44.79   trimsweep: fc(13)/fc(highest) - 1 to fc(13)/fc(lowest) - 1
+  Check: worst case inside the code range                   inside  OUTSIDE by 3.46%            inside
   RSS inside the code range                                 inside            inside            inside
-  Range of the trim array's Ifc                   -30.37 to +46.10  -30.38 to +46.14  -30.36 to +46.07   budget_trim: Ifc(13)/Ifc(31) - 1 to Ifc(13)/Ifc(0) - 1
-  Worst case inside the trim array's range                  inside  OUTSIDE by 2.07%            inside   the rows and the range both at w0's own sensitivity
+  Range of the trim array's Ifc                   -31.44 to +49.64  -31.45 to +49.68  -31.42 to +49.60   budget_trim: Ifc(13)/Ifc(31) - 1 to Ifc(13)/Ifc(0) - 1
+  Worst case inside the trim array's range                  inside  OUTSIDE by 1.10%            inside   the rows and the range both at w0's own sensitivity
 
 Post-trim fc
-  Trim step, half the largest                               +-1.68            +-1.69            +-1.68   trimsweep at the corner, no mismatch
+  Trim step, half the largest                               +-1.78            +-1.79            +-1.77   trimsweep at the corner, no mismatch
   The search's own error                                    +-0.50            +-0.50            +-0.50   allowance of the plan (Budgets, Post-trim fc)
-  Worst case                                        -2.18 to +2.19    -2.18 to +2.20    -2.17 to +2.18
-  Root-sum-square                                   -1.75 to +1.76    -1.76 to +1.77    -1.75 to +1.75
+  Worst case                                        -2.27 to +2.29    -2.28 to +2.30    -2.26 to +2.28
+  Root-sum-square                                   -1.85 to +1.85    -1.85 to +1.86    -1.84 to +1.84
   Specification                                     -5.00 to +5.00    -5.00 to +5.00    -5.00 to +5.00   fc after trim, 3.8 to 4.2 kHz
   Check: worst case within 5%                               within            within            within
 
 Measured on the channel
-  fc at the nominal codes (Hz)                              3752.4            3012.2            4821.4   ac
-  Change against tt, measured                                +0.00            -19.73            +28.49   ac
-  Change against tt, the block rows                          +0.00            -21.38            +31.67   product of C, resistor, reference, trim array and slope factor
-  Core alone, change against tt                              +0.00             -9.48            +10.95   core bench at its nominal currents, against the C and slope rows
-  Channel's response to the block rows                  none at tt             0.914             0.911   log of the measured change over log of the block rows' change
-  Untrimmed spread, sigma over mean                           2.41              2.42              2.40   ac, 20 samples; the plan's aim is 3% or less
-  Untrimmed spread, 3 sigma over mean                       +-7.22            +-7.25            +-7.20   ac, 20 samples, against the mismatch row
-  fc after trim (Hz, fcode, qcode)                  4005.6 (16, 3)    4018.1 (28, 3)     4054.1 (6, 3)   trim, no mismatch
-  Error after trim                                           +0.14             +0.45             +1.35   trim, against 4 kHz
-  Trimmed fc under mismatch (Hz)                  3957.6 to 4041.7  3965.9 to 4034.8  3943.6 to 4058.1
-  Largest error after trim under mismatch                    -1.06             +0.87             +1.45
+  fc at the nominal codes (Hz)                              3799.3            3047.3            4884.3   ac
+  Change against tt, measured                                +0.00            -19.79            +28.56   ac
+  Change against tt, the block rows                          +0.00            -21.42            +31.73   product of C, resistor, reference, trim array and slope factor
+  Core alone, change against tt                              +0.00             -9.54            +11.05   core bench at its nominal currents, against the C and slope rows
+  Channel's response to the block rows                  none at tt             0.915             0.912   log of the measured change over log of the block rows' change
+  Untrimmed spread, sigma over mean                           3.32              3.32              3.33   ac, 20 samples; the plan's aim is 3% or less
+  Untrimmed spread, 3 sigma over mean                       +-9.97            +-9.95            +-9.99   ac, 20 samples, against the mismatch row
+  fc after trim (Hz, fcode, qcode)                  3975.8 (15, 3)    4025.8 (27, 3)     3964.4 (5, 3)   trim, no mismatch
+  Error after trim                                           -0.60             +0.65             -0.89   trim, against 4 kHz
+  Trimmed fc under mismatch (Hz)                  3955.8 to 4042.7  3963.1 to 4038.8  3936.5 to 4061.9
+  Largest error after trim under mismatch                    -1.11             +0.97             -1.59
   Inside the post-trim worst case                           inside            inside            inside
   Samples under mismatch, from                            20, trim       200, record       200, record   the trim bench at 27 C, or the record named below
-  The record at ss_cold is doc/records/trim_ss_cold_200_silicon.txt, run on 2026-12-24 23:48 UTC, 200 of 200 samples inside 3.8 to 4.2 kHz.
-  The record at ff_hot is doc/records/trim_ff_hot_200_silicon.txt, run on 2026-12-25 00:07 UTC, 200 of 200 samples inside 3.8 to 4.2 kHz.
+  The record at ss_cold is doc/records/trim_ss_cold_200_silicon.txt, run on 2026-12-25 09:35 UTC, 200 of 200 samples inside 3.8 to 4.2 kHz.
+  The record at ff_hot is doc/records/trim_ff_hot_200_silicon.txt, run on 2026-12-25 10:22 UTC, 200 of 200 samples inside 3.8 to 4.2 kHz.
 
 The mismatch row covers the core (with its MIM units, in its own bench on the extraction), the trim array and the
 reference (with its resistors). It leaves out the input and output mirrors, which set the poles outside the
 integrator loop. The channel's own spread under mismatch is the measured row beneath it.
+```
+
+## Output noise by block
+
+The split of the output noise by block, from the record doc/records/noise_split_tt.txt (2026-12-25 09:35 UTC), made by `make noise-split` on the schematics.
+
+```
+Output noise by block, generated by tools/noise_split.tcl (make noise-split)
+Run on 2026-12-25 09:35 UTC at tt, 1.8 V, 27 C, on the schematics, 100 Hz to 8 kHz at the nominal codes
+
+block                                pA_rms    share
+levels' bias strings                   5.83     5.0%
+levels' followers and sinks            8.04     9.5%
+fed-down Ifc and IQ diodes             7.02     7.2%
+core's own devices                    14.79    32.1%
+input mirror                           9.75    13.9%
+output mirror                         10.84    17.2%
+trim array                             8.42    10.4%
+reference                              5.29     4.1%
+next section                           0.13     0.0%
+total                                 26.12
 ```
 
 ## Supply and crossings
@@ -378,6 +406,7 @@ These stand in signoff/pending, and the sign-off run prints them.
 | Item | Reason |
 |---|---|
 | mim_overcount | tool: Magic's extraction counts the metal 4 top plate of a cap_mim_m3_1 over its metal 3 bottom plate as wiring (51.1 fF for a 24 um unit, 13.4 fF for a 12 um unit), so the core's extraction carries 408.7 fF too much on each of c1 and c2 and reads fc 3.5% low at tt. The sign-off judges that extraction as it is. make check-wiring judges c1 against c2 in its place, and the records of silicon (make record VIEW=silicon) take the over-count out with tools/silicon_core.tcl |
+| gibcanal:spec:gain_mismatch | project row out of reach after three recorded attempts: the passband gain of 20 mismatch samples at tt reads -1.15 to +2.43 dB (sigma 1.01 dB, mean +0.35 dB) with the core and the output mirror extracted, against 1 dB either way. make sensitivity puts 0.67 dB of the spread in the pfet pairs of the input and output mirrors alone. Quadrupling their gates with the core's PA and PA2 gave sigma 0.64 dB but thd1k 2.33% at ss_cold, and quadrupling PA and PA2 with MIN, MOUT and the followers doubled gave 0.75 dB and 1.76% at ss_cold, both on the schematics (design notes, The passband gain spreads under mismatch) |
 
 ## About this datasheet
 
