@@ -49,7 +49,7 @@ The latest run is kept in ``doc/records/budget.txt``, and the datasheet quotes i
 .. literalinclude:: records/budget.txt
    :language: text
 
-The paragraphs below discuss the first run, of 2026-12-24 08:25 UTC, made before the trim array's mirror was cascoded against the supply and before the core's revision after its drawing. The record above, of 2026-12-25 01:45 UTC, reads the blocks' mismatch at 8.4% (3 sigma), the core's 6.8% the largest part, and the channel's own 20 samples at 2.4% sigma over mean. Its worst case misses the code sweep's range by 3.9% at ss_cold and by 0.2% at ff_hot, and the trim array's own range by 2.1% at ss_cold, while the RSS lies inside at every corner. The 200-sample trims on the extraction with the MIM over-count taken out took fc codes 22 to 29 at ss_cold and 2 to 6 at ff_hot, with no code pinned, and a trimmed fc within 1.5% of 4 kHz.
+The paragraphs below discuss the first run, of 2026-12-24 08:25 UTC, made before the trim array's mirror was cascoded against the supply and before the core's revisions. The record above, of 2026-12-25 10:56 UTC, comes after the core's drains were stood on its levels and the code range was widened to 26 fixed units. It reads the blocks' mismatch at 9.6% (3 sigma), the core's 8.4% the largest part, and the channel's own 20 samples at 3.3% sigma over mean. Its worst case misses the code sweep's range by 3.5% at ss_cold and the trim array's own range by 1.1%, while the RSS lies inside at every corner. The code sweep now corrects -29% to +45% at every corner. The 200-sample trims on the extraction with the MIM over-count taken out took fc codes 20 to 29 at ss_cold and 1 to 6 at ff_hot, with no code pinned, and a trimmed fc within 1.6% of 4 kHz. The design notes (The code range pinned at the crossings) give the trims at the crossings of passives against transistors.
 
 C and the resistor carry the pre-trim budget. The slope factor moves by only 0.03% between the process corners at 27 C, against the plan's allowance of about 5%. The reference adds 1.8% beyond its resistor. The blocks' mismatch comes to 9.2% (3 sigma), the core's 7.4% the largest part. The channel's own 20 samples give 7.5% (2.5% sigma over mean, inside the 3% aim).
 

@@ -296,6 +296,8 @@ Every crossing meets the 12% row and misses the 5% stretch. At 1.8 V alone the s
 
 With the reference's cascodes back and the core revised as the sections below describe, the run of 2026-12-25 00:57 UTC gives drift in service of +4.07% (ss, res and cap high, fcode 28), -2.39% (ff, res and cap low, fcode 6), -2.69% (ss, res and cap low, fcode 4) and +3.28% (ff, res and cap high, fcode 29), with Q from 0.693 to 0.710 over every point. Every crossing now meets the 5% stretch as well.
 
+After the core's drains were stood on its levels and the code range widened to 26 fixed units, the run of 2026-12-25 11:47 UTC gives +4.61% (ss, res and cap high, fcode 27), +3.72% (ff, res and cap low, fcode 5), +3.93% (ss, res and cap low, fcode 4) and +4.26% (ff, res and cap high, fcode 28), each at 1.98 V and 70 C, with Q from 0.698 to 0.706 over every point. Every crossing still meets the 5% stretch.
+
 The input diode and the output reader had the wrong slope
 ---------------------------------------------------------
 MIN and MOUT were regular-VT nfet_01v8 of 1 um by 12 um, in moderate inversion with a slope factor near 1.73, while the translinear groups run near 1.25. The slopes cancel at DC but not through the filter's phase at 1 kHz, and the row thd1k stayed at 2.03% at tt and 2.70% at ss, 1.62 V, 0 C on the extraction. Both are now the groups' own nfet_01v8_lvt unit of 8 um by 4 um. An lvt diode at vss would leave the states one lvt VGS up and the tails with about 50 mV, so each device sits on a level of its own, level_in under MIN and level_out under MOUT, about 0.22 V above vss. Each level is a flipped voltage follower (the CDTA paper, Section 2.1): MFOLLOW, an lvt unit at the groups' current density, holds its source one lvt VGS below bias, the top of a stack of four regular 1 um by 20 um diodes, and MSINK takes whatever current the level receives. A level therefore sits one regular VGS less one lvt VGS above vss and follows the tails' own VGS across the corners. The tails keep 246 to 276 mV on the schematic.
@@ -393,3 +395,22 @@ PA and PA2 at four times, MIN, MOUT and the followers doubled  -1.02 to +1.84 dB
 =============================================================  ==================  =======  ===========
 
 The pfet mirrors of the input and output mirrors alone give 0.67 dB, more than the 0.45 dB that every one of 20 samples within the 1 dB of function_gain needs, and each enlargement of their gates draws C dv/dt from the signal's logarithm, the distortion that set their sizes. The row gain_mismatch therefore stays open with its best figure, and the channel keeps the sizes that meet thd1k.
+
+The code range pinned at the crossings
+--------------------------------------
+The trim array sets Ifc = Iu (F + fcode), with F fixed units and the five binary-weighted fc units. The largest step is the first, Iu over F Iu, and the channel's fc follows Ifc with an exponent of about 0.91. With F at 28 the range was 2.11 to 1, and a trim of 60 mismatch samples at ff with res and cap high left 17 on fcode 31. F is now 26, which widens the range to 2.19 to 1, and the Iref diode has 32.2 unit widths, which puts the nominal parts of the two crossings of passives against transistors on codes 3 and 26 of the silicon view. The sign-off run of 2026-12-25 reads the largest step at 3.73%, 3.75% and 3.69% over the 20 samples of trim_step_mismatch at tt, ss_cold and ff_hot. The 200-sample code sweep at ss, 1.62 V, 0 C (``make record BENCH=trimsweep CORNER=ss_cold SAMPLES=200 TEMP=0``, 2026-12-25 12:53 UTC) steps monotonically in every sample, with its largest step at 3.75%.
+
+The 200-sample trims on the silicon view (``make record BENCH=trim VIEW=silicon SAMPLES=200 TEMP=27``, each at its corner's supply) give the codes below. Every one of the 800 samples trims to within 3.8 to 4.2 kHz.
+
+==============================  ==========  ================  ==================  ======================
+Case                            fc codes    Samples at 0, 31  Trimmed fc          Run (UTC)
+==============================  ==========  ================  ==================  ======================
+ss, 1.62 V, res and cap high    20 to 29    0, 0              3963 to 4039 Hz     2026-12-25 09:35
+ff, 1.98 V, res and cap low     1 to 6      0, 0              3936 to 4062 Hz     2026-12-25 10:22
+ss, res and cap low             0 to 6      1, 0              3938 to 4065 Hz     2026-12-25 11:47
+ff, res and cap high            21 to 31    0, 2              3965 to 4034 Hz     2026-12-25 11:47
+==============================  ==========  ================  ==================  ======================
+
+The sample on code 0 trims to 3939 Hz and the two on code 31 to 4009 and 4024 Hz, so each end code is the nearest code to 4 kHz, and none of the three is cut off by the range. They do use an end code, though, and the range covers the extreme corners with a code to spare but not the tails of the two crossings.
+
+A range that holds both crossings' samples with a code to spare needs (F + 30) / (F + 1) of at least the span that the samples ask for. Ifc is Iu times a whole number of units, so the records give that span by arithmetic. The sample on code 0 asks for about 26.4 Iu and the one on code 31 at 4009 Hz for about 56.9 Iu, taking fc as Ifc to the 0.91, a span of 2.15 to 1, which asks for F at 24 or less. A copy of the trim array with F at 25 (``signoff sim signoff/gibcanal.toml trimsweep --corner ss_cold,ff_hot --samples 20`` on the extracted core) raised the largest step at ss, 1.62 V, 0 C to 3.71% at the nominal part and 3.83% over the 20 samples, against 3.56% and 3.75% at 26. F at 24 scales these by 25/24 to about 3.87% and 3.99% by arithmetic (not run), with no margin left to the 4% row. The range therefore stays at 26 fixed units, and the code to spare at the crossings' tails stays open in signoff/pending.

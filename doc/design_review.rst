@@ -155,7 +155,7 @@ The plan of gibcanal was reviewed against the specification before any design wo
    * - F5
      - A trim of 60 mismatch samples at ff with res and cap high left 17 on fcode 31, the end of the range.
      - Minor
-     - The fc range has 26 fixed units in place of 28, which widens it from 2.11 to 2.19 to 1, and the Iref diode has 32.2 unit widths, which centres the crossings of passives against transistors on the silicon view (nominal parts on codes 3 and 26).
+     - The fc range has 26 fixed units in place of 28, which widens it from 2.11 to 2.19 to 1, and the Iref diode has 32.2 unit widths, which centres the crossings of passives against transistors on the silicon view (nominal parts on codes 3 and 26). Every one of the 800 samples at the four cases trims inside 3.8 to 4.2 kHz, but 1 of 200 at ss with res and cap low takes code 0 and 2 of 200 at ff with res and cap high take code 31. A range wide enough for them would take the first step to the 4% row, so the code to spare stays open in signoff/pending (design notes, The code range pinned at the crossings).
      - The 200-sample trim records on the silicon view at ss_cold, ff_hot and the two crossings of passives against transistors, at 27 C, run outside CI with ``make record VIEW=silicon``.
    * - F6
      - The passband gain spread by 0.70 dB (sigma) over 20 samples at tt, against the 1 dB of function_gain.

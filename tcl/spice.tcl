@@ -3,7 +3,7 @@
 # The benches take their operating points from a start-up transient, so a transient op is no sign of
 # trouble by itself. A failed Newton iteration falls back to one only after source stepping fails.
 namespace eval spice {
-    namespace export run check values value
+    namespace export run run_project check values value
     variable error_pattern {(?n)^[ \t]*(Error|ERROR|Fatal|FATAL)\y(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|no such vector|is not available|Can't evaluate|Undefined parameter|Unable to open|could not find a valid modelname|source stepping failed}
 }
 
@@ -34,6 +34,12 @@ proc spice::run {deck log} {
     }
     check $text "on $deck" "; see $log"
     return $text
+}
+
+# Run one deck of the project with its ngspice start-up file beside it.
+proc spice::run_project {root deck log} {
+    file copy -force [file join $root spice spiceinit] [file join [file dirname $deck] .spiceinit]
+    return [run $deck $log]
 }
 
 # Fail on any sign in a log that ngspice went wrong: an error line or a failed measure.

@@ -285,6 +285,28 @@ proc write_datasheet {} {
     lappend out "\`make budget\` ([run_date build/budget/budget.txt]) gives each source of fc error at each corner from a block run, and sums them worst case and root-sum-square against the specification's 5% and the channel's measured spreads." ""
     lappend out "```" {*}[split [string trimright [read_file build/budget/budget.txt]] \n] "```" ""
 
+    # Code range at the four cases
+    lappend out "## Code range" ""
+    lappend out "The 200-sample trims on the silicon view at 27 C (\`make record BENCH=trim SAMPLES=200 TEMP=27 VIEW=silicon\`), from their records in doc/records. The design notes (The code range pinned at the crossings) say what the range covers." ""
+    lappend out "| Case | fc codes | Samples on code 0 or 31 | Trimmed fc | Inside 3.8 to 4.2 kHz | Run |" "|---|---|---|---|---|---|"
+    foreach {corner caption} {
+        ss_cold "ss, 1.62 V, res and cap high"
+        ff_hot "ff, 1.98 V, res and cap low"
+        ss_passives_low "ss, res and cap low"
+        ff_passives_high "ff, res and cap high"
+    } {
+        set record doc/records/trim_${corner}_200_silicon.txt
+        set text [read_file $record]
+        if {![regexp -line {^fc codes taken: (.+)$} $text -> codes]
+            || ![regexp -line {^Samples with the fc code pinned at 0 or 31: (\d+)$} $text -> pinned]
+            || ![regexp -line {^Trimmed fc from (\S+) to (\S+) Hz$} $text -> low high]
+            || ![regexp -line {^Samples with trimmed fc from 3800 to 4200 Hz: (.+)$} $text -> inside]} {
+            error "$record lacks a line of the trim record"
+        }
+        lappend out "| $caption | $codes | $pinned | [format %.0f $low] to [format %.0f $high] Hz | $inside | [record_date $record] |"
+    }
+    lappend out ""
+
     lappend out "## Output noise by block" ""
     lappend out "The split of the output noise by block, from the record doc/records/noise_split_tt.txt ([record_date doc/records/noise_split_tt.txt]), made by \`make noise-split\` on the schematics." ""
     lappend out "```" {*}[split [string trimright [read_file doc/records/noise_split_tt.txt]] \n] "```" ""

@@ -63,9 +63,8 @@ puts $handle "print all > [file join $folder contributions.txt]"
 puts $handle ".endc"
 puts $handle ".end"
 close $handle
-file copy -force [file join $root spice spiceinit] [file join $folder .spiceinit]
 puts "noise split: running the noise analysis at $corner on the schematics"
-spice::run $deck [file join $folder noise_split.log]
+spice::run_project $root $deck [file join $folder noise_split.log]
 
 # Read each device's integrated noise, in A rms, skipping its separate generators
 set handle [open [file join $folder contributions.txt] r]

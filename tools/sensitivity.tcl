@@ -93,9 +93,8 @@ puts $handle ".end"
 close $handle
 
 # Run it with the project's start-up file
-file copy -force [file join $root spice spiceinit] [file join $folder .spiceinit]
 puts "sensitivity: running [llength $devices] AC runs in one ngspice"
-spice::run $deck [file join $folder sensitivity.log]
+spice::run_project $root $deck [file join $folder sensitivity.log]
 
 # Read fc, Q and the passband gain of one table
 proc figures {path} {

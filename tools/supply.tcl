@@ -131,8 +131,7 @@ set body [join [lrange [split [read $source_handle] \n] 1 end] \n]
 puts $handle [regsub -all -line {^\.include \.\./include/} $body ".include [file join $root benches include]/"]
 close $source_handle
 close $handle
-file copy -force [file join spice spiceinit] [file join $blocks .spiceinit]
-set text [spice::run $deck [file join $blocks run.log]]
+set text [spice::run_project $root $deck [file join $blocks run.log]]
 
 # Collect each block's figures by supply level
 foreach line [split $text \n] {

@@ -119,14 +119,16 @@ Records too long for CI are kept in `doc/records` with the command and date that
 
 | Record | Result |
 |---|---|
-| Trim, 200 samples at ss_cold, 27 C | 200 inside 3.8 to 4.2 kHz (3966 to 4035 Hz), fc codes 22 to 29, Q codes 1 to 5, none pinned |
-| Trim, 200 samples at ff_hot, 27 C | 200 inside 3.8 to 4.2 kHz (3944 to 4058 Hz), fc codes 2 to 6, Q codes 1 to 5, none pinned |
-| Code sweep, 200 samples at ss_cold, 0 C | 200 monotonic, largest step 3.53%, carry 1 to 2 at 2.97 to 3.48%, carry 3 to 4 at 2.62 to 3.32% |
-| Sensitivity at tt | 2.9% of untrimmed fc spread in all (core 2.5%, reference 1.3%, trim array 0.7%) and 3.0% of Q spread, against 8.1% for fc in the first cut |
-| Crossings in service, ss and ff with res and cap high and low, trimmed at 27 C and 1.8 V | every crossing meets the fc, Q and 12% drift rows and the 5% stretch, with drift in service from -2.69 to +4.07% and Q from 0.693 to 0.710 |
-| Supply sweep at tt | fc +0.53%/V (0.18% over the range) and Q -0.23%/V at the codes trimmed at 1.8 V, against +7.05%/V and -6.8%/V before the revision |
+| Trim, 200 samples at ss_cold, 27 C (2026-12-25 09:35) | 200 inside 3.8 to 4.2 kHz (3963 to 4039 Hz), fc codes 20 to 29, Q codes 1 to 5, none pinned |
+| Trim, 200 samples at ff_hot, 27 C (2026-12-25 10:22) | 200 inside 3.8 to 4.2 kHz (3936 to 4062 Hz), fc codes 1 to 6, Q codes 1 to 5, none pinned |
+| Trim, 200 samples at ss with res and cap low, 27 C (2026-12-25 11:47) | 200 inside 3.8 to 4.2 kHz (3938 to 4065 Hz), fc codes 0 to 6, Q codes 1 to 5, 1 on fc code 0 (open in signoff/pending) |
+| Trim, 200 samples at ff with res and cap high, 27 C (2026-12-25 11:47) | 200 inside 3.8 to 4.2 kHz (3965 to 4034 Hz), fc codes 21 to 31, Q codes 1 to 5, 2 on fc code 31 (open in signoff/pending) |
+| Code sweep, 200 samples at ss_cold, 0 C (2026-12-25 12:53) | 200 monotonic, largest step 3.75%, none above 4%, carry 1 to 2 at 3.18 to 3.67%, carry 3 to 4 at 2.69 to 3.60% |
+| Sensitivity at tt (2026-12-25 13:58) | 2.86% of untrimmed fc spread in all (core 2.45%, reference 1.29%, trim array 0.67%), 2.90% of Q spread and 0.925 dB of passband gain spread (core 0.64 dB, output mirror 0.51 dB, input mirror 0.43 dB), against 8.1% for fc in the first cut |
+| Crossings in service, ss and ff with res and cap high and low, trimmed at 27 C and 1.8 V (2026-12-25) | every crossing meets the fc, Q and 12% drift rows and the 5% stretch, at fc codes 27, 5, 4 and 28, with fc in service from -3.34 to +4.61% of its trimmed value and Q from 0.698 to 0.706 |
+| Supply sweep at tt (2026-12-25) | fc +0.47%/V (0.17% over the range) and Q -0.27%/V at the codes trimmed at 1.8 V, against +7.05%/V and -6.8%/V before the first revision |
 | Model at tt, ss_cold and ff_hot | THD against modulation and a two-tone spectrum, recorded before the core's revision. The model reads about a third of the transistors' THD at 1 kHz |
-| fc error budget | blocks' mismatch 8.4% (3 sigma), RSS inside the code range at every corner; see doc/budget.rst |
+| fc error budget (2026-12-25 10:56) | blocks' mismatch 9.6% (3 sigma), RSS inside the code range at every corner, trimmed fc within 2.3% in the worst case; see doc/budget.rst |
 
 ## Layout of the project
 
