@@ -86,7 +86,7 @@ proc budget::run_folders {spec bench corner samples} {
     return $folders
 }
 
-# Read a trim record of tools/mismatch_record.tcl: samples, inside, low and high trimmed fc, and its date.
+# Read a trim record of tools/mismatch_record.tcl: samples, inside, low and high trimmed fc, the fc codes taken and pinned, and its date.
 proc budget::read_record {path} {
     set text [read_text $path record]
     if {![regexp -line {^Run on (\S+ \S+ UTC), (\d+) samples at (\S+), 27 C} $text -> date samples corner]} {
@@ -99,7 +99,12 @@ proc budget::read_record {path} {
         || ![string is double -strict $low] || ![string is double -strict $high] || $low > $high} {
         error "$path gives no range of trimmed fc"
     }
-    return [dict create path $path date $date samples $samples corner $corner inside $inside low $low high $high]
+    if {![regexp -line {^Samples with the fc code pinned at 0 or 31: (\d+)$} $text -> pinned]
+        || ![regexp -line {^fc codes taken: (\d+) to (\d+)$} $text -> lowest_code highest_code]} {
+        error "$path gives no fc codes"
+    }
+    return [dict create path $path date $date samples $samples corner $corner inside $inside low $low high $high \
+        pinned $pinned lowest_code $lowest_code highest_code $highest_code]
 }
 
 # --- Rows ---

@@ -212,10 +212,18 @@ test run_folders_missing_run {a plain run that signoff sim left out fails} -body
 
 # --- Records and decks ---
 
-test record_read {a trim record gives its range, samples and date} -body {
+test record_read {a trim record gives its range, samples, codes and date} -body {
     set record [budget::read_record [file join $cases budget_record.txt]]
-    list [dict get $record low] [dict get $record high] [dict get $record samples] [dict get $record inside] [dict get $record date]
-} -result {3965.7 4034.7 200 200 {2026-12-24 05:48 UTC}}
+    list [dict get $record low] [dict get $record high] [dict get $record samples] [dict get $record inside] [dict get $record date] \
+        [dict get $record lowest_code] [dict get $record highest_code] [dict get $record pinned]
+} -result {3965.7 4034.7 200 200 {2026-12-24 05:48 UTC} 21 31 1}
+
+test record_no_codes {a record without its fc codes fails} -body {
+    set handle [open [file join $work record.txt] w]
+    puts $handle "Run on 2026-12-24 05:48 UTC, 200 samples at ss_cold, 27 C\nSamples with trimmed fc from 3800 to 4200 Hz: 200 of 200\nTrimmed fc from 3965.7 to 4034.7 Hz"
+    close $handle
+    budget::read_record [file join $work record.txt]
+} -returnCodes error -match glob -result {*gives no fc codes}
 
 test record_garbled {a record without its range fails} -body {
     set handle [open [file join $work record.txt] w]

@@ -6,6 +6,7 @@
 package require csv
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl budget.tcl]
 cd $root
 lassign $argv mode cores
 if {$mode ni {run write}} {
@@ -295,15 +296,10 @@ proc write_datasheet {} {
         ss_passives_low "ss, res and cap low"
         ff_passives_high "ff, res and cap high"
     } {
-        set record doc/records/trim_${corner}_200_silicon.txt
-        set text [read_file $record]
-        if {![regexp -line {^fc codes taken: (.+)$} $text -> codes]
-            || ![regexp -line {^Samples with the fc code pinned at 0 or 31: (\d+)$} $text -> pinned]
-            || ![regexp -line {^Trimmed fc from (\S+) to (\S+) Hz$} $text -> low high]
-            || ![regexp -line {^Samples with trimmed fc from 3800 to 4200 Hz: (.+)$} $text -> inside]} {
-            error "$record lacks a line of the trim record"
-        }
-        lappend out "| $caption | $codes | $pinned | [format %.0f $low] to [format %.0f $high] Hz | $inside | [record_date $record] |"
+        set record [budget::read_record doc/records/trim_${corner}_200_silicon.txt]
+        lassign [lmap key {lowest_code highest_code pinned low high inside samples date} {dict get $record $key}] \
+            lowest highest pinned low high inside samples date
+        lappend out "| $caption | $lowest to $highest | $pinned | [format %.0f $low] to [format %.0f $high] Hz | $inside of $samples | $date |"
     }
     lappend out ""
 
