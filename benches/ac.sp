@@ -13,7 +13,7 @@ let tail1_vds_mv = v(xdut.xcore.s1) * 1000
 let tail3_vds_mv = v(xdut.xcore.s3) * 1000
 print tail1_vds_mv tail3_vds_mv
 
-* Write the response for the phase rule
+* Write the response for the pole-pair fit
 set wr_singlescale
 set wr_vecnames
 alias take_analysis ac dec 100 1 100k

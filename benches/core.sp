@@ -4,11 +4,12 @@
 .param vdd=1.8
 .csparam supply_level = {vdd}
 
-* Input mirror's output at 7.7 nA beside 0.5 pF, the trim array's sinks at half of Ifc (4.6 nA at
-* the nominal fc code) and a quarter of IQ (3.78 nA at the nominal Q code, IQ = 23/14 Ifc), and
-* the load's I_B at 8 nA. feed scales Ifc and IQ together, as a bank channel's range code does.
+* Input mirror's output at 7.7 nA beside 0.5 pF, the trim array's sinks at half of Ifc (3.73 nA at
+* the nominal fc code) and a quarter of IQ (2.67 nA at the nominal Q code, IQ = 20/14 Ifc), and
+* the load's I_B at 8 nA, as the channel's model bench reads them at tt. feed scales Ifc and IQ
+* together, as a bank channel's range code does.
 .param feed=1
-.param input_current=7.7n input_capacitance=0.5p ifc_current={4.6n*feed} iq_current={3.78n*feed} ibout_current=8n
+.param input_current=7.7n input_capacitance=0.5p ifc_current={3.73n*feed} iq_current={2.67n*feed} ibout_current=8n
 .include include/core_fixture.sp
 
 * Nominal of the levels at this feed. Both follow the feed by about 12 mV for each factor of e.
@@ -22,7 +23,7 @@ set core_level_nominal = $&level_nominal
 set print_group_vds
 .include include/core_op.ctl
 
-* Write the response for the phase rule
+* Write the response for the pole-pair fit
 echo "ac analysis"
 set wr_singlescale
 set wr_vecnames

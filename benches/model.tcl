@@ -248,17 +248,19 @@ proc main {} {
 
     puts "running the model in Icarus"
     set model_rows [model::simulate $parameters [file join $env(SIGNOFF_DIR) model]]
-    set model_fc [response::corner_frequency $model_rows 90.0]
+    set model_pair [response::pole_pair $model_rows]
+    set model_fc [dict get $model_pair fc_hz]
     set model_gain [response::gain_db $model_rows 100.0]
 
     set channel_rows [table channel]
-    set channel_fc [response::corner_frequency $channel_rows 90.0]
+    set channel_pair [response::pole_pair $channel_rows]
+    set channel_fc [dict get $channel_pair fc_hz]
     set channel_gain [response::gain_db $channel_rows 100.0]
 
     puts "model_fc_hz = [format %.6g $model_fc]"
     puts "channel_fc_hz = [format %.6g $channel_fc]"
-    puts "model_q = [format %.5g [response::q_factor $model_rows $model_fc]]"
-    puts "channel_q = [format %.5g [response::q_factor $channel_rows $channel_fc]]"
+    puts "model_q = [format %.5g [dict get $model_pair q]]"
+    puts "channel_q = [format %.5g [dict get $channel_pair q]]"
     puts "model_gain_db = [format %.4g $model_gain]"
     puts "channel_gain_db = [format %.4g $channel_gain]"
     puts "fc_err_pct = [format %.4g [expr {100.0 * abs($model_fc - $channel_fc) / $channel_fc}]]"

@@ -43,8 +43,9 @@ proc measure {fcode qcode temperature} {
 
     spice::run $deck [file join $env(SIGNOFF_DIR) $name.log]
     set rows [response::read_table [file join $env(SIGNOFF_DIR) $name.table]]
-    set corner [response::corner_frequency $rows 90.0]
-    set quality [response::q_factor $rows $corner]
+    set pair [response::pole_pair $rows]
+    set corner [dict get $pair fc_hz]
+    set quality [dict get $pair q]
     puts [format "fcode %2d qcode %d at %4s C: fc %7.1f Hz, Q %.4f" $fcode $qcode $temperature $corner $quality]
     set measured($key) [list $corner $quality]
     return $measured($key)

@@ -31,7 +31,7 @@ The decks and their configuration, ``benches/budget/budget.toml``, sit outside `
      - The ac bench at tt, on the extracted core and output mirror.
      - fc/4 kHz - 1, the same at every corner
    * - Mismatch
-     - 20 samples at the corner of the core's own bench (``signoff/core.toml``, extracted core with its MIM units, fc by the phase rule from ``core.table``), of ``trim.sp`` and of ``ref.sp`` (with its resistors).
+     - 20 samples at the corner of the core's own bench (``signoff/core.toml``, extracted core with its MIM units, fc as the fitted pole pair's natural frequency from ``core.table``), of ``trim.sp`` and of ``ref.sp`` (with its resistors).
      - plus or minus 3 times the root-sum-square of their sigma over mean
    * - Trim step
      - The trimsweep bench at the corner, without mismatch.
@@ -40,7 +40,7 @@ The decks and their configuration, ``benches/budget/budget.toml``, sit outside `
      - The plan's allowance for the trim search's own error.
      - plus or minus 0.5%
 
-The runner checks that each device deck holds the very instance line of the netlist, continuation lines joined, so that a change of the core or the reference shows before the decks run. The mismatch row covers the core, the trim array and the reference. It leaves out the input and output mirrors, which the sensitivity record puts at 0.24% and 0% of the fc spread (sigma).
+The runner checks that each device deck holds the very instance line of the netlist, continuation lines joined, so that a change of the core or the reference shows before the decks run. The mismatch row covers the core, the trim array and the reference. It leaves out the input and output mirrors, which the sensitivity run of 2026-12-25 13:58 UTC, before the codes were centred on the natural frequency, put at 0.24% and 0% of the fc spread (sigma).
 
 A shift row is the corner's own change, and it counts anywhere between tt and its corner, on its own side. A spread goes either way. Since fc is a product of the factors, the rows multiply: the worst case takes every row's factor on one side, and the root-sum-square (RSS) takes the root of the sum of the squares of their logarithms. Two checks are printed. The pre-trim worst case must lie inside the code range that the code sweep measures at the corner, from fc(13)/fc(highest) - 1 to fc(13)/fc(lowest) - 1. The post-trim worst case must stay within 5%. Beside them the table prints the channel's own figures: fc at the nominal codes and its change against tt (ac), its spread over 20 samples (ac), fc after trim (trim), and the trimmed fc under mismatch. That comes from 20 samples of the trim bench at 27 C where ``doc/records`` holds no record of the corner, and otherwise from the 200-sample record, which the table names.
 
@@ -49,7 +49,7 @@ The latest run is kept in ``doc/records/budget.txt``, and the datasheet quotes i
 .. literalinclude:: records/budget.txt
    :language: text
 
-The paragraphs below discuss the first run, of 2026-12-24 08:25 UTC, made before the trim array's mirror was cascoded against the supply and before the core's revisions. The record above, of 2026-12-25 10:56 UTC, comes after the core's drains were stood on its levels and the code range was widened to 26 fixed units. It reads the blocks' mismatch at 9.6% (3 sigma), the core's 8.4% the largest part, and the channel's own 20 samples at 3.3% sigma over mean. Its worst case misses the code sweep's range by 3.5% at ss_cold and the trim array's own range by 1.1%, while the RSS lies inside at every corner. The code sweep now corrects -29% to +45% at every corner. The 200-sample trims on the extraction with the MIM over-count taken out took fc codes 20 to 29 at ss_cold and 1 to 6 at ff_hot, with no code pinned, and a trimmed fc within 1.6% of 4 kHz. The design notes (The code range pinned at the crossings) give the trims at the crossings of passives against transistors.
+The paragraphs below discuss the first run, of 2026-12-24 08:25 UTC, made before the trim array's mirror was cascoded against the supply and before the core's revisions, when fc was read at 90 degrees of lag. The record above, of 2026-12-25 22:47 UTC, reads fc as the natural frequency of the dominant pole pair, with the codes centred on it. It reads the blocks' mismatch at 9.2% (3 sigma), the core's 7.8% the largest part, and the channel's own 20 samples at 2.2% sigma over mean. Its worst case misses the code sweep's range by 0.99% at ss_cold and the trim array's own range by 0.58%, while the RSS lies inside at every corner. The code sweep now corrects -31% to +48% at every corner. The 20 samples of the trim bench trim to within 1.5% of 4 kHz at every corner. The design notes (The benches read fc below the natural frequency) give the trims at the crossings of passives against transistors.
 
 C and the resistor carry the pre-trim budget. The slope factor moves by only 0.03% between the process corners at 27 C, against the plan's allowance of about 5%. The reference adds 1.8% beyond its resistor. The blocks' mismatch comes to 9.2% (3 sigma), the core's 7.4% the largest part. The channel's own 20 samples give 7.5% (2.5% sigma over mean, inside the 3% aim).
 

@@ -398,9 +398,9 @@ The pfet mirrors of the input and output mirrors alone give 0.67 dB, more than t
 
 The code range pinned at the crossings
 --------------------------------------
-The trim array sets Ifc = Iu (F + fcode), with F fixed units and the five binary-weighted fc units. The largest step is the first, Iu over F Iu, and the channel's fc follows Ifc with an exponent of about 0.91. With F at 28 the range was 2.11 to 1, and a trim of 60 mismatch samples at ff with res and cap high left 17 on fcode 31. F is now 26, which widens the range to 2.19 to 1, and the Iref diode has 32.2 unit widths, which puts the nominal parts of the two crossings of passives against transistors on codes 3 and 26 of the silicon view. The sign-off run of 2026-12-25 reads the largest step at 3.73%, 3.75% and 3.69% over the 20 samples of trim_step_mismatch at tt, ss_cold and ff_hot. The 200-sample code sweep at ss, 1.62 V, 0 C (``make record BENCH=trimsweep CORNER=ss_cold SAMPLES=200 TEMP=0``, 2026-12-25 12:53 UTC) steps monotonically in every sample, with its largest step at 3.75%.
+The trim array sets Ifc = Iu (F + fcode), with F fixed units and the five binary-weighted fc units. The largest step is the first, Iu over F Iu, and the channel's fc follows Ifc with an exponent of about 0.91. With F at 28 the range was 2.11 to 1, and a trim of 60 mismatch samples at ff with res and cap high left 17 on fcode 31. F is now 26, which widens the range to 2.19 to 1. The runs below were read at 90 degrees of lag, before the note The benches read fc below the natural frequency, with a 32.2-unit Iref diode that put the nominal parts of the two crossings of passives against transistors on codes 3 and 26 of the silicon view. The sign-off run of 2026-12-25 read the largest step at 3.73%, 3.75% and 3.69% over the 20 samples of trim_step_mismatch at tt, ss_cold and ff_hot. The 200-sample code sweep at ss, 1.62 V, 0 C (``make record BENCH=trimsweep CORNER=ss_cold SAMPLES=200 TEMP=0``, 2026-12-25 12:53 UTC) stepped monotonically in every sample, with its largest step at 3.75%.
 
-The 200-sample trims on the silicon view (``make record BENCH=trim VIEW=silicon SAMPLES=200 TEMP=27``, each at its corner's supply) give the codes below. Every one of the 800 samples trims to within 3.8 to 4.2 kHz.
+The 200-sample trims on the silicon view (``make record BENCH=trim VIEW=silicon SAMPLES=200 TEMP=27``, each at its corner's supply) gave the codes below. Every one of the 800 samples trimmed to within 3.8 to 4.2 kHz.
 
 ==============================  ==========  ================  ==================  ======================
 Case                            fc codes    Samples at 0, 31  Trimmed fc          Run (UTC)
@@ -411,6 +411,18 @@ ss, res and cap low             0 to 6      1, 0              3938 to 4065 Hz   
 ff, res and cap high            21 to 31    0, 2              3965 to 4034 Hz     2026-12-25 11:47
 ==============================  ==========  ================  ==================  ======================
 
-The sample on code 0 trims to 3939 Hz and the two on code 31 to 4009 and 4024 Hz, so each end code is the nearest code to 4 kHz, and none of the three is cut off by the range. They do use an end code, though, and the range covers the extreme corners with a code to spare but not the tails of the two crossings.
+The sample on code 0 trimmed to 3939 Hz and the two on code 31 to 4009 and 4024 Hz, so each end code was the nearest code to 4 kHz, and none of the three was cut off by the range. They did use an end code, though, and the range covered the extreme corners with a code to spare but not the tails of the two crossings.
 
 A range that holds both crossings' samples with a code to spare needs (F + 30) / (F + 1) of at least the span that the samples ask for. Ifc is Iu times a whole number of units, so the records give that span by arithmetic. The sample on code 0 asks for about 26.4 Iu and the one on code 31 at 4009 Hz for about 56.9 Iu, taking fc as Ifc to the 0.91, a span of 2.15 to 1, which asks for F at 24 or less. A copy of the trim array with F at 25 (``signoff sim signoff/gibcanal.toml trimsweep --corner ss_cold,ff_hot --samples 20`` on the extracted core) raised the largest step at ss, 1.62 V, 0 C to 3.71% at the nominal part and 3.83% over the 20 samples, against 3.56% and 3.75% at 26. F at 24 scales these by 25/24 to about 3.87% and 3.99% by arithmetic (not run), with no margin left to the 4% row. The range therefore stays at 26 fixed units, and the code to spare at the crossings' tails stays open in signoff/pending.
+
+The benches read fc below the natural frequency
+-----------------------------------------------
+Every bench, the production trim, the budget and the model read fc where the phase of iout over iin lags its 1 Hz value by 90 degrees, and Q as the gain there over the gain at 1 Hz. The core lags beyond its biquad with no change of magnitude, by 2.9, 5.9 and 11.8 degrees at 1, 2 and 4 kHz against the fitted pair in the ac run at the nominal codes at tt on the extraction (2026-12-25 20:39 UTC), so that point lay 11 to 14% below the natural frequency of the dominant pole pair and read Q about 0.09 high. The fixed parts of the codes had been centred on that reading, so the benches agreed with one another while the trimmed channel's natural frequency sat near 4.66 kHz.
+
+fc and Q are now the natural frequency and pole Q of the dominant pole pair, which ``response::pole_pair`` fits to the magnitude (1/|H|^2 as a quadratic in f^2 from fc/100 to 1.5 fc), so that an all-pass lag moves nothing. With that reading and the trim array as it was, the ac bench at the nominal codes on the extraction at tt read 4426 Hz and a pole Q of 0.611, where the 90 degree rule read 3799 Hz and 0.700, and the row function_fc missed. A pole Q of 0.611 is what Q = Ifc/IQ = 14/23 gives at Q code 3, so the circuit followed its equations and only the reading was wrong.
+
+The fix re-centres the codes on the natural frequency. The Iref diode has 37.6 unit widths in place of 32.2, which lowers Iu by about 13%, and the Q array has 17 fixed units in place of 20, so that the nominal Q code gives 14/20. A first diode of 38.1 units put the nominal codes at 3757 Hz at tt, 1.1% below the centring that the code range had. At 37.6 units they read 3808 Hz at tt, 2936 Hz at ss, 1.62 V, 0 C and 5110 Hz at ff, 1.98 V, 70 C (``signoff sim signoff/gibcanal.toml ac --corner tt,ss_cold,ff_hot --samples 0``), against 3799, 2952 and 5062 Hz before by the old rule. The crossings trim to fc codes 26, 5, 4 and 28 (``make crossings``, 2026-12-25 20:42 UTC), against 27, 5, 4 and 28 before. The sign-off run of 2026-12-26 00:14 UTC trims tt, ss_cold and ff_hot to 3998, 4006 and 3961 Hz on codes 15/3, 26/3 and 5/3, with pole Q from 0.709 to 0.718 at 0, 27 and 70 C. Read this way the fc steps are larger, and the largest step over 20 mismatch samples reads 3.88% where the 90 degree rule read 3.75%.
+
+The lower Ifc slowed the core bench at 0.15 of its nominal currents. At ss, 1.62 V, 0 C its 16 ms start-up transient left the levels' filters short of their charge, and the core sank 2.2 nA for 7.7 nA in. The retake now lasts 40 ms, and 24 ms was the shortest that settled.
+
+The trims of 100 mismatch samples on the silicon view at 27 C (``make record BENCH=trim VIEW=silicon SAMPLES=100 TEMP=27``, 2026-12-25 21:43 UTC) take fc codes 1 to 5 at ss with res and cap low and 22 to 30 at ff with res and cap high, with none pinned, and every sample trims inside 3.8 to 4.2 kHz. Their first run failed on 7 of about 140 samples. The fit then stopped only when fc moved by under 1 part in a million, and where a table point entered and left its window in turn it cycled between two fits 0.03% apart. The fit now stops once fc moves by under 0.1%. The 200-sample trims at ss_cold and ff_hot, the 200-sample code sweep at ss_cold and ``make sensitivity`` were not run again after the re-centring, and their records are withdrawn.

@@ -162,4 +162,8 @@ The plan of gibcanal was reviewed against the specification before any design wo
      - Minor
      - ``make sensitivity`` gives each device's share of the gain spread. The pfet pairs of the input and output mirrors give 0.67 dB of it, and every enlargement of them or of the core's loop devices that was run took thd1k over its row at ss, 1.62 V, 0 C (design notes, The passband gain spreads under mismatch). The row is open, with its best figure, in signoff/pending.
      - Project row gain_mismatch (every one of 20 samples at tt within 1 dB), open.
-
+   * - F7
+     - fc was read at 90 degrees of lag, 14% below the trimmed natural frequency.
+     - Serious
+     - fc and Q are the fitted pole pair's. Iu is 13% lower and the Q array has 17 fixed units.
+     - Rows fc_trimmed, q_trimmed, function_fc and model_fc.

@@ -296,9 +296,9 @@ Magic counts the metal 4 top plate of a cap_mim_m3_1 over its metal 3 bottom pla
 Core results
 ~~~~~~~~~~~~
 
-The bench ``benches/core.sp`` feeds in with 7.7 nA and the AC stimulus, sinks 4.6 nA from ifc (half of Ifc at the nominal fc code) and 3.78 nA from iq (a quarter of IQ at the nominal Q code), each source beside 1 GOhm and 0.5 pF returned to a hold that follows its node at DC through a 1e9 s lowpass (``benches/include/core_fixture.sp``). The bench loads out with the output mirror (the ``outmirror`` leaf's schematic), whose ib takes 8 nA through the same impedance and whose out is held at 0.9 V, and it measures the current into the mirror's in through a 0 V source. Its parameter feed scales Ifc and IQ together, and the span rows run it at 0.15 and 2.2. ``benches/post/response.tcl`` reads fc, Q and the passband gain from the AC table with the project's phase rule.
+The bench ``benches/core.sp`` feeds in with 7.7 nA and the AC stimulus, sinks 3.73 nA from ifc (half of Ifc at the nominal fc code) and 2.67 nA from iq (a quarter of IQ at the nominal Q code), each source beside 1 GOhm and 0.5 pF returned to a hold that follows its node at DC through a 1e9 s lowpass (``benches/include/core_fixture.sp``). The bench loads out with the output mirror (the ``outmirror`` leaf's schematic), whose ib takes 8 nA through the same impedance and whose out is held at 0.9 V, and it measures the current into the mirror's in through a 0 V source. Its parameter feed scales Ifc and IQ together, and the span rows run it at 0.15 and 2.2. ``benches/post/response.tcl`` reads fc and Q as the natural frequency and pole Q of the dominant pole pair fitted to the AC table's magnitude, and the passband gain at 100 Hz.
 
-.. list-table:: Results of ``signoff run signoff/core.toml -j 3`` on 2026-12-25 on the extracted core at the nominal currents, with ``signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot --at feed=1 -j 3 --schematic`` for comparison
+.. list-table:: Core at its nominal currents, from ``signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot --at feed=1 --samples 0`` on the extracted core on 2026-12-25 21:27 UTC, with the same command and ``--schematic`` for comparison
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -307,44 +307,44 @@ The bench ``benches/core.sp`` feeds in with 7.7 nA and the AC stimulus, sinks 4.
      - ss_cold
      - ff_hot
    * - q, extracted (limit 0.6 to 0.85)
-     - 0.708
-     - 0.704
      - 0.713
+     - 0.712
+     - 0.715
    * - q, schematic
-     - 0.700
-     - 0.695
+     - 0.705
      - 0.703
+     - 0.706
    * - fc_hz, extracted
-     - 3947
-     - 3864
-     - 3888
+     - 3780
+     - 3675
+     - 3743
    * - fc_hz, schematic
-     - 4204
-     - 4087
-     - 4164
+     - 4003
+     - 3869
+     - 3993
    * - gain_db, extracted
-     - +0.091
-     - +0.022
-     - +0.135
+     - +0.080
+     - +0.007
+     - +0.124
    * - gain_100k_db, extracted
      - -54.7
      - -54.8
-     - -55.1
-   * - gain_100k_db, schematic
-     - -55.0
      - -55.2
+   * - gain_100k_db, schematic
      - -55.3
+     - -55.5
+     - -55.6
    * - group_vds_mv, extracted (at least 150)
-     - 271.8
-     - 307.9
-     - 214.4
+     - 266.1
+     - 305.9
+     - 204.5
 
-The verdict is SIGNOFF FAIL, because the rows span_group_vds, span_q and span_gain are not measured. With Ifc and IQ at 0.15 of their nominal values the core fixture's operating point leaves the working state at tt and ff_hot, on the schematic as on the extraction (``signoff sim signoff/core.toml core --corner tt,ff_hot --at feed=0.15 --schematic``), so the fault lies with the bench's operating point and not with the drawing. The other four runs of those rows reach the working state. Both DRC decks are clean, the LVS matches 129 devices (92 transistors and 37 capacitors) and 6 ports, the planted fault is caught by the LVS, and the rows core_q and group_vds are met. The extraction reads fc about 6% below the schematic, of which the MIM's over-count gives about 3.5% and the real wiring the rest, and the gain at 100 kHz 0.2 to 0.4 dB above it. At tt and ff_hot gmin stepping fails on the extraction and the fixture retakes the operating point from its 8 ms start-up transient, which reaches the working state, and the sign-off notes it.
+fc and Q are the natural frequency and pole Q of the dominant pole pair. The extraction reads fc about 6% below the schematic, of which the MIM's over-count gives about 3.5% and the real wiring the rest, and the gain at 100 kHz 0.4 to 0.7 dB above it. At tt and ff_hot the first operating point misses the working state on the extraction, and the fixture retakes it from its start-up transient, which reaches it. The sign-off run of ``signoff/core.toml`` adds Magic's DRC, the kit's KLayout deck, the LVS, the planted fault and the span rows at 0.15 and 2.2 of the nominal currents, and the datasheet gives its figures.
 
 Channel with the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table gives the channel's rows that the core's drawing sets, from ``signoff sim signoff/gibcanal.toml ac thd1k supply --corner tt,ss_cold,ff_hot -j 3`` on 2026-12-24. Those runs took the core's drawing before the revision that stacked vk on s1 and added the bias filters, so the table waits for the same runs on the present drawing. In this run the core and the output mirror are their extractions, and the reference, trim array and input mirror are schematics. The schematic lines come from the same command with ``--schematic``.
+The table gives the channel's rows that the core's drawing sets at the nominal codes, from ``signoff sim signoff/gibcanal.toml ac``, ``thd1k`` and ``supply`` with ``--corner tt,ss_cold,ff_hot --samples 0`` on 2026-12-25 between 20:39 and 21:00 UTC. In these runs the core and the output mirror are their extractions, and the reference, trim array and input mirror are schematics. The schematic lines come from the same benches with ``--schematic`` at 21:28 UTC.
 
 .. list-table:: Channel at the nominal codes, extracted core
    :header-rows: 1
@@ -355,48 +355,48 @@ The table gives the channel's rows that the core's drawing sets, from ``signoff 
      - ss_cold
      - ff_hot
    * - fc_hz
-     - 3960
-     - 3083
-     - 5203
+     - 3808
+     - 2936
+     - 5110
    * - q
-     - 0.705
-     - 0.698
+     - 0.713
      - 0.710
+     - 0.717
    * - gain_db
-     - +0.091
-     - -0.050
-     - +0.264
+     - +0.327
+     - +0.195
+     - +0.493
    * - gain_100k_db (at most -45 dB)
-     - -53.9
-     - -57.0
-     - -49.9
+     - -49.4
+     - -53.1
+     - -46.3
    * - gain_100k_db, schematic
-     - -54.1
-     - -58.6
-     - -48.7
+     - -50.4
+     - -53.9
+     - -47.0
    * - thd_pct, thd1k (at most 2%)
-     - 1.39
-     - 1.70
-     - 1.12
+     - 1.50
+     - 1.78
+     - 1.27
    * - thd_pct, thd1k, schematic
-     - 1.21
-     - 1.47
-     - 1.01
+     - 1.28
+     - 1.50
+     - 1.10
    * - fc_slope_pct_v, supply (-1.5 to +1.5 %/V)
-     - +0.52
-     - +0.40
-     - +1.27
+     - +0.82
+     - +1.04
+     - +0.68
    * - fc_slope_pct_v, supply, schematic
-     - +0.49
-     - +0.42
-     - +1.27
+     - +0.80
+     - +1.02
+     - +0.66
    * - q_slope_pct_v, supply (-1.5 to +1.5 %/V)
-     - -0.21
-     - -0.16
-     - +0.18
+     - -0.55
+     - -0.59
+     - -0.49
    * - q_slope_pct_v, supply, schematic
-     - -0.19
-     - -0.18
-     - +0.17
+     - -0.55
+     - -0.57
+     - -0.49
 
-The fc row at the nominal codes is judged at tt alone, and the stopband stretch row (-40 dB from 40 to 100 kHz) misses at tt and ff_hot on the schematic as well as on the extraction, so neither is a figure of the drawing. The extraction reads thd1k 0.12 to 0.23 points above the schematic, the cost of the input's 17 fF of wiring and of the levels' wiring. The cascodes hold fc and Q against the supply on the extraction as on the schematic, since each net between a unit and its cascode carries about 1 fF of wiring.
+The fc row at the nominal codes is judged at tt alone, and the stopband stretch row (-40 dB from 40 to 100 kHz) misses at ff_hot on the schematic as well as on the extraction, so neither is a figure of the drawing. The extraction reads thd1k 0.17 to 0.27 points above the schematic, the cost of the input's 17 fF of wiring and of the levels' wiring. The cascodes hold fc and Q against the supply on the extraction as on the schematic, since each net between a unit and its cascode carries about 1 fF of wiring.

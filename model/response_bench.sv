@@ -5,7 +5,7 @@
 // Drive the model with one small cosine at a time, starting from the DC
 // solution, and correlate the settled output over whole periods. The table
 // has the frequency, real and imaginary columns of an ngspice wrdata table,
-// so the transistors' phase rule reads it unchanged.
+// so the transistors' pole-pair fit reads it unchanged.
 module response_bench #(
     parameter real FC_HZ = 4000.0,
     parameter real Q = 0.7071,

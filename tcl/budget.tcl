@@ -57,9 +57,9 @@ proc budget::figure {path name} {
     return [expr {double([lindex $numbers 0])}]
 }
 
-# fc of a wrdata response table by the phase rule (90 degrees of lag), as every bench reads it.
+# fc of a wrdata response table, the natural frequency of its dominant pole pair, as every bench reads it.
 proc budget::table_fc {path} {
-    return [response::corner_frequency [response::read_table $path] 90.0]
+    return [dict get [response::pole_pair [response::read_table $path]] fc_hz]
 }
 
 # The run folders of one bench at one corner and 27 C in signoff sim's output:

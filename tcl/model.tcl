@@ -8,11 +8,12 @@ namespace eval model {
     variable names {FC_HZ Q GAIN_INPUT GAIN_CORE GAIN_OUTPUT POLE_INPUT_HZ POLE_LOAD_HZ BIAS_A}
 }
 
-# Fit a biquad to a block's response with the channel's phase rule: w0 where the phase lags 90 degrees, Q and the DC gain.
+# Fit a biquad to a block's response as the channel is read: the natural frequency and pole Q of its
+# dominant pole pair, and the gain at 1 Hz.
 proc model::fit_biquad {rows} {
-    set corner [response::corner_frequency $rows 90.0]
+    set pair [response::pole_pair $rows]
     set gain [response::at $rows [response::magnitudes $rows] 1.0]
-    return [dict create fc_hz $corner q [response::q_factor $rows $corner] gain $gain]
+    return [dict create fc_hz [dict get $pair fc_hz] q [dict get $pair q] gain $gain]
 }
 
 # Fit one real pole to a block's response, giving the phase lag that the block has at a reference frequency, and the DC gain.

@@ -1,7 +1,7 @@
 # Frequency-response measurements
 
 namespace eval response {
-    namespace export read_table corner_frequency q_factor gain_db relative_gain_db peak_db phase_margin
+    namespace export read_table pole_pair corner_frequency q_factor gain_db relative_gain_db peak_db phase_margin
 }
 
 # Read an ngspice wrdata table of one complex vector: frequency, real, imaginary.
@@ -109,6 +109,124 @@ proc response::corner_frequency {rows {lag 90.0}} {
         set previous_behind $behind
     }
     error "the phase never lags its 1 Hz value by $lag degrees"
+}
+
+# Fit the dominant pole pair of a lowpass to its magnitude, and return its natural frequency (fc_hz), pole Q (q)
+# and DC gain (gain). The fit takes 1/|H|^2 as a quadratic in frequency squared, which a biquad gives exactly,
+# from fc/100 to 1.5 fc, so that a lag without a change of magnitude (an all-pass, a delay) moves nothing.
+# It starts at the -3 dB point and refits on its own fc until that moves by under 0.1%. A table point that
+# enters or leaves the window can hold two fits about 0.03% apart in turn, so a tighter test would not end.
+proc response::pole_pair {rows} {
+    set magnitudes [magnitudes $rows]
+    set low [at $rows $magnitudes [lindex $rows 0 0]]
+    if {$low <= 0.0} {
+        error "the response is zero at its lowest frequency"
+    }
+    set estimate ""
+    foreach row $rows magnitude $magnitudes {
+        if {$magnitude < $low / sqrt(2.0)} {
+            set estimate [lindex $row 0]
+            break
+        }
+    }
+    if {$estimate eq ""} {
+        error "the response never falls 3 dB, so it has no pole pair"
+    }
+
+    for {set pass 0} {$pass < 20} {incr pass} {
+        set top [expr {1.5 * $estimate}]
+        if {$top > [lindex $rows end 0]} {
+            error "the fit needs the table up to [format %.4g $top] Hz, beyond its end, so it finds no pole pair inside it"
+        }
+
+        # Sum the normal equations of |H|^2 (a0 + a1 u + a2 u^2) = 1, u = (f / estimate)^2
+        set normal {{0 0 0} {0 0 0} {0 0 0}}
+        set right {0 0 0}
+        set points {}
+        foreach row $rows magnitude $magnitudes {
+            set frequency [lindex $row 0]
+            if {$frequency < $estimate / 100.0 || $frequency > $top} continue
+            set squared [expr {$magnitude * $magnitude}]
+            set u [expr {pow($frequency / $estimate, 2)}]
+            set terms [list $squared [expr {$squared * $u}] [expr {$squared * $u * $u}]]
+            lappend points [list $squared $u]
+            for {set i 0} {$i < 3} {incr i} {
+                lset right $i [expr {[lindex $right $i] + [lindex $terms $i]}]
+                for {set j 0} {$j < 3} {incr j} {
+                    lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $terms $i] * [lindex $terms $j]}]
+                }
+            }
+        }
+        if {[llength $points] < 10} {
+            error "only [llength $points] points lie between [format %.4g [expr {$estimate / 100.0}]] and [format %.4g $top] Hz, too few for the fit"
+        }
+        lassign [solve3 $normal $right] a0 a1 a2
+        if {!($a0 > 0.0) || !($a2 > 0.0)} {
+            error "the magnitude has no pole pair (fit [format %.3g $a0], [format %.3g $a1], [format %.3g $a2])"
+        }
+        set damping [expr {$a1 / sqrt($a0 * $a2) + 2.0}]
+        if {!($damping > 0.0)} {
+            error "the fitted pole pair has no real Q (1/Q^2 = [format %.3g $damping])"
+        }
+        set natural [expr {$estimate * pow($a0 / $a2, 0.25)}]
+        set settled [expr {abs($natural - $estimate) <= 1e-3 * $estimate}]
+        set estimate $natural
+        if {$settled} break
+    }
+    if {!$settled} {
+        error "the pole pair fit did not settle in 20 passes"
+    }
+
+    # Refuse a magnitude that no pole pair fits, 1% rms in |H|^2
+    set misfit 0.0
+    foreach point $points {
+        lassign $point squared u
+        set misfit [expr {$misfit + pow($squared * ($a0 + $a1 * $u + $a2 * $u * $u) - 1.0, 2)}]
+    }
+    set misfit [expr {sqrt($misfit / [llength $points])}]
+    if {$misfit > 0.01} {
+        error "the magnitude departs from a pole pair by [format %.3g [expr {100.0 * $misfit}]]% rms"
+    }
+    return [dict create fc_hz $natural q [expr {1.0 / sqrt($damping)}] gain [expr {1.0 / sqrt($a0)}]]
+}
+
+# Solve three linear equations by elimination with partial pivoting.
+proc response::solve3 {matrix right} {
+    for {set column 0} {$column < 3} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < 3} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {[lindex $matrix $pivot $column] == 0.0} {
+            error "the pole pair fit is singular"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $column]
+            lset matrix $column $swap
+            set swap [lindex $right $pivot]
+            lset right $pivot [lindex $right $column]
+            lset right $column $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < 3} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k $column} {$k < 3} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+            lset right $row [expr {[lindex $right $row] - $factor * [lindex $right $column]}]
+        }
+    }
+    set result {0 0 0}
+    for {set row 2} {$row >= 0} {incr row -1} {
+        set sum [lindex $right $row]
+        for {set k [expr {$row + 1}]} {$k < 3} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
 }
 
 proc response::q_factor {rows corner} {

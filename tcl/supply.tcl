@@ -71,7 +71,7 @@ proc supply::percent_per_volt {points reference} {
     return [expr {100.0 * $slope / $base}]
 }
 
-# Read fc and Q by the phase rule from the table supply_LEVEL.table of each supply level in a folder.
+# Read fc and Q as the fitted pole pair's from the table supply_LEVEL.table of each supply level in a folder.
 proc supply::responses {folder levels} {
     if {[llength $levels] < 2} {
         error "a supply sweep needs two levels or more, got [llength $levels]"
@@ -87,8 +87,8 @@ proc supply::responses {folder levels} {
             }
         }
         set rows [response::read_table [file join $folder supply_$level.table]]
-        set corner [response::corner_frequency $rows 90.0]
-        lappend points [list $level $corner [response::q_factor $rows $corner]]
+        set pair [response::pole_pair $rows]
+        lappend points [list $level [dict get $pair fc_hz] [dict get $pair q]]
     }
     return $points
 }

@@ -43,6 +43,66 @@ test biquad_one_pole_rule {the 45 degree rule does not find a biquad's fc} -body
     within [response::corner_frequency [response::read_table $work/biquad.table] 45.0] 4000.0 0.05
 } -result 0
 
+test pole_pair_biquad {the fit reads an ideal biquad's natural frequency of 4 kHz within 0.1% and its Q of 0.707 within 0.2%} -body {
+    set pair [response::pole_pair [response::read_table $work/biquad.table]]
+    list [within [dict get $pair fc_hz] 4000.0 0.001] [within [dict get $pair q] 0.70711 0.002] [within [dict get $pair gain] 1.0 0.001]
+} -result {1 1 1}
+
+test pole_pair_allpass {an all-pass of 10 degrees at fc moves the 90 degree point 10% down but not the fitted pair} -body {
+    write_biquad $work/lagging.table 4000.0 0.70711 1.0 0.0 [expr {4000.0 / tan(5.0 * acos(-1) / 180.0)}]
+    set rows [response::read_table $work/lagging.table]
+    set pair [response::pole_pair $rows]
+    list [within [dict get $pair fc_hz] 4000.0 0.001] [within [dict get $pair q] 0.70711 0.002] \
+        [expr {[response::corner_frequency $rows 90.0] < 3700.0}]
+} -result {1 1 1}
+
+test pole_pair_high_q_low_fc {a pair of Q 1.2 at 3 kHz reads 3 kHz and 1.2, so fc and Q are not swapped or halved} -body {
+    write_biquad $work/peaking3k.table 3000.0 1.2
+    set pair [response::pole_pair [response::read_table $work/peaking3k.table]]
+    list [within [dict get $pair fc_hz] 3000.0 0.001] [within [dict get $pair q] 1.2 0.002]
+} -result {1 1}
+
+test pole_pair_low_q_high_fc {a pair of Q 0.5 at 5 kHz reads 5 kHz and 0.5} -body {
+    write_biquad $work/damped5k.table 5000.0 0.5
+    set pair [response::pole_pair [response::read_table $work/damped5k.table]]
+    list [within [dict get $pair fc_hz] 5000.0 0.001] [within [dict get $pair q] 0.5 0.002]
+} -result {1 1}
+
+test pole_pair_far_pole {a real pole at 100 kHz behind the lag moves the fitted pair by under 0.5% and its Q by under 2%} -body {
+    write_biquad $work/loaded.table 4000.0 0.70711 1.0 0.0 45720.0 100e3
+    set pair [response::pole_pair [response::read_table $work/loaded.table]]
+    list [within [dict get $pair fc_hz] 4000.0 0.005] [within [dict get $pair q] 0.70711 0.02]
+} -result {1 1}
+
+test pole_pair_inverted {an inverting biquad of gain 0.5 reads the same pair and a gain of 0.5} -body {
+    write_biquad $work/inverted_half.table 4000.0 0.70711 -0.5
+    set pair [response::pole_pair [response::read_table $work/inverted_half.table]]
+    list [within [dict get $pair fc_hz] 4000.0 0.001] [within [dict get $pair gain] 0.5 0.001]
+} -result {1 1}
+
+test pole_pair_one_pole {an RC has no pole pair, so the fit fails} -body {
+    write_pole $work/one_pole.table 4000.0
+    response::pole_pair [response::read_table $work/one_pole.table]
+} -returnCodes error -match glob -result {*pole pair*}
+
+test pole_pair_flat {a response that never falls fails} -body {
+    write_pole $work/flat.table 1e9
+    response::pole_pair [response::read_table $work/flat.table]
+} -returnCodes error -match glob -result {*never falls 3 dB*}
+
+test pole_pair_cut_short {a table that ends below 1.5 fc fails} -body {
+    write_biquad $work/cut.table 80e3 0.70711
+    response::pole_pair [response::read_table $work/cut.table]
+} -returnCodes error -match glob -result {*beyond its end*}
+
+test pole_pair_garbled {the fit fails on a garbled table, since reading it fails} -body {
+    response::pole_pair [response::read_table [file join $root tests cases garbled.table]]
+} -returnCodes error -match glob -result {*is not a number}
+
+test pole_pair_missing {the fit fails on a missing table} -body {
+    response::pole_pair [response::read_table $work/no_such_pair.table]
+} -returnCodes error -match glob -result {*is missing}
+
 test gain_half {a passband gain of 0.5 reads -6.02 dB} -body {
     write_biquad $work/half.table 4000.0 0.70711 0.5
     format %.2f [response::gain_db [response::read_table $work/half.table] 100.0]

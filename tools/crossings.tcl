@@ -100,7 +100,7 @@ set status [catch {
         }
 
         # Check the held runs against the trim's own runs at 1.8 V
-        # Both read the channel's fixture by the same phase rule, so they must agree to the
+        # Both read the channel's fixture by the same pole-pair fit, so they must agree to the
         # five digits of signoff sim's summary lines, about 0.002%.
         lassign [dict get $trimmed $corner q] q_cold q_room q_hot
         foreach {temperature name q} [list 0 fc_0c_hz $q_cold $trim_temperature fc_hz $q_room 70 fc_70c_hz $q_hot] {

@@ -241,9 +241,9 @@ proc response_curve {} {
                     [format %.5g [expr {$phase - $reference}]]]
             }
             write_data response_${kind}_$corner.dat "frequency (Hz), gain (dB), phase against 1 Hz (deg)" $data
-            set fc [response::corner_frequency $rows 90.0]
-            lappend figures [format "%s %.0f Hz, Q %.3f, gain at 100 Hz %+.2f dB" $corner $fc \
-                [response::q_factor $rows $fc] [response::gain_db $rows 100.0]]
+            set pair [response::pole_pair $rows]
+            lappend figures [format "%s %.0f Hz, Q %.3f, gain at 100 Hz %+.2f dB" $corner [dict get $pair fc_hz] \
+                [dict get $pair q] [response::gain_db $rows 100.0]]
         }
         lappend report {*}[format_run $run] "  fc: [join $figures {; }]"
     }
@@ -331,7 +331,7 @@ proc drift_curve {} {
                     error "the deck in $folder sets $key to '$given', not $wanted"
                 }
             }
-            lappend points [list $temperature [response::corner_frequency [response::read_table [file join $folder ac.table]] 90.0]]
+            lappend points [list $temperature [dict get [response::pole_pair [response::read_table [file join $folder ac.table]]] fc_hz]]
         }
         set points [lsort -real -index 0 $points]
         if {[llength $points] != [llength $temperatures]} {

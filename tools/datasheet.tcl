@@ -201,7 +201,7 @@ proc write_datasheet {} {
     lappend out "| iin | input | Signal current, zero mean, up to the bias I_B in amplitude. A local loop holds the node near 0.45 V and clamps it inside the supply under overload. |"
     lappend out "| iout | output | Filtered signal current, to the next section's iin. |"
     lappend out "| fc4..fc0 | input | fc code, static CMOS levels. Ifc = Iu (26 + fcode), nominal 13. |"
-    lappend out "| q2..q0 | input | Q code, static CMOS levels. IQ = (20 + qcode)/14 Ifc, nominal 3. |" ""
+    lappend out "| q2..q0 | input | Q code, static CMOS levels. IQ = (17 + qcode)/14 Ifc, nominal 3. |" ""
 
     lappend out "## Operating conditions" ""
     lappend out "| Condition | Range |" "|---|---|"
@@ -235,7 +235,7 @@ proc write_datasheet {} {
     lappend out ""
 
     lappend out "## Model against the transistors" ""
-    lappend out "The behavioural model (model/gibcanal_model.sv) is the input node's pole, the two log-domain integrators in their linear form and the load node's pole. The model bench fits it at each corner from block runs (the reference, trim array and input mirror for the bias currents and the input pole, the core alone for w0, Q and gain, the output mirror into the next section for the load pole), runs it in Icarus, and reads its fc and gain with the transistors' phase rule. The figures come from the same sign-off run." ""
+    lappend out "The behavioural model (model/gibcanal_model.sv) is the input node's pole, the two log-domain integrators in their linear form and the load node's pole. The model bench fits it at each corner from block runs (the reference, trim array and input mirror for the bias currents and the input pole, the core alone for w0, Q and gain, the output mirror into the next section for the load pole), runs it in Icarus, and reads its fc and Q as the natural frequency and pole Q of its dominant pole pair, as the transistors' are read. The figures come from the same sign-off run." ""
     lappend out "| Corner | Channel fc | Model fc | Error | Channel Q | Model Q | Channel gain | Model gain | Error |"
     lappend out "|---|---|---|---|---|---|---|---|---|"
     foreach corner $corners {
@@ -246,7 +246,7 @@ proc write_datasheet {} {
     }
     lappend out ""
     set log [log_values [model_log build/signoff/gibcanal/spec tt]]
-    lappend out "At tt the fit gives fc [format %.0f [dict get $log fc_hz]] Hz and Q [format %.3f [dict get $log q]] for the core alone, an input pole of [format %.0f [expr {[dict get $log pole_input_hz] / 1e3}]] kHz and a load pole of [format %.0f [expr {[dict get $log pole_load_hz] / 1e3}]] kHz. Each pole is the real pole that gives its block's phase lag at the core's natural frequency, since the input mirror's local loop peaks near 40 kHz." ""
+    lappend out "At tt the fit gives a natural frequency of [format %.0f [dict get $log fc_hz]] Hz and Q [format %.3f [dict get $log q]] for the core alone, an input pole of [format %.0f [expr {[dict get $log pole_input_hz] / 1e3}]] kHz and a load pole of [format %.0f [expr {[dict get $log pole_load_hz] / 1e3}]] kHz. Each pole is the real pole that gives its block's phase lag at the core's natural frequency, since the input mirror's local loop peaks near 40 kHz." ""
 
     lappend out "## Drawn leaves" ""
     lappend out "| Leaf | Row | Limit | [join [lmap corner $corners {dict get $corner_titles $corner}] { | }] | Area | Verdict |"
@@ -279,7 +279,7 @@ proc write_datasheet {} {
     }
     lappend out "### THD against modulation and a two-tone spectrum, model" ""
     lappend out "!\[THD against modulation\](thd_model.png)" "" "!\[two-tone spectrum\](twotone_model.png)" ""
-    lappend out "These come from \`make model-record CORNER=tt\` ([record_date doc/records/model_tt.txt]), which fits the model at tt through the model bench and runs it in Icarus. The model carries the large-signal form of the input and load nodes alone, and the core's integrators in their linear form, so it reads about a third of the transistors' THD at 1 kHz and a fifth at 200 Hz. The transistors' two points come from the thd and thd1k benches in the same record. The records at ss_cold and ff_hot are in doc/records." ""
+    lappend out "These come from \`make model-record CORNER=tt\` ([record_date doc/records/model_tt.txt]), which fits the model at tt through the model bench and runs it in Icarus. The model carries the large-signal form of the input and load nodes alone, and the core's integrators in their linear form, so it reads about half of the transistors' THD at 1 kHz and 90% (0.42 to 0.55 of it over the three corners) and a fifth at 200 Hz and 50%. The transistors' two points come from the thd and thd1k benches in the same record. The records at ss_cold and ff_hot are in doc/records." ""
 
     # Budget and records
     lappend out "## fc error budget" ""
@@ -288,7 +288,7 @@ proc write_datasheet {} {
 
     # Code range at the four cases
     lappend out "## Code range" ""
-    lappend out "The 200-sample trims on the silicon view at 27 C (\`make record BENCH=trim SAMPLES=200 TEMP=27 VIEW=silicon\`), from their records in doc/records. The design notes (The code range pinned at the crossings) say what the range covers." ""
+    lappend out "The mismatch trims on the silicon view at 27 C (\`make record BENCH=trim TEMP=27 VIEW=silicon\`), from their records in doc/records, one record a case. A case without a record is left out. The design notes (The code range pinned at the crossings) say what the range covers." ""
     lappend out "| Case | fc codes | Samples on code 0 or 31 | Trimmed fc | Inside 3.8 to 4.2 kHz | Run |" "|---|---|---|---|---|---|"
     foreach {corner caption} {
         ss_cold "ss, 1.62 V, res and cap high"
@@ -296,7 +296,14 @@ proc write_datasheet {} {
         ss_passives_low "ss, res and cap low"
         ff_passives_high "ff, res and cap high"
     } {
-        set record [budget::read_record doc/records/trim_${corner}_200_silicon.txt]
+        set paths [glob -nocomplain doc/records/trim_${corner}_*_silicon.txt]
+        if {[llength $paths] == 0} {
+            continue
+        }
+        if {[llength $paths] > 1} {
+            error "doc/records holds [llength $paths] silicon trim records at $corner, not one"
+        }
+        set record [budget::read_record [lindex $paths 0]]
         lassign [lmap key {lowest_code highest_code pinned low high inside samples date} {dict get $record $key}] \
             lowest highest pinned low high inside samples date
         lappend out "| $caption | $lowest to $highest | $pinned | [format %.0f $low] to [format %.0f $high] Hz | $inside of $samples | $date |"

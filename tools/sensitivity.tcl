@@ -99,8 +99,8 @@ spice::run_project $root $deck [file join $folder sensitivity.log]
 # Read fc, Q and the passband gain of one table
 proc figures {path} {
     set rows [response::read_table $path]
-    set corner [response::corner_frequency $rows 90.0]
-    return [list $corner [response::q_factor $rows $corner] [response::gain_db $rows 100.0]]
+    set pair [response::pole_pair $rows]
+    return [list [dict get $pair fc_hz] [dict get $pair q] [response::gain_db $rows 100.0]]
 }
 
 # Print a line of the report and keep it for the record

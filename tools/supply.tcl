@@ -156,9 +156,9 @@ foreach level $levels {
         dict set block_figures $block.gain_db $level [response::gain_db $rows 100.0]
     }
     set rows [response::read_table [file join $blocks core_$level.table]]
-    set corner [response::corner_frequency $rows 90.0]
-    dict set block_figures core.fc_hz $level $corner
-    dict set block_figures core.q $level [response::q_factor $rows $corner]
+    set pair [response::pole_pair $rows]
+    dict set block_figures core.fc_hz $level [dict get $pair fc_hz]
+    dict set block_figures core.q $level [dict get $pair q]
     set ratio [expr {[dict get $block_figures trim.iq_na $level] / [dict get $block_figures trim.ifc_na $level]}]
     dict set block_figures trim.iq_over_ifc $level $ratio
     set gain [expr {[dict get $block_figures trim.ifc_na $level] / [dict get $block_figures trim.sum_na $level]}]

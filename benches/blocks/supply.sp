@@ -42,10 +42,10 @@ Vin_out in_out in_diode 0
 Xin_diode in_diode in_diode in_level 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Vin_level in_level 0 0.22
 
-* Core fed 7.7 nA at its input, 4.6 nA at ifc and 3.78 nA at iq (half of Ifc and a quarter of IQ), its output into an output mirror on the steady supply
+* Core fed 7.7 nA at its input, 3.73 nA at ifc and 2.67 nA at iq (half of Ifc and a quarter of IQ), its output into an output mirror on the steady supply
 Icore_in vdd core_in dc 7.7n ac 1
-Icore_ifc core_ifc 0 dc 4.6n
-Icore_iq core_iq 0 dc 3.78n
+Icore_ifc core_ifc 0 dc 3.73n
+Icore_iq core_iq 0 dc 2.67n
 xcore vdd 0 core_in core_ifc core_iq core_out core
 Vcore_out core_out core_load 0
 xcore_load steady 0 core_load core_load_ib core_load_out outmirror
@@ -119,7 +119,7 @@ foreach level 1.62 1.71 1.8 1.89 1.98
   let out_na = i(vout_out) * 1e9
   echo "outmirror vdd=$level out_na=$&out_na"
 
-  * Write each small-signal response for the phase rule
+  * Write each small-signal response for the pole-pair fit
   echo "supply: small-signal responses at $level V"
   ac dec 100 1 100k
   wrdata inmirror_{$level}.table i(vin_out)

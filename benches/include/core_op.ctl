@@ -16,17 +16,17 @@ let attempt = 0
 let working = 0
 while attempt lt 2
   * Retake a refused state from a longer start-up transient with holds that follow. It lasts
-  * 16 ms, because the levels' bias filters charge from their strings' feed, which at 0.15 of
-  * the nominal Ifc takes about 4 ms over the ramp.
+  * 40 ms, because the levels' bias filters charge from their strings' feed, which at 0.15 of
+  * the nominal Ifc at ss_cold takes about 20 ms.
   if attempt = 1
-    echo "core fixture: the operating point left the working state, retaking it from a 16 ms start-up transient"
+    echo "core fixture: the operating point left the working state, retaking it from a 40 ms start-up transient"
     * Let the holds follow within 1 ms, since a transient starts them at 0 V and a 1e9 s hold
     * would leak about 0.5 nA from in and 1 nA from ifc. They stay still from 160 Hz up.
     alter Rin_hold_follow = 1m
     alter Rifc_hold_follow = 1m
     alter Riq_hold_follow = 1m
     alter Rload_ib_hold_follow = 1m
-    optran 0 0 0 10u 16m 16m
+    optran 0 0 0 10u 40m 40m
   end
   op
   let v_in = v(in)

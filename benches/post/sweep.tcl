@@ -6,7 +6,7 @@ set steps {}
 set previous {}
 for {set code 0} {$code < 32} {incr code} {
     set rows [response::read_table [file join $env(SIGNOFF_DIR) sweep$code.table]]
-    set corner [response::corner_frequency $rows 90.0]
+    set corner [dict get [response::pole_pair $rows] fc_hz]
     puts "code $code: [format %.1f $corner] Hz"
     if {$code == 13} {
         set nominal $corner

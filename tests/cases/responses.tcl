@@ -2,10 +2,12 @@
 
 # Write a table of an ideal lowpass biquad, gain * w0^2 / (s^2 + s w0/Q + w0^2), in ngspice's wrdata form.
 # A feedthrough k adds k (f / 1 MHz) in phase, which rises with frequency as a capacitive path does.
-proc write_biquad {path corner quality {gain 1.0} {feedthrough 0.0}} {
+# An all-pass frequency fa puts the biquad behind (1 - s/wa)/(1 + s/wa), which lags 2 atan(f/fa) with no
+# change of magnitude, and a pole frequency fp behind 1/(1 + s/wp).
+proc write_biquad {path corner quality {gain 1.0} {feedthrough 0.0} {allpass ""} {pole ""}} {
     set w0 [expr {2.0 * acos(-1) * $corner}]
     set handle [open $path w]
-    puts $handle "# ideal biquad, fc $corner Hz, Q $quality, gain $gain"
+    puts $handle "# biquad, fc $corner Hz, Q $quality, gain $gain, all-pass at '$allpass' Hz, pole at '$pole' Hz"
     puts $handle " frequency       i(vmeasure)     i(vmeasure)"
     for {set step 0} {$step <= 500} {incr step} {
         set frequency [expr {pow(10.0, $step / 100.0)}]
@@ -14,8 +16,25 @@ proc write_biquad {path corner quality {gain 1.0} {feedthrough 0.0}} {
         set real_part [expr {$w0 * $w0 - $w * $w}]
         set imaginary_part [expr {$w * $w0 / $quality}]
         set scale [expr {$gain * $w0 * $w0 / ($real_part * $real_part + $imaginary_part * $imaginary_part)}]
+        set h_real [expr {$scale * $real_part}]
+        set h_imaginary [expr {-$scale * $imaginary_part}]
+        if {$allpass ne ""} {
+            # Turn by the all-pass's lag
+            set lag [expr {2.0 * atan($frequency / $allpass)}]
+            set turned [expr {$h_real * cos($lag) + $h_imaginary * sin($lag)}]
+            set h_imaginary [expr {$h_imaginary * cos($lag) - $h_real * sin($lag)}]
+            set h_real $turned
+        }
+        if {$pole ne ""} {
+            # Divide by 1 + j f/fp
+            set x [expr {$frequency / $pole}]
+            set divisor [expr {1.0 + $x * $x}]
+            set divided [expr {($h_real + $h_imaginary * $x) / $divisor}]
+            set h_imaginary [expr {($h_imaginary - $h_real * $x) / $divisor}]
+            set h_real $divided
+        }
         set leak [expr {$feedthrough * $frequency / 1e6}]
-        puts $handle [format " %.8e %.8e %.8e" $frequency [expr {$scale * $real_part + $leak}] [expr {-$scale * $imaginary_part}]]
+        puts $handle [format " %.8e %.8e %.8e" $frequency [expr {$h_real + $leak}] $h_imaginary]
     }
     close $handle
 }
