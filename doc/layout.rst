@@ -291,7 +291,7 @@ Trial decks at tt that took single couplings out of the extraction found the gai
 
 The coupling between bias_in and bias_out comes from the gates of the interleaved bias units, which face each other across their contacts. Each bias node now carries 9.3 pF of filter, and in a trial deck at tt on an earlier form of this drawing, taking every coupling of bias_in and bias_out out of the extraction moved the gain at 100 kHz by 0.14 dB, so it is printed and not judged.
 
-Magic counts the metal 4 top plate of a cap_mim_m3_1 over its metal 3 bottom plate as wiring, although the MIM's own top plate lies between them and screens them. Extracted alone, a 24 um unit carries 51.1 fF of it and a 12 um unit 13.4 fF. In the core that adds 408.7 fF to each of c1 and c2, 4.4% of the kit's 9.33 pF, the same to each of bias_in and bias_out, 23.3 fF to vk and 13.4 fF to each of db and df. In a trial on the first drawn core, taking these capacitors out of the extraction moved fc at tt from 3673 to 3804 Hz (3.5%) and Q from 0.727 to 0.732. The error raises C1 and C2 alike, so their ratio holds, and the fc trim absorbs it. It stays in the extraction that the sign-off simulates.
+Magic counts the metal 4 top plate of a cap_mim_m3_1 over its metal 3 bottom plate as wiring, although the MIM's own top plate lies between them and screens them. Extracted alone, a 24 um unit carries 51.1 fF of it and a 12 um unit 13.4 fF. In the core that adds 408.7 fF to each of c1 and c2, 4.4% of the kit's 9.33 pF, the same to each of bias_in and bias_out, 23.3 fF to vk and 13.4 fF to each of db and df. In a trial on the first drawn core, which read fc and Q where the phase lagged 90 degrees, taking these capacitors out of the extraction moved fc at tt from 3673 to 3804 Hz (3.5%) and Q from 0.727 to 0.732. The error raises C1 and C2 alike, so their ratio holds, and the fc trim absorbs it. It stays in the extraction that the sign-off simulates.
 
 Core results
 ~~~~~~~~~~~~
@@ -339,7 +339,7 @@ The bench ``benches/core.sp`` feeds in with 7.7 nA and the AC stimulus, sinks 3.
      - 305.9
      - 204.5
 
-fc and Q are the natural frequency and pole Q of the dominant pole pair. The extraction reads fc about 6% below the schematic, of which the MIM's over-count gives about 3.5% and the real wiring the rest, and the gain at 100 kHz 0.4 to 0.7 dB above it. At tt and ff_hot the first operating point misses the working state on the extraction, and the fixture retakes it from its start-up transient, which reaches it. The sign-off run of ``signoff/core.toml`` adds Magic's DRC, the kit's KLayout deck, the LVS, the planted fault and the span rows at 0.15 and 2.2 of the nominal currents, and the datasheet gives its figures.
+fc and Q are the natural frequency and pole Q of the dominant pole pair. The extraction reads fc about 6% below the schematic, from the MIM's over-count and the real wiring, and the gain at 100 kHz 0.4 to 0.7 dB above it. At tt and ff_hot the first operating point misses the working state on the extraction, and the fixture retakes it from its start-up transient, which reaches it. The sign-off run of ``signoff/core.toml`` adds Magic's DRC, the kit's KLayout deck, the LVS, the planted fault and the span rows at 0.15 and 2.2 of the nominal currents, and the datasheet gives its figures.
 
 Channel with the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -143,7 +143,7 @@ set result_rows {
     {"Recovery after the push" overload_recovery %.2f ms 1 "0.5 ms (project row)" overload}
     {"Reference at 90% after a 100 us ramp" startup %.3f ms 1 "2 ms" startup}
     {"Reference loop gain" ref_loop %.3f "" 1 "below 1 (project row)" startup}
-    {"Worst loop phase margin" stability %.1f deg 1 "45 deg" stab}
+    {"Worst phase margin of the core's and the input mirror's loops" stability %.1f deg 1 "45 deg" stab}
     {"fc slope against the supply, nominal codes" fc_supply_slope %+.2f %/V 1 "-1.5 to +1.5 %/V (project row)" supply}
     {"Q slope against the supply, nominal codes" q_supply_slope %+.2f %/V 1 "-1.5 to +1.5 %/V (project row)" supply}
     {"Supply power, idle" power %.1f nW 1 "400 nW at tt (stretch 250 nW)" power}
@@ -193,7 +193,7 @@ proc write_datasheet {} {
     set out {}
     lappend out "# gibcanal datasheet" ""
     lappend out "gibcanal is one channel of the analog filter bank in a cochlear-implant sound processor. It is a current-mode, second-order log-domain lowpass on SKY130 (sky130A), trimmed to a cut-off of 4 kHz and a Q of 0.707. A 5-bit fc code and a 3-bit Q code on static pins take out the spread of R, C and the slope factor. The channel takes a zero-mean signal current at iin, adds its own bias I_B of about 8 nA, filters the sum in a gate-domain biquad on two MIM capacitors, and returns the filtered signal current at iout, where it can drive the next section's iin." ""
-    lappend out "The natural frequency is w0 = Ifc/(n UT C) and Q = Ifc/IQ. The reference gives Iref = UT ln(K)/R on res_xhigh_po, so UT drops out of w0 and the trim removes R, C and n at 27 C." ""
+    lappend out "The natural frequency is w0 = Ifc/(n UT C) and Q = Ifc/IQ. The benches read fc and Q in the same terms, as the natural frequency and pole Q of the dominant pole pair fitted to the magnitude of iout over the input current from fc/100 to 1.5 fc. The reference gives Iref = UT ln(K)/R on res_xhigh_po, so UT drops out of w0 and the trim removes R, C and n at 27 C." ""
 
     lappend out "## Ports" ""
     lappend out "| Port | Direction | Function |" "|---|---|---|"
@@ -213,7 +213,7 @@ proc write_datasheet {} {
     lappend out "| Supply power | 400 nW at most at tt, 1.8 V, 27 C |" ""
 
     lappend out "## Results" ""
-    lappend out "The extracted columns come from \`signoff run signoff/gibcanal.toml\` on $channel_date (verdict $channel_verdict). In that run the core and the output mirror are their Magic extractions and the reference, trim array and input mirror are schematics. The schematic column comes from \`signoff sim signoff/gibcanal.toml [join $::schematic_benches { }] --corner tt --schematic --samples 0\` on $schematic_date. Mismatch rows run only in the sign-off run. The benches drive iin through 1 GOhm and 0.5 pF, feed the supply through 10 Ohm and the trim pins through 1 kOhm, and load iout with a second input mirror and reference on a supply of their own." ""
+    lappend out "The extracted columns come from \`signoff run signoff/gibcanal.toml\` on $channel_date (verdict $channel_verdict). In that run the core and the output mirror are their Magic extractions and the reference, trim array and input mirror are schematics. The schematic column comes from \`signoff sim signoff/gibcanal.toml [join $::schematic_benches { }] --corner tt --schematic --samples 0\` on $schematic_date. Mismatch rows run only in the sign-off run. The benches drive iin through 1 GOhm and 0.5 pF, feed the supply through 10 Ohm and the trim pins through 1 kOhm, and load iout with a second input mirror and reference on a supply of their own. The stab bench cuts the core's two forcing loops, its integrator loop, the followers' loops of its two levels and the input mirror's loop, each in a generated copy of its leaf, and reads each loop gain with a Tian probe. It does not probe the trim array's two regulation loops, the start-up boosters of its reference input and of its Q mirror, so the phase margin row does not cover them (see Open items)." ""
     set header "| Figure | Limit | tt, schematic |"
     set rule "|---|---|---|"
     foreach corner $corners {

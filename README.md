@@ -81,16 +81,16 @@ The figures below come from `signoff run signoff/gibcanal.toml` on 2026-12-26 00
 | Q slope against the supply, nominal codes | -1.5 to +1.5 %/V (project row) | -0.55 %/V | -0.55 %/V | -0.59 %/V | -0.49 %/V | supply |
 | Reference at 90% after a 100 us ramp | 2 ms | 0.158 ms | 0.158 ms | 0.223 ms | 0.116 ms | startup |
 | Reference loop gain | below 1 | 0.339 | 0.339 | 0.340 | 0.339 | startup |
-| Worst loop phase margin | 45 deg | 53.9 deg | 53.9 deg | 56.4 deg | 51.8 deg | stab |
+| Worst phase margin of the core's and the input mirror's loops | 45 deg | 53.9 deg | 53.9 deg | 56.4 deg | 51.8 deg | stab |
 | Supply power, idle | 400 nW at tt (stretch 250 nW) | 326.0 nW | 326.0 nW | | | power |
 | Output noise, 100 Hz to 8 kHz | reported | 27.0 pA rms | 26.7 pA rms | 21.7 pA rms | 34.1 pA rms | noise |
 | Dynamic range, 90% tone over the noise | 45 dB (project row) | 45.3 dB | 45.4 dB | 45.2 dB | 45.8 dB | noise |
 | Model fc against the transistors | 3% | 0.44% | 0.59% | 0.59% | 0.52% | model |
 | Model gain against the transistors | 0.5 dB | 0.04 dB | 0.08 dB | 0.10 dB | 0.03 dB | model |
 
-The extraction reads fc about 6% below the schematic, of which 3.5% is an over-count of the MIM capacitors by Magic's rules (see `signoff/pending`). The fc codes are centred on the extraction with that over-count taken out, as a part in silicon would run. At ff, 1.98 V, 70 C the nominal codes put fc near 5.1 kHz, so 40 kHz is only 8 fc and the stopband stretch row misses there. The power stretch goal is missed and printed at every run. The passband gain of 20 mismatch samples spreads beyond the 1 dB of function_gain, and that project row stays open (design notes, The passband gain spreads under mismatch). Every analysis takes Newton's operating point first and a start-up transient where Newton fails, and checks the working state of each reference from both sides and of the core, because ngspice's Newton iteration can land the reference in a false state of the res_xhigh_po model (see the design notes).
+The extraction reads fc about 6% below the schematic. Magic's rules over-count each MIM capacitor by 4.4%, which put fc 3.5% low in a trial that read fc where the phase lagged 90 degrees (see `signoff/pending`), and the real wiring gives the rest. The fc codes are centred on the extraction with that over-count taken out, as a part in silicon would run. At ff, 1.98 V, 70 C the nominal codes put fc near 5.1 kHz, so 40 kHz is only 8 fc and the stopband stretch row misses there. The power stretch goal is missed and printed at every run. The passband gain of 20 mismatch samples spreads beyond the 1 dB of function_gain, and that project row stays open (design notes, The passband gain spreads under mismatch). Every analysis takes Newton's operating point first and a start-up transient where Newton fails, and checks the working state of each reference from both sides and of the core, because ngspice's Newton iteration can land the reference in a false state of the res_xhigh_po model (see the design notes).
 
-The supply bench holds the nominal codes and steps the channel's supply to 1.62, 1.8 and 1.98 V at each corner's process and temperature, with the trim pins following the supply and the next section on its own. Its project rows fc_supply_slope and q_supply_slope hold each slope within 1.5%/V either way, the supply budget of the gibcanal architecture (section "Revision after the drawn core"). The ac bench's gain_100k_db is the gain at 100 kHz against the gain at 100 Hz, which a few femtofarads between the core's input and its output or states would lift. An ideal second-order lowpass at 4 kHz reads -55.9 dB there. The noise bench's dr_db is the rms of a tone at 90% of the core's DC input current, the 1 kHz distortion row's tone, over the output noise from 100 Hz to 8 kHz.
+The supply bench holds the nominal codes and steps the channel's supply to 1.62, 1.8 and 1.98 V at each corner's process and temperature, with the trim pins following the supply and the next section on its own. Its project rows fc_supply_slope and q_supply_slope hold each slope within 1.5%/V either way, the supply budget of the gibcanal architecture (section "Revision after the drawn core"). The ac bench's gain_100k_db is the gain at 100 kHz against the gain at 100 Hz, which a few femtofarads between the core's input and its output or states would lift. An ideal second-order lowpass at 4 kHz reads -55.9 dB there. The noise bench's dr_db is the rms of a tone at 90% of the core's DC input current, the 1 kHz distortion row's tone, over the output noise from 100 Hz to 8 kHz. The stab bench cuts the core's two forcing loops, its integrator loop, the followers' loops of its two levels and the input mirror's loop, each in a generated copy of its leaf, and reads each loop gain with a Tian probe. It does not probe the trim array's two regulation loops, the start-up boosters of its reference input and of its Q mirror, so the phase margin row does not cover them, and they stand open in `signoff/pending`.
 
 The power bench also prints the supply current of each leaf. It measures them in a second channel built from the same leaves by `tools/meter_supplies.tcl`, which gives each leaf a supply port of its own, on a supply of its own with an ammeter for each leaf, while the row power is judged on the channel top itself. The bench fails when the leaves' sum differs from the channel's own current by more than 0.01%. The copy draws mismatch of its own, so a run with mismatch samples fails too. The table gives the power bench of the same sign-off run at tt, with the core and the output mirror extracted, beside the budget of the gibcanal architecture (section "Blocks and ports"). The input mirror runs above its budget, because its clamp diode carries more current for a lower output noise, and the core's levels' strings, followers and IQ diode take most of the core's share (design notes, The levels raised the output noise).
 
@@ -122,7 +122,7 @@ Records too long for CI are kept in `doc/records` with the command and date that
 | Trim, 100 samples at ss with res and cap low, 27 C (2026-12-25 21:43) | 100 inside 3.8 to 4.2 kHz (3936 to 4068 Hz), fc codes 1 to 5, Q codes 2 to 4, none pinned |
 | Trim, 100 samples at ff with res and cap high, 27 C (2026-12-25 21:43) | 100 inside 3.8 to 4.2 kHz (3964 to 4039 Hz), fc codes 22 to 30, Q codes 2 to 4, none pinned |
 | Crossings in service, ss and ff with res and cap high and low, trimmed at 27 C and 1.8 V (2026-12-25 20:42) | every crossing meets the fc, Q and 12% drift rows and the 5% stretch, at fc codes 26, 5, 4 and 28, with fc in service from -3.16 to +4.26% of its trimmed value and Q from 0.708 to 0.720 |
-| Supply sweep at tt (2026-12-25 21:39) | fc +0.81%/V (0.29% over the range) and Q -0.56%/V at the codes trimmed at 1.8 V, against +7.05%/V and -6.8%/V before the first revision |
+| Supply sweep at tt (2026-12-25 21:39) | fc +0.81%/V (0.29% over the range) and Q -0.56%/V at the codes trimmed at 1.8 V |
 | Model at tt, ss_cold and ff_hot (2026-12-25 21:11 to 21:25) | THD against modulation and a two-tone spectrum. The model reads 0.42 to 0.55 of the transistors' THD at 1 kHz and 90%, and about a fifth at 200 Hz and 50% |
 | fc error budget (2026-12-25 22:47) | blocks' mismatch 9.2% (3 sigma), RSS inside the code range at every corner, trimmed fc within 2.4% in the worst case; see doc/budget.rst |
 

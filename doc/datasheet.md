@@ -2,7 +2,7 @@
 
 gibcanal is one channel of the analog filter bank in a cochlear-implant sound processor. It is a current-mode, second-order log-domain lowpass on SKY130 (sky130A), trimmed to a cut-off of 4 kHz and a Q of 0.707. A 5-bit fc code and a 3-bit Q code on static pins take out the spread of R, C and the slope factor. The channel takes a zero-mean signal current at iin, adds its own bias I_B of about 8 nA, filters the sum in a gate-domain biquad on two MIM capacitors, and returns the filtered signal current at iout, where it can drive the next section's iin.
 
-The natural frequency is w0 = Ifc/(n UT C) and Q = Ifc/IQ. The reference gives Iref = UT ln(K)/R on res_xhigh_po, so UT drops out of w0 and the trim removes R, C and n at 27 C.
+The natural frequency is w0 = Ifc/(n UT C) and Q = Ifc/IQ. The benches read fc and Q in the same terms, as the natural frequency and pole Q of the dominant pole pair fitted to the magnitude of iout over the input current from fc/100 to 1.5 fc. The reference gives Iref = UT ln(K)/R on res_xhigh_po, so UT drops out of w0 and the trim removes R, C and n at 27 C.
 
 ## Ports
 
@@ -27,7 +27,7 @@ The natural frequency is w0 = Ifc/(n UT C) and Q = Ifc/IQ. The reference gives I
 
 ## Results
 
-The extracted columns come from `signoff run signoff/gibcanal.toml` on 2026-12-26 00:14 UTC (verdict OPEN). In that run the core and the output mirror are their Magic extractions and the reference, trim array and input mirror are schematics. The schematic column comes from `signoff sim signoff/gibcanal.toml ac trim thd thd1k startup power noise stab overload model supply --corner tt --schematic --samples 0` on 2026-12-25 22:11 UTC. Mismatch rows run only in the sign-off run. The benches drive iin through 1 GOhm and 0.5 pF, feed the supply through 10 Ohm and the trim pins through 1 kOhm, and load iout with a second input mirror and reference on a supply of their own.
+The extracted columns come from `signoff run signoff/gibcanal.toml` on 2026-12-26 00:14 UTC (verdict OPEN). In that run the core and the output mirror are their Magic extractions and the reference, trim array and input mirror are schematics. The schematic column comes from `signoff sim signoff/gibcanal.toml ac trim thd thd1k startup power noise stab overload model supply --corner tt --schematic --samples 0` on 2026-12-25 22:11 UTC. Mismatch rows run only in the sign-off run. The benches drive iin through 1 GOhm and 0.5 pF, feed the supply through 10 Ohm and the trim pins through 1 kOhm, and load iout with a second input mirror and reference on a supply of their own. The stab bench cuts the core's two forcing loops, its integrator loop, the followers' loops of its two levels and the input mirror's loop, each in a generated copy of its leaf, and reads each loop gain with a Tian probe. It does not probe the trim array's two regulation loops, the start-up boosters of its reference input and of its Q mirror, so the phase margin row does not cover them (see Open items).
 
 | Figure | Limit | tt, schematic | tt, 1.8 V, 27 C, extracted | ss, 1.62 V, 0 C, extracted | ff, 1.98 V, 70 C, extracted | Bench |
 |---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ The extracted columns come from `signoff run signoff/gibcanal.toml` on 2026-12-2
 | Recovery after the push | 0.5 ms (project row) | 0.12 ms | 0.13 ms | 0.21 ms | 0.11 ms | overload |
 | Reference at 90% after a 100 us ramp | 2 ms | 0.158 ms | 0.158 ms | 0.223 ms | 0.116 ms | startup |
 | Reference loop gain | below 1 (project row) | 0.339 | 0.339 | 0.340 | 0.339 | startup |
-| Worst loop phase margin | 45 deg | 53.9 deg | 53.9 deg | 56.4 deg | 51.8 deg | stab |
+| Worst phase margin of the core's and the input mirror's loops | 45 deg | 53.9 deg | 53.9 deg | 56.4 deg | 51.8 deg | stab |
 | fc slope against the supply, nominal codes | -1.5 to +1.5 %/V (project row) | +0.80 %/V | +0.82 %/V | +1.04 %/V | +0.68 %/V | supply |
 | Q slope against the supply, nominal codes | -1.5 to +1.5 %/V (project row) | -0.55 %/V | -0.55 %/V | -0.59 %/V | -0.49 %/V | supply |
 | Supply power, idle | 400 nW at tt (stretch 250 nW) | 326.0 nW | 326.0 nW |  |  | power |
@@ -412,9 +412,10 @@ These stand in signoff/pending, and the sign-off run prints them.
 
 | Item | Reason |
 |---|---|
-| mim_overcount | tool: Magic's extraction counts the metal 4 top plate of a cap_mim_m3_1 over its metal 3 bottom plate as wiring (51.1 fF for a 24 um unit, 13.4 fF for a 12 um unit), so the core's extraction carries 408.7 fF too much on each of c1 and c2 and reads fc 3.5% low at tt. The sign-off judges that extraction as it is. make check-wiring judges c1 against c2 in its place, and the records of silicon (make record VIEW=silicon) take the over-count out with tools/silicon_core.tcl |
-| gibcanal:spec:gain_mismatch | project row out of reach after three recorded attempts: the passband gain of 20 mismatch samples at tt reads -1.15 to +2.43 dB (sigma 1.01 dB, mean +0.35 dB) with the core and the output mirror extracted, against 1 dB either way. make sensitivity put 0.67 dB of the spread in the pfet pairs of the input and output mirrors alone, before the codes were centred on the natural frequency. Quadrupling their gates with the core's PA and PA2 gave sigma 0.64 dB but thd1k 2.33% at ss_cold, and quadrupling PA and PA2 with MIN, MOUT and the followers doubled gave 0.75 dB and 1.76% at ss_cold, both on the schematics (design notes, The passband gain spreads under mismatch) |
+| mim_overcount | tool: Magic's extraction counts the metal 4 top plate of a cap_mim_m3_1 over its metal 3 bottom plate as wiring (51.1 fF for a 24 um unit, 13.4 fF for a 12 um unit), so the core's extraction carries 408.7 fF too much on each of c1 and c2, 4.4% of each capacitor. A trial on the first drawn core, which read fc where the phase lagged 90 degrees, put fc 3.5% low at tt. The sign-off judges that extraction as it is. make check-wiring judges c1 against c2 in its place, and the records of silicon (make record VIEW=silicon) take the over-count out with tools/silicon_core.tcl |
+| gibcanal:spec:gain_mismatch | project row out of reach after three recorded attempts: the passband gain of 20 mismatch samples at tt reads -1.35 to +1.90 dB (sigma 0.95 dB, mean +0.36 dB) with the core and the output mirror extracted, against 1 dB either way. make sensitivity put 0.67 dB of the spread in the pfet pairs of the input and output mirrors alone, before the codes were centred on the natural frequency. Quadrupling their gates with the core's PA and PA2 gave sigma 0.64 dB but thd1k 2.33% at ss_cold, and quadrupling PA and PA2 with MIN, MOUT and the followers doubled gave 0.75 dB and 1.76% at ss_cold, both on the schematics (design notes, The passband gain spreads under mismatch) |
 | code_range | unmet after three recorded attempts: a code to spare at both ends of the fc code range at the crossings of passives against transistors, in the tails that 200 samples reach. Before the codes were centred on the natural frequency, 1 of 200 samples on the silicon view at 27 C at ss with res and cap low trimmed to fcode 0 and 2 of 200 at ff with res and cap high to fcode 31, all inside 3.8 to 4.2 kHz. 28 fixed units left 17 of 60 at ff with res and cap high on code 31, 26 units gave the figures above, and 25 units raised the largest step to 3.83% at ss_cold over 20 samples while still too narrow by arithmetic for the crossings' tails, which ask for 24 units and a largest step of about 3.99% under mismatch. Centred on the natural frequency, 100 samples at each crossing take codes 1 to 5 and 22 to 30 with none pinned, too few samples to show those tails (design notes, The code range pinned at the crossings) |
+| trim_loops | not built: the stab bench does not probe the trim array's two regulation loops, the start-up boosters of its reference input and of its Q mirror, so the row stability covers the core's and the input mirror's loops alone and the margin of these two is not measured |
 
 ## About this datasheet
 
