@@ -20,8 +20,8 @@ The plan of gibcanal was reviewed against the specification before any design wo
    * - R2
      - Reading fc 90 degrees behind the 100 Hz phase biases it by 2.5%, and an RC never reaches 90 degrees.
      - Serious
-     - fc is read where the phase lags its 1 Hz value by a lag given as a parameter (90 degrees for the channel, 45 for one pole). Q is abs(H(fc))/abs(H(1 Hz)). The trim measures fc again after the Q search.
-     - Tcl tests biquad_corner, biquad_q, biquad_inverted, rc_trim_search and rc_no_quarter_turn.
+     - fc and Q are the natural frequency and pole Q of the pole pair fitted to the magnitude (row F7), which no phase offset moves and which fails on an RC. The trim measures fc again after the Q search.
+     - Tcl tests pole_pair_biquad, pole_pair_allpass, pole_pair_inverted, pole_pair_one_pole and rc_trim_search.
    * - R3
      - Printing fc_hz at three temperatures judges the trimmed-fc row at 70 C, and printing q once never judges Q cold or hot.
      - Serious

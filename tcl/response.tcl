@@ -1,7 +1,7 @@
 # Frequency-response measurements
 
 namespace eval response {
-    namespace export read_table pole_pair corner_frequency q_factor gain_db relative_gain_db peak_db phase_margin
+    namespace export read_table pole_pair gain_db relative_gain_db peak_db phase_margin
 }
 
 # Read an ngspice wrdata table of one complex vector: frequency, real, imaginary.
@@ -91,24 +91,6 @@ proc response::at {rows values frequency} {
             return [expr {$below + $share * ($above - $below)}]
         }
     }
-}
-
-# Find where the phase has lagged its value at 1 Hz by the given angle (90 degrees for a biquad, 45 for one pole).
-proc response::corner_frequency {rows {lag 90.0}} {
-    set phases [phases $rows]
-    set reference [at $rows $phases 1.0]
-    set previous_frequency {}
-    foreach row $rows phase $phases {
-        set frequency [lindex $row 0]
-        set behind [expr {$reference - $phase}]
-        if {$frequency > 1.0 && $previous_frequency ne "" && $previous_behind < $lag && $behind >= $lag} {
-            set share [expr {($lag - $previous_behind) / ($behind - $previous_behind)}]
-            return [expr {$previous_frequency * pow($frequency / $previous_frequency, $share)}]
-        }
-        set previous_frequency $frequency
-        set previous_behind $behind
-    }
-    error "the phase never lags its 1 Hz value by $lag degrees"
 }
 
 # Fit the dominant pole pair of a lowpass to its magnitude, and return its natural frequency (fc_hz), pole Q (q)
@@ -227,15 +209,6 @@ proc response::solve3 {matrix right} {
         lset result $row [expr {$sum / [lindex $matrix $row $row]}]
     }
     return $result
-}
-
-proc response::q_factor {rows corner} {
-    set magnitudes [magnitudes $rows]
-    set low [at $rows $magnitudes 1.0]
-    if {$low <= 0.0} {
-        error "the response is zero at 1 Hz"
-    }
-    return [expr {[at $rows $magnitudes $corner] / $low}]
 }
 
 proc response::gain_db {rows {frequency 100.0}} {

@@ -186,7 +186,7 @@ test figure_empty_log {an empty log fails} -body {
     budget::figure [file join $work empty.log] c_unit_ff
 } -returnCodes error -match glob -result {*is empty}
 
-test table_fc_read {fc of a response table is read by the phase rule} -body {
+test table_fc_read {fc of a response table is the natural frequency of its fitted pole pair} -body {
     write_biquad $work/budget.table 4000.0 0.70711
     expr {abs([budget::table_fc $work/budget.table] / 4000.0 - 1.0) < 0.002}
 } -result 1

@@ -41,13 +41,13 @@ test fit_peaking {a peaking block fits the pole that gives its lag at the refere
     within [dict get $fit pole_hz] $expected 0.005
 } -result 1
 
-test model_behind_pole {the model of a 4110 Hz biquad behind a 40 kHz pole, run in Icarus, reads 3840 Hz by the phase rule and the pair of that product by the fit} -body {
+test model_behind_pole {the model of a 4110 Hz biquad behind a 40 kHz pole, run in Icarus, lags 90 degrees at 3840 Hz and fits the pair of that product} -body {
     set core [model::fit_biquad [response::read_table $work/core.table]]
     set input [model::fit_pole [response::read_table $work/input.table] [dict get $core fc_hz]]
     set output [model::fit_pole [response::read_table $work/output.table] [dict get $core fc_hz]]
     set rows [model::simulate [model::parameters $core $input $output 8e-9] $work/run]
     set expected [dict get [response::pole_pair [response::read_table $work/core_behind_pole.table]] fc_hz]
-    list [within [response::corner_frequency $rows 90.0] 3840.4 0.002] [within [dict get [response::pole_pair $rows] fc_hz] $expected 0.002] \
+    list [within [lag_frequency $rows 90.0] 3840.4 0.002] [within [dict get [response::pole_pair $rows] fc_hz] $expected 0.002] \
         [expr {$expected < 4110.0}] [format %.2f [response::gain_db $rows 100.0]]
 } -result {1 1 1 0.08}
 
@@ -55,7 +55,7 @@ test model_without_pole {the same biquad with a 10 MHz block in place of its inp
     set core [model::fit_biquad [response::read_table $work/core.table]]
     set output [model::fit_pole [response::read_table $work/output.table] [dict get $core fc_hz]]
     set rows [model::simulate [model::parameters $core $output $output 8e-9] $work/bare]
-    list [within [response::corner_frequency $rows 90.0] 4110.0 0.002] [within [dict get [response::pole_pair $rows] fc_hz] 4110.0 0.002]
+    list [within [lag_frequency $rows 90.0] 4110.0 0.002] [within [dict get [response::pole_pair $rows] fc_hz] 4110.0 0.002]
 } -result {1 1}
 
 test fit_leading {a block that leads at the reference fails the pole fit} -body {

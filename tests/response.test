@@ -13,35 +13,10 @@ proc within {value expected fraction} {
     return [expr {abs($value - $expected) <= $fraction * abs($expected)}]
 }
 
-test biquad_corner {the phase rule finds an ideal biquad's 4 kHz within 0.2%} -body {
-    write_biquad $work/biquad.table 4000.0 0.70711
-    within [response::corner_frequency [response::read_table $work/biquad.table] 90.0] 4000.0 0.002
-} -result 1
-
-test biquad_q {Q of an ideal biquad is 0.707 within 0.5%} -body {
-    set rows [response::read_table $work/biquad.table]
-    within [response::q_factor $rows [response::corner_frequency $rows 90.0]] 0.70711 0.005
-} -result 1
-
-test biquad_peaking {a biquad of Q 1.2 reads 1.2, not 0.707} -body {
-    write_biquad $work/peaking.table 4000.0 1.2
-    set rows [response::read_table $work/peaking.table]
-    within [response::q_factor $rows [response::corner_frequency $rows 90.0]] 1.2 0.005
-} -result 1
-
-test biquad_inverted {an inverting biquad gives the same fc, counted from its phase at 1 Hz} -body {
-    write_biquad $work/inverted.table 4000.0 0.70711 -1.0
-    within [response::corner_frequency [response::read_table $work/inverted.table] 90.0] 4000.0 0.002
-} -result 1
-
-test biquad_other_corner {a biquad at 2 kHz is not read as 4 kHz} -body {
-    write_biquad $work/low.table 2000.0 0.70711
-    within [response::corner_frequency [response::read_table $work/low.table] 90.0] 2000.0 0.002
-} -result 1
-
-test biquad_one_pole_rule {the 45 degree rule does not find a biquad's fc} -body {
-    within [response::corner_frequency [response::read_table $work/biquad.table] 45.0] 4000.0 0.05
-} -result 0
+# Ideal biquads that several cases read
+write_biquad $work/biquad.table 4000.0 0.70711
+write_biquad $work/inverted.table 4000.0 0.70711 -1.0
+write_biquad $work/low.table 2000.0 0.70711
 
 test pole_pair_biquad {the fit reads an ideal biquad's natural frequency of 4 kHz within 0.1% and its Q of 0.707 within 0.2%} -body {
     set pair [response::pole_pair [response::read_table $work/biquad.table]]
@@ -53,7 +28,7 @@ test pole_pair_allpass {an all-pass of 10 degrees at fc moves the 90 degree poin
     set rows [response::read_table $work/lagging.table]
     set pair [response::pole_pair $rows]
     list [within [dict get $pair fc_hz] 4000.0 0.001] [within [dict get $pair q] 0.70711 0.002] \
-        [expr {[response::corner_frequency $rows 90.0] < 3700.0}]
+        [expr {[lag_frequency $rows 90.0] < 3700.0}]
 } -result {1 1 1}
 
 test pole_pair_high_q_low_fc {a pair of Q 1.2 at 3 kHz reads 3 kHz and 1.2, so fc and Q are not swapped or halved} -body {
@@ -175,7 +150,7 @@ test rc_trim_search {the trim search and the 45 degree rule find the RC code of 
         puts -nonewline $handle $text
         close $handle
         spice::run $work/rc.sp $work/rc.log
-        return [response::corner_frequency [response::read_table $work/rc.table] 45.0]
+        return [lag_frequency [response::read_table $work/rc.table] 45.0]
     }
     proc rc_keeps {code} {
         return [expr {[rc_corner $code] <= 4000.0}]
@@ -184,11 +159,6 @@ test rc_trim_search {the trim search and the 45 degree rule find the RC code of 
     set code [search::nearer 4000.0 [list [list $code [rc_corner $code]] [list [expr {$code + 1}] [rc_corner [expr {$code + 1}]]]]]
     list $code [within [rc_corner $code] 4000.0 0.002]
 } -result {13 1}
-
-test rc_no_quarter_turn {an RC never lags 90 degrees, so the biquad rule fails on it} -body {
-    rc_corner 13
-    response::corner_frequency [response::read_table $work/rc.table] 90.0
-} -returnCodes error -match glob -result {the phase never lags*}
 
 test table_missing {a missing table fails} -body {
     response::read_table $work/no_such.table

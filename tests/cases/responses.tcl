@@ -111,3 +111,22 @@ proc integrator_loop_margin {a0 p1 p2} {
     set crossing [unity_crossing $a0 $p1 $p2]
     return [expr {(atan($crossing / $p1) - atan($crossing / $p2)) * 180.0 / acos(-1)}]
 }
+
+# Find where the phase has lagged its value at 1 Hz by the given angle. The benches read fc from the fitted
+# pole pair, and the tests use this reading to show what a phase rule would give in its place.
+proc lag_frequency {rows lag} {
+    set phases [response::phases $rows]
+    set reference [response::at $rows $phases 1.0]
+    set previous_frequency {}
+    foreach row $rows phase $phases {
+        set frequency [lindex $row 0]
+        set behind [expr {$reference - $phase}]
+        if {$frequency > 1.0 && $previous_frequency ne "" && $previous_behind < $lag && $behind >= $lag} {
+            set share [expr {($lag - $previous_behind) / ($behind - $previous_behind)}]
+            return [expr {$previous_frequency * pow($frequency / $previous_frequency, $share)}]
+        }
+        set previous_frequency $frequency
+        set previous_behind $behind
+    }
+    error "the phase never lags its 1 Hz value by $lag degrees"
+}
